@@ -1,0 +1,44 @@
+# lpf filter
+
+PYTHON ?= python3
+CONFIG := signoff/lpf.toml
+CORNER ?= tt
+FILTER_BENCHES := filter_ac thd noise offset power startup function
+BLOCK_BENCHES := ota_dc junction fbb buffer
+
+.PHONY: all test check signoff tt blocks budget kit-numbers clean
+
+all:
+	@echo "nothing to compile yet"
+
+# unit tests of the measurement and budget code
+test:
+	$(PYTHON) -m pytest tests
+
+# the project's whole check: tests, then sign-off
+check: test signoff
+
+signoff:
+	signoff run $(CONFIG)
+
+# filter testbenches at one corner, schematic
+tt:
+	@for bench in $(FILTER_BENCHES); do \
+		echo "== $$bench at $(CORNER)"; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+		echo "== $$bench at $(CORNER)"; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+budget:
+	$(PYTHON) -m analysis.budget
+
+kit-numbers:
+	cd analysis && ngspice -b kit_devices.sp
+
+clean:
+	rm -rf build

@@ -1,0 +1,307 @@
+# Error budget of the lpf filter
+
+import argparse
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import stats
+from scipy.integrate import solve_ivp
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+ROOM = 27.0
+
+# Kit numbers. The slopes and noise come from analysis/kit_devices.sp, an
+# ngspice 45 operating point and .noise of the SKY130 tt models at 27 C.
+PAIR_GM_PER_AMP = 4.478038e-08 / 1.999282e-09        # pfet_01v8_lvt W/L 10/8 at 2 nA
+PAIR_GMB_OVER_GM = 1.276630e-08 / 4.478038e-08
+MIRROR_GM_PER_AMP = 2.595576e-08 / 9.791879e-10      # nfet_01v8 W/L 10/8 at 1 nA
+BRANCH_CURRENT = 2.55280e-10                          # 1:1 nfet_01v8 mirror, W/L 4/20
+BRANCH_NOISE_WHITE = 1.633136e-14                     # A/rtHz at 1 kHz
+BRANCH_NOISE_1HZ = 2.559259e-14                       # A/rtHz at 1 Hz
+
+# Pelgrom constants, V um, one device (SKY130 model library, matching constants)
+MATCH = {
+    "pfet_01v8_lvt": 1.089e-02,
+    "pfet_01v8": 5.856e-03,
+    "nfet_01v8": 3.356e-03,
+    "nfet_01v8_lvt": 5.456e-03,
+}
+
+# MIM density and corners (SKY130 model library, capacitor parameters)
+MIM_DENSITY = 2.0e-15                 # F/um2
+MIM_HIGH = 1.0 + 0.23 / 2.0
+MIM_LOW = 1.0 - 0.22 / 2.0
+
+CAPACITOR = 10e-12
+WELL_CAPACITANCE = 0.65e-12           # one n-well input
+SOURCE_RESISTANCE = 100e3
+TARGET_HZ = 100.0
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + KELVIN) / CHARGE
+
+
+def excess_noise_factor():
+    """Kit white noise of a mirror branch over 2qI per device."""
+    shot = 2 * 2 * CHARGE * BRANCH_CURRENT
+    return BRANCH_NOISE_WHITE ** 2 / shot
+
+
+def flicker_at_1hz():
+    """Flicker density of one mirror branch at 1 Hz, A2/Hz."""
+    return BRANCH_NOISE_1HZ ** 2 - BRANCH_NOISE_WHITE ** 2
+
+
+@dataclass(frozen=True)
+class Placement:
+    """Bias units of G1 to G4 and the integrator node that carries G4."""
+    units: tuple
+    damping_node: int
+
+    def node_capacitances(self):
+        # G3+ always loads V1, G2- and the buffer gate load V2, G4- loads its own node
+        extra1 = WELL_CAPACITANCE * (2 if self.damping_node == 1 else 1)
+        extra2 = WELL_CAPACITANCE * (1 if self.damping_node == 1 else 2) + 0.05e-12
+        return CAPACITOR + extra1, CAPACITOR + extra2
+
+    def unit_gm(self, f0=TARGET_HZ):
+        c1, c2 = self.node_capacitances()
+        g1, g2, g3, g4 = self.units
+        return 2 * math.pi * f0 * math.sqrt(c1 * c2 / (g2 * g3))
+
+    def gms(self, f0=TARGET_HZ):
+        unit = self.unit_gm(f0)
+        return [k * unit for k in self.units]
+
+    def denominator(self, s, gms):
+        c1, c2 = self.node_capacitances()
+        g1, g2, g3, g4 = gms
+        damping = g4 * c2 if self.damping_node == 1 else g4 * c1
+        return s * s * c1 * c2 + damping * s + g2 * g3
+
+    def response(self, frequency, gms=None):
+        gms = gms or self.gms()
+        s = 2j * math.pi * np.asarray(frequency, float)
+        return gms[0] * gms[2] / self.denominator(s, gms)
+
+    def quality(self):
+        c1, c2 = self.node_capacitances()
+        g1, g2, g3, g4 = self.gms()
+        w0 = math.sqrt(g2 * g3 / (c1 * c2))
+        return (c1 if self.damping_node == 1 else c2) * w0 / g4
+
+
+def f3db(placement, gms=None, scale_c=1.0):
+    frequency = np.logspace(0, 3.5, 4000)
+    gms = gms or placement.gms()
+    gain = np.abs(_response_scaled(placement, frequency, gms, scale_c))
+    reference = gain[0]
+    below = np.nonzero(gain < reference / math.sqrt(2))[0]
+    if not len(below):
+        raise ValueError("no -3 dB point below 3 kHz")
+    k = below[0]
+    x = np.log([frequency[k - 1], frequency[k]])
+    y = np.log([gain[k - 1], gain[k]])
+    target = math.log(reference / math.sqrt(2))
+    return float(math.exp(x[0] + (target - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def _response_scaled(placement, frequency, gms, scale_c):
+    c1, c2 = placement.node_capacitances()
+    c1 = CAPACITOR * scale_c + (c1 - CAPACITOR)
+    c2 = CAPACITOR * scale_c + (c2 - CAPACITOR)
+    g1, g2, g3, g4 = gms
+    s = 2j * math.pi * np.asarray(frequency, float)
+    damping = g4 * c2 if placement.damping_node == 1 else g4 * c1
+    return g1 * g3 / (s * s * c1 * c2 + damping * s + g2 * g3)
+
+
+# ---- noise ----
+
+def ota_noise_density(gm, linear_range, frequency):
+    """Output current noise of one OTA, A2/Hz: four branch devices at the quiescent current.
+
+    Branch gate area is taken to grow with the current, so flicker scales with the current."""
+    quiescent = gm * linear_range / 2
+    white = excess_noise_factor() * 8 * CHARGE * quiescent
+    flicker = 2 * flicker_at_1hz() * (quiescent / BRANCH_CURRENT) / np.asarray(frequency, float)
+    return white + flicker
+
+
+def noise(placement, linear_range, low=0.5, high=250.0, points=4000):
+    """Input-referred and output-over-gain noise in Vrms, 0.5 to 250 Hz."""
+    frequency = np.logspace(math.log10(low), math.log10(high), points)
+    s = 2j * math.pi * frequency
+    gms = placement.gms()
+    c1, c2 = placement.node_capacitances()
+    g1, g2, g3, g4 = gms
+    denominator = placement.denominator(s, gms)
+    to_out_from_v1 = g3 / denominator
+    to_out_from_v2 = ((s * c1 + g4) if placement.damping_node == 1 else s * c1) / denominator
+    on_v1 = [0, 1] + ([3] if placement.damping_node == 1 else [])
+    on_v2 = [2] + ([3] if placement.damping_node == 2 else [])
+    density = sum(ota_noise_density(gms[k], linear_range, frequency) for k in on_v1) * np.abs(to_out_from_v1) ** 2
+    density = density + sum(ota_noise_density(gms[k], linear_range, frequency) for k in on_v2) * np.abs(to_out_from_v2) ** 2
+    gain = np.abs(g1 * g3 / denominator)
+    resistor = 4 * BOLTZMANN * (ROOM + KELVIN) * SOURCE_RESISTANCE
+    input_density = density / gain ** 2 + resistor
+    output_density = density + resistor * gain ** 2
+    passband = abs(placement.response([2.0])[0])
+    vn_in = math.sqrt(np.trapezoid(input_density, frequency))
+    vn_out = math.sqrt(np.trapezoid(output_density, frequency)) / passband
+    return vn_in, vn_out
+
+
+# ---- distortion ----
+
+def loop_harmonics(placement, linear_range, amplitude=0.1, fundamental=20.0, celsius=0.0, periods=8, samples=512):
+    """Harmonics of V2 in % of the fundamental, every OTA a tanh with V_L proportional to T."""
+    scaled = linear_range * (celsius + KELVIN) / (ROOM + KELVIN)
+    gms = placement.gms()
+    c1, c2 = placement.node_capacitances()
+    peak = [g * scaled for g in gms]
+
+    def ota(k, v):
+        return peak[k] * math.tanh(v / scaled)
+
+    def derivative(t, state):
+        v1, v2 = state
+        vin = amplitude * math.sin(2 * math.pi * fundamental * t)
+        damping = ota(3, -v1) if placement.damping_node == 1 else 0.0
+        into_v1 = ota(0, vin) + ota(1, -v2) + damping
+        into_v2 = ota(2, v1) + (ota(3, -v2) if placement.damping_node == 2 else 0.0)
+        return [into_v1 / c1, into_v2 / c2]
+
+    period = 1 / fundamental
+    times = np.linspace((periods - 1) * period, periods * period, samples, endpoint=False)
+    result = solve_ivp(derivative, (0, periods * period), [0.0, 0.0], t_eval=times, method="LSODA", rtol=1e-10, atol=1e-13)
+    if not result.success:
+        raise RuntimeError(result.message)
+    spectrum = np.abs(np.fft.rfft(result.y[1]))
+    return {order: 100 * spectrum[order] / spectrum[1] for order in range(2, 11)}
+
+
+def thd_budget(placement, linear_range, well_hd2=0.2, buffer_hd2=0.1, **kwargs):
+    """THD in % at 0 C: second-order shares add, orders add in quadrature."""
+    harmonics = loop_harmonics(placement, linear_range, **kwargs)
+    harmonics[2] = harmonics[2] + well_hd2 + buffer_hd2
+    return math.sqrt(sum(value ** 2 for value in harmonics.values())), harmonics
+
+
+# ---- offset ----
+
+def pelgrom(device, area):
+    return MATCH[device] / math.sqrt(area)
+
+
+@dataclass(frozen=True)
+class OtaAreas:
+    """Gate areas in um2, per side."""
+    pair: float = 1000.0
+    nmos_input: float = 500.0
+    nmos_output: float = 500.0
+    fold: float = 700.0
+    fold_device: str = "pfet_01v8"
+
+
+def ota_offset(linear_range, areas=OtaAreas()):
+    """Input-referred offset sigma of one OTA in V."""
+    pair = math.sqrt(2) * pelgrom("pfet_01v8_lvt", areas.pair) / PAIR_GMB_OVER_GM
+    nmos = MIRROR_GM_PER_AMP * math.hypot(pelgrom("nfet_01v8", areas.nmos_input), pelgrom("nfet_01v8", areas.nmos_output))
+    fold = PAIR_GM_PER_AMP * math.sqrt(2) * pelgrom(areas.fold_device, areas.fold)
+    # a mirror error moves the quiescent output current, which the OTA refers back through V_L/2
+    referred = linear_range / 2
+    return math.sqrt(pair ** 2 + 2 * (nmos * referred) ** 2 + (fold * referred) ** 2)
+
+
+def output_offset(placement, ota_sigma, follower_sigma):
+    g1, g2, g3, g4 = placement.units
+    damping_weight = g4 / g2 if placement.damping_node == 1 else 0.0
+    return math.sqrt((g1 / g2) ** 2 * ota_sigma ** 2 + ota_sigma ** 2
+                     + damping_weight ** 2 * 2 * ota_sigma ** 2 + follower_sigma ** 2)
+
+
+def sigma_bound(limit, samples=30, confidence=0.95):
+    """Largest true sigma whose sample estimate stays under the limit at the confidence."""
+    return limit / math.sqrt(stats.chi2.ppf(confidence, samples - 1) / (samples - 1))
+
+
+# ---- corner frequency spread ----
+
+CORNER_FACTORS = {
+    # capacitance factor, and Gm low and high factors (mirror beta, junctions, process, supply)
+    "tt": (1.0, 0.99 * 0.98, 1.01 * 1.02),
+    "ss_cold": (MIM_HIGH, 0.96 * 0.99 * 0.98, 1.09 * 1.01 * 1.02),
+    "ff_hot": (MIM_LOW, 0.76 * 0.99 * 0.98, 1.00 * 1.01 * 1.02),
+}
+
+
+def f3db_spread(placement, f0):
+    spread = {}
+    for corner, (cap, low, high) in CORNER_FACTORS.items():
+        gms = placement.gms(f0)
+        spread[corner] = tuple(f3db(placement, [g * factor for g in gms], cap) for factor in (low, high))
+    return spread
+
+
+# ---- power ----
+
+def power(placement, linear_range, attenuation=8, vdd=0.9, buffer_current=32e-9, bias_current=20e-9, reference=1e-9):
+    """Supply power in W: tails, output branches, bias and buffer."""
+    gms = placement.gms()
+    peak = [g * linear_range for g in gms]
+    tails = sum(attenuation * p for p in peak)
+    branches = sum(2 * p for p in peak)
+    return vdd * (tails + branches + buffer_current + bias_current + reference)
+
+
+PLACEMENTS = {
+    "1:1:2:2, damping on V2": Placement((1, 1, 2, 2), 2),
+    "8:8:1:4, damping on V1": Placement((8, 8, 1, 4), 1),
+    "18:18:1:6, damping on V1": Placement((18, 18, 1, 6), 1),
+    "32:32:1:8, damping on V1": Placement((32, 32, 1, 8), 1),
+}
+CHOSEN = "18:18:1:6, damping on V1"
+LINEAR_RANGE = 0.35
+
+
+def report(linear_range=LINEAR_RANGE):
+    print(f"kit excess noise factor {excess_noise_factor():.2f}, bulk gmb/gm {PAIR_GMB_OVER_GM:.3f}")
+    print(f"linear range V_L = {linear_range * 1e3:.0f} mV at 27 C (peak output current over Gm)")
+    print()
+    print(f"{'placement':28s} {'unit nS':>8s} {'Q':>6s} {'THD 0C %':>9s} {'HD2 %':>6s} {'HD3 %':>6s} {'in uV':>7s} {'out uV':>7s} {'P nW':>6s}")
+    for name, placement in PLACEMENTS.items():
+        total, harmonics = thd_budget(placement, linear_range)
+        vn_in, vn_out = noise(placement, linear_range)
+        print(f"{name:28s} {placement.unit_gm() * 1e9:8.3f} {placement.quality():6.3f} {total:9.3f} "
+              f"{harmonics[2]:6.3f} {harmonics[3]:6.3f} {vn_in * 1e6:7.1f} {vn_out * 1e6:7.1f} {power(placement, linear_range) * 1e9:6.1f}")
+    print()
+    chosen = PLACEMENTS[CHOSEN]
+    print(f"chosen: {CHOSEN}")
+    for attempt in (0.30, 0.35, 0.40):
+        total, harmonics = thd_budget(chosen, attempt)
+        vn_in, _ = noise(chosen, attempt)
+        print(f"  V_L {attempt * 1e3:.0f} mV: THD {total:.3f} % at 0 C, input noise {vn_in * 1e6:.1f} uVrms")
+    sigma = ota_offset(linear_range)
+    bound = sigma_bound(6e-3)
+    out = output_offset(chosen, sigma, 1.5e-3)
+    print(f"  OTA offset sigma {sigma * 1e3:.2f} mV, output sigma {out * 1e3:.2f} mV against {bound * 1e3:.2f} mV")
+    f0 = TARGET_HZ
+    for corner, (low, high) in f3db_spread(chosen, f0).items():
+        print(f"  f3db {corner:8s} {low:6.1f} to {high:6.1f} Hz")
+    print(f"  power {power(chosen, linear_range) * 1e9:.0f} nW against 400 nW")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the lpf error budget")
+    parser.add_argument("--linear-range", type=float, default=LINEAR_RANGE)
+    arguments = parser.parse_args(argv)
+    report(arguments.linear_range)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,402 @@
+# Forward-body-bias junction current
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from analysis.spiceio import MeasurementError
+
+CELL = "ota"
+PORTS = ("vdd", "vss", "inp", "inn", "out", "ib")
+BIAS_AMPS = 0.25e-9
+BIAS_KELVIN = 300.15
+LEVEL_VOLTS = 0.5
+GEOMETRY = ("w", "l", "nf", "as", "ad", "ps", "pd", "m", "mult")
+JUNCTIONS = ("as", "ad", "ps", "pd")
+KIT_MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+")
+GROUNDS = {"0", "gnd"}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
+FUNCTIONS = {"sqrt": math.sqrt, "abs": abs, "min": min, "max": max, "int": int, "floor": math.floor,
+             "ceil": math.ceil, "exp": math.exp, "log": math.log, "pow": pow}
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    defaults: dict
+    lines: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    geometry: dict
+
+
+# Netlist text
+
+def logical_lines(text):
+    """Lines with comments taken out and continuations joined, in lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = re.sub(r"(\s\$|;).*", "", raw).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise MeasurementError("the netlist begins with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def split_words(line):
+    """Words of a line, keeping braced and quoted expressions whole and name=value together."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    return re.findall(r"(?:[^\s{}'\"]|\{[^}]*\}|'[^']*'|\"[^\"]*\")+", line)
+
+
+def split_card(words):
+    """(positional words, {name: expression}) of an instance or subcircuit card."""
+    positional, named = [], {}
+    for word in words:
+        if word == "params:":
+            continue
+        name, equals, value = word.partition("=")
+        if equals:
+            named[name] = value
+        elif named:
+            raise MeasurementError(f"a node follows the parameters in: {' '.join(words)[:120]}")
+        else:
+            positional.append(word)
+    return positional, named
+
+
+def parse_netlist(text):
+    """Subcircuits by name, and the global parameters, of a SPICE netlist."""
+    subcircuits, parameters, stack, control = {}, {}, [], False
+    for line in logical_lines(text):
+        first = line.split()[0]
+        if first == ".control":
+            control = True
+        elif first == ".endc":
+            control = False
+        if control or first == ".endc":
+            continue
+        if first == ".subckt":
+            positional, named = split_card(split_words(line)[1:])
+            if not positional:
+                raise MeasurementError(f"a .subckt card without a name: {line[:80]}")
+            stack.append(Subcircuit(positional[0], positional[1:], named))
+        elif first == ".ends":
+            if not stack:
+                raise MeasurementError("an .ends without its .subckt")
+            done = stack.pop()
+            subcircuits[done.name] = done
+        elif stack:
+            stack[-1].lines.append(line)
+        elif first == ".param":
+            parameters.update(split_card(split_words(line)[1:])[1])
+    if stack:
+        raise MeasurementError(f"the subcircuit {stack[-1].name} has no .ends")
+    return subcircuits, parameters
+
+
+def read_netlist(path, parents=()):
+    """The text of a netlist with its .include files written in, less those of the PDK."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    kit = os.environ.get("PDK_ROOT")
+    text = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if not match:
+            text.append(line)
+            continue
+        other = Path(os.path.expandvars(match[1]))
+        other = other if other.is_absolute() else path.parent / other
+        if kit and str(other.resolve()).startswith(str(Path(kit).resolve())):
+            continue
+        if other.resolve() in parents:
+            raise MeasurementError(f"{other} includes itself")
+        text.append(read_netlist(other, parents + (path.resolve(),)))
+    return "\n".join(text)
+
+
+def evaluate(expression, scope):
+    """The value of a SPICE number or expression, with names from scope."""
+    text = expression.strip().strip("{}'\"").strip()
+
+    def number(match):
+        value = float(match[1] + (match[2] or ""))
+        return repr(value * SUFFIXES.get((match[3] or "").lower(), 1.0))
+
+    try:
+        value = eval(NUMBER.sub(number, text), {"__builtins__": {}}, FUNCTIONS | scope)
+        return float(value)
+    except Exception as error:
+        raise MeasurementError(f"cannot evaluate the parameter {expression!r}: {error}") from None
+
+
+def resolve(expressions, scope):
+    """Evaluate parameters in order, so a later one may use an earlier one."""
+    values = dict(scope)
+    for name, expression in expressions.items():
+        values[name] = evaluate(expression, values)
+    return values
+
+
+# Flattening
+
+def flatten(subcircuits, parameters, top=CELL):
+    """The kit MOS devices of the subcircuit top, its nested subcircuits opened.
+
+    Nodes are named as ngspice names them below the instance of top: an
+    internal net n of a nested instance x2 is x2.n, and a port of top keeps
+    its name.
+    """
+    if top not in subcircuits:
+        raise MeasurementError(f"the netlist has no subcircuit {top}")
+    scope = resolve(parameters, {})
+    cell = subcircuits[top]
+    devices = []
+    _expand(subcircuits, cell, {port: port for port in cell.ports}, "", resolve(cell.defaults, scope), devices, [top])
+    return devices
+
+
+def _expand(subcircuits, cell, nodes, prefix, scope, devices, path):
+    def node(name):
+        if name in GROUNDS:
+            return name
+        return nodes.get(name, prefix + name)
+
+    # Take the cell's own parameters first
+    for line in cell.lines:
+        if line.startswith(".param"):
+            scope = resolve(split_card(split_words(line)[1:])[1], scope)
+
+    for line in cell.lines:
+        if not line.startswith("x"):
+            continue
+        positional, named = split_card(split_words(line))
+        instance, connections, model = positional[0], positional[1:-1], positional[-1]
+        kit = KIT_MOS.fullmatch(model)
+        if kit:
+            if len(connections) != 4:
+                raise MeasurementError(f"{prefix}{instance}: {len(connections)} nodes on a MOS, 4 expected")
+            geometry = instance_geometry(named, scope, prefix + instance)
+            devices.append(Device(prefix + instance, model, *map(node, connections), geometry))
+        elif model in subcircuits:
+            child = subcircuits[model]
+            if model in path:
+                raise MeasurementError(f"the subcircuit {model} calls itself")
+            if len(connections) != len(child.ports):
+                raise MeasurementError(f"{prefix}{instance}: {len(connections)} nodes for the {len(child.ports)} ports of {model}")
+            inner = {port: node(net) for port, net in zip(child.ports, connections)}
+            values = resolve(child.defaults, scope)
+            values.update({name: evaluate(text, scope) for name, text in named.items()})
+            _expand(subcircuits, child, inner, f"{prefix}{instance}.", values, devices, path + [model])
+
+
+def instance_geometry(named, scope, instance):
+    """The sizes of a kit MOS, whose expressions may use its own w and nf as the kit's netlists do."""
+    local, geometry = dict(scope), {}
+    for attempt in range(2):
+        for name in GEOMETRY:
+            if name in named and name not in geometry:
+                try:
+                    geometry[name] = local[name] = evaluate(named[name], local)
+                except MeasurementError:
+                    if attempt:
+                        raise MeasurementError(f"{instance}: cannot evaluate {name}={named[name]}") from None
+    return geometry
+
+
+def forward_biased(devices, ground="vss"):
+    """The NMOS whose body is their own gate node and not ground."""
+    return [device for device in devices
+            if KIT_MOS.fullmatch(device.model)[1] == "n" and device.body == device.gate
+            and device.body != ground and device.body not in GROUNDS]
+
+
+def check_junctions(devices):
+    if not devices:
+        raise MeasurementError(f"no forward-body-biased NMOS (body on its own gate, not vss) in the {CELL} subcircuit")
+    for device in devices:
+        missing = [name for name in JUNCTIONS if not device.geometry.get(name)]
+        if missing:
+            raise MeasurementError(f"{device.name}: {', '.join(missing)} missing or zero, so its junction current would read zero")
+        for name in ("w", "l"):
+            if not device.geometry.get(name):
+                raise MeasurementError(f"{device.name}: {name} missing or zero")
+
+
+# Simulation
+
+def probe(net):
+    return f"v({net})" if net in PORTS else f"v(x1.{net})"
+
+
+def operating_point_deck(header, netlist, ports, nets, vdd, celsius):
+    bias = BIAS_AMPS * (celsius + 273.15) / BIAS_KELVIN
+    lines = [
+        "fbb operating point of one ota",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"vdd vdd 0 {vdd!r}",
+        "vss vss 0 0",
+        f"vinp inp 0 {LEVEL_VOLTS}",
+        f"vinn inn 0 {LEVEL_VOLTS}",
+        f"vout out 0 {LEVEL_VOLTS}",
+        f"ibias ib vss {bias!r}",
+        f"x1 {' '.join(ports)} {CELL}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *print_lines([probe(net) for net in nets], "fbb_op.txt"),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def print_lines(vectors, file, group=16):
+    """print commands for vectors in groups, so no control line grows long."""
+    lines = []
+    for start in range(0, len(vectors), group):
+        lines.append(f"print {' '.join(vectors[start:start + group])} {'>' if start == 0 else '>>'} {file}")
+    return lines
+
+
+def replica_deck(header, netlist, devices, voltages):
+    lines = ["fbb replicas of the forward-biased nmos", f'.include "{header}"', f'.include "{netlist}"']
+    for index, device in enumerate(devices, start=1):
+        for terminal in ("drain", "gate", "source", "body"):
+            net = getattr(device, terminal)
+            lines.append(f"v{terminal[0]}{index} {terminal[0]}{index} 0 {voltages[net]!r}")
+        sizes = " ".join(f"{name}={value!r}" for name, value in device.geometry.items())
+        lines.append(f"xr{index} d{index} g{index} s{index} b{index} {device.model} {sizes}")
+    lines += [".control", "set num_threads=1", "op",
+              *print_lines([f"i(vb{index})" for index in range(1, len(devices) + 1)], "fbb_body.txt"),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                       r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
+                       r"unknown subckt|could not find", re.I | re.M)
+
+
+def run_ngspice(folder, stem, deck, wanted):
+    """Run a deck in folder and return {vector: value} from its printed file."""
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    result_file = folder / f"{stem}.txt"
+    result_file.unlink(missing_ok=True)
+    log = folder / f"{stem}.log"
+    with open(log, "w") as stream:
+        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL).returncode
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise MeasurementError(f"ngspice exited with {code} on {path.name}; see {log}")
+    fault = LOG_ERROR.search(text)
+    if fault:
+        line = text[fault.start():].splitlines()[0].strip()
+        raise MeasurementError(f"ngspice reported '{line[:160]}' on {path.name}; see {log}")
+    if "transient op" in text.lower():
+        print(f"fbb: note, the operating point of {path.name} converged only by the transient fallback", file=sys.stderr)
+    if not result_file.is_file():
+        raise MeasurementError(f"{path.name} wrote no {result_file.name}; see {log}")
+
+    values = {}
+    for line in result_file.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"{result_file.name}: not a number: {line.strip()[:80]}") from None
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise MeasurementError(f"{result_file.name} lacks {', '.join(missing[:5])}")
+    if not all(math.isfinite(values[name]) for name in wanted):
+        raise MeasurementError(f"{result_file.name} holds a NaN or infinite value")
+    return values
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def measure():
+    header = Path(environment_value("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment_value("SIGNOFF_NETLIST")).resolve()
+    folder = Path(environment_value("SIGNOFF_DIR")).resolve()
+    try:
+        vdd = float(environment_value("SIGNOFF_VDD"))
+        celsius = float(environment_value("SIGNOFF_TEMP"))
+    except ValueError as error:
+        raise MeasurementError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {error}") from None
+    for path in (header, netlist, folder):
+        if not path.exists():
+            raise MeasurementError(f"{path} does not exist")
+
+    # Find the forward-biased devices
+    subcircuits, parameters = parse_netlist(read_netlist(netlist))
+    if CELL not in subcircuits:
+        raise MeasurementError(f"{netlist} has no subcircuit {CELL}")
+    ports = subcircuits[CELL].ports
+    if sorted(ports) != sorted(PORTS):
+        raise MeasurementError(f"the {CELL} ports are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    devices = forward_biased(flatten(subcircuits, parameters))
+    check_junctions(devices)
+    print(f"fbb: {len(devices)} forward-biased NMOS in {CELL} at {celsius:g} C and {vdd:g} V", file=sys.stderr)
+
+    # Probe their terminals in the cell
+    nets = list(dict.fromkeys(net for device in devices for net in (device.drain, device.gate, device.source, device.body)))
+    probes = [probe(net) for net in nets]
+    found = run_ngspice(folder, "fbb_op", operating_point_deck(header, netlist, ports, nets, vdd, celsius), probes)
+    voltages = {net: found[name] for net, name in zip(nets, probes)}
+
+    # Drive the replicas
+    wanted = [f"i(vb{index})" for index in range(1, len(devices) + 1)]
+    currents = run_ngspice(folder, "fbb_body", replica_deck(header, netlist, devices, voltages), wanted)
+    total = 0.0
+    for device, name in zip(devices, wanted):
+        amps = abs(currents[name])
+        total += amps
+        print(f"fbb: {device.name} body {voltages[device.body]:.4f} V, source {voltages[device.source]:.4f} V, "
+              f"drain {voltages[device.drain]:.4f} V, {1e12 * amps:.4g} pA", file=sys.stderr)
+    return {"body_pa": 1e12 * total}
+
+
+def main():
+    try:
+        figures = measure()
+    except MeasurementError as error:
+        print(f"fbb failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+# Post-processing of bench runs
+
+import argparse
+import math
+import sys
+
+from analysis import noise, response, selectivity, settle, thd
+from analysis.spiceio import MeasurementError, read_wrdata, run_folder
+
+
+def measure_response(folder, arguments):
+    table = read_wrdata(folder / arguments.file, 3, "frequency")
+    return response.measure_table(table)
+
+
+def measure_thd(folder, arguments):
+    table = read_wrdata(folder / arguments.file, 2, "time")
+    return {"thd_pct": thd.thd(table.scale, table.column(1), arguments.fundamental, arguments.periods)}
+
+
+def measure_noise(folder, arguments):
+    table = read_wrdata(folder / arguments.file, 3, "frequency")
+    return noise.measure_table(table)
+
+
+def measure_settle(folder, arguments):
+    final = settle.read_final(folder / arguments.final)
+    table = read_wrdata(folder / arguments.file, 2, "time")
+    return {"settle_ms": 1e3 * settle.settle_time(table.scale, table.column(1), final, arguments.band)}
+
+
+def measure_selectivity(folder, arguments):
+    table = read_wrdata(folder / arguments.file, 3, "time")
+    figure = selectivity.selectivity_db(table.scale, table.column(1), table.column(2), arguments.low, arguments.high)
+    return {"selectivity_db": figure}
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m analysis.post",
+                                  description="Measure a bench's ngspice output in $SIGNOFF_DIR and print name = number lines.")
+    kinds = top.add_subparsers(dest="kind", required=True)
+
+    kind = kinds.add_parser("response", help="gain at 2 Hz, -3 dB frequency and peaking of an AC sweep")
+    kind.add_argument("file")
+    kind.set_defaults(measure=measure_response)
+
+    kind = kinds.add_parser("thd", help="THD of the last whole periods of a transient")
+    kind.add_argument("file")
+    kind.add_argument("--fundamental", type=float, required=True, help="tone frequency in Hz")
+    kind.add_argument("--periods", type=int, default=4)
+    kind.set_defaults(measure=measure_thd)
+
+    kind = kinds.add_parser("noise", help="noise integrated from 0.5 to 250 Hz")
+    kind.add_argument("file")
+    kind.set_defaults(measure=measure_noise)
+
+    kind = kinds.add_parser("settle", help="last exit from the band around the final level")
+    kind.add_argument("file")
+    kind.add_argument("--final", default="final.txt", help="file holding vfinal = NUMBER")
+    kind.add_argument("--band", type=float, default=0.002, help="half-width of the band in volts")
+    kind.set_defaults(measure=measure_settle)
+
+    kind = kinds.add_parser("selectivity", help="low-tone gain less high-tone gain of a two-tone transient")
+    kind.add_argument("file")
+    kind.add_argument("--low", type=float, default=20.0)
+    kind.add_argument("--high", type=float, default=1000.0)
+    kind.set_defaults(measure=measure_selectivity)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        folder = run_folder()
+        print(f"post {arguments.kind}: reading {folder / arguments.file}", file=sys.stderr)
+        figures = arguments.measure(folder, arguments)
+    except MeasurementError as error:
+        print(f"post {arguments.kind} failed: {error}", file=sys.stderr)
+        return 1
+
+    # Print only finite figures, all or none
+    if not all(math.isfinite(value) for value in figures.values()):
+        print(f"post {arguments.kind} failed: a figure is not a finite number", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

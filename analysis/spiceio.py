@@ -1,0 +1,96 @@
+# ngspice wrdata files
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A measurement that cannot give a trustworthy figure."""
+
+
+class Table:
+    def __init__(self, path, names, data):
+        self.path = Path(path)
+        self.names = names
+        self.data = data
+
+    @property
+    def scale(self):
+        return self.data[:, 0]
+
+    def column(self, index):
+        return self.data[:, index]
+
+    def complex_column(self, index):
+        """The vector whose real part is column index and imaginary part the next one."""
+        if index + 1 >= len(self.names) or self.names[index] != self.names[index + 1]:
+            raise MeasurementError(f"{self.path.name}: column {index} is not a complex vector "
+                                   f"(wrdata writes its name twice, found {self.names})")
+        return self.data[:, index] + 1j * self.data[:, index + 1]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    if not Path(folder).is_dir():
+        raise MeasurementError(f"the run folder {folder} does not exist")
+    return Path(folder)
+
+
+def read_wrdata(path, columns, scale=None):
+    """Read a file written with wr_singlescale and wr_vecnames.
+
+    columns is the exact number of columns, scale the expected name of the
+    first one (time or frequency). The scale must never decrease; exact
+    repeats, which ngspice writes at some breakpoints, are dropped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path.name}: the file is empty")
+
+    # Check the header
+    names = lines[0].split()
+    if len(names) != columns:
+        raise MeasurementError(f"{path.name}: the header has {len(names)} columns, {columns} expected: {names}")
+    if scale is not None and names[0].lower() != scale:
+        raise MeasurementError(f"{path.name}: the first column is {names[0]}, not {scale}")
+    if len(lines) < 3:
+        raise MeasurementError(f"{path.name}: {len(lines) - 1} data rows, too few to measure")
+
+    # Parse the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != columns:
+            raise MeasurementError(f"{path.name}, line {number}: {len(words)} columns, {columns} expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path.name}, line {number}: not a number: {line.strip()[:80]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path.name}, line {number}: NaN or infinite value")
+        rows.append(values)
+    data = np.array(rows)
+
+    # Check the scale
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 3
+        raise MeasurementError(f"{path.name}, line {row}: the {names[0]} runs backwards")
+    data = data[np.concatenate(([True], steps > 0))]
+    return Table(path, names, data)
+
+
+def check_span(table, start, stop, unit):
+    """Raise unless the scale covers start to stop (a relative 1e-9 is allowed for rounding)."""
+    first, last = table.scale[0], table.scale[-1]
+    if first > start * (1 + 1e-9) or last < stop * (1 - 1e-9):
+        raise MeasurementError(f"{table.path.name}: the {table.names[0]} runs from {first:g} to {last:g} {unit}, "
+                               f"and must cover {start:g} to {stop:g} {unit}")

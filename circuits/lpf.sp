@@ -1,0 +1,32 @@
+* lpf second-order Gm-C low-pass
+.subckt lpf vdd vss vin vcm iref vout
+
+* input and loop transconductors
+xg1 vdd vss vin vcm v1 ib1 ota
+xg2 vdd vss vcm v2 v1 ib2 ota
+
+* second integrator drive
+xg3 vdd vss v1 vcm v2 ib3 ota
+
+* Damping sits on V1 rather than V2. Its noise then refers to the input flat,
+* which keeps the 0.5 to 250 Hz input noise under the limit.
+xg4 vdd vss vcm v1 v1 ib4 ota
+
+* integrators, 10 pF each (2 fF/um2, 0.15 um edge growth in the kit model)
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+
+* wire estimate for the two long integrator nets
+cw1 v1 vss 20f
+cw2 v2 vss 20f
+cwout vout vss 10f
+
+* bias units 18:18:1:6, buffer current and precharge timer
+xbias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre bias
+
+* hold the integrators at vcm while the bias starts
+xpre vdd vss vcm v1 v2 ipre precharge
+
+* ADC driver
+xbuf vdd vss v2 vout ibuf buffer
+.ends lpf

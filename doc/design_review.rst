@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of the filter was reviewed before any circuit existed, and again from the requirements and the plan alone. Each case below was worked through by hand or with the error budget, and the plan was changed where it failed. No limit was eased. The last column names the testbench, test or run of this project that covers the case.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The noise row is the input-referred density integrated from 0.5 to 250 Hz, not the output noise over the gain. The two differ by about 2 in rms for the 1:1:2:2 loop, so the earlier estimate of 145 µVrms was really about 280 µVrms.
+     - high
+     - The row is computed as written from ngspice's input noise. The output figure is printed beside it. The error budget redoes both with the kit's noise.
+     - ``noise`` bench, ``tests/test_budget.py``
+   * - R2
+     - A shared p-well for both NMOS mirrors ties two gates that sit about 28 mV apart at full signal.
+     - high
+     - Each mirror has its own isolated p-well in deep n-well, tied to its own gate.
+     - ``ota_dc`` bench (LVS of the drawn OTA once it exists)
+   * - R3
+     - A standard ``pfet_01v8`` pair puts its source above the tail's headroom at ss_cold and far above the input well at 70 °C. With an lvt pair the pair's saturation binds at ff_hot and sf at 0 °C.
+     - high
+     - ``pfet_01v8_lvt`` pair and bias diodes, and the margin is taken from the NMOS side.
+     - ``filter_ac`` and ``function`` at ff_hot (the sf and fs crossing runs are still open)
+   * - R4
+     - THD was budgeted at 27 °C, but V_L follows Ut and is 9 % smaller at 0 °C.
+     - high
+     - Every THD share is stated at 0 °C.
+     - ``thd`` at ss_cold, ``tests/test_budget.py``
+   * - R5
+     - With the bodies on vss the OTA equals ``ota_spm`` and the advantage reads exactly 0 dB, which met a bound of 0.
+     - high
+     - The row asks for at least 0.1 dB.
+     - ``[[fault]]`` on ``isccm_gain``
+   * - R6
+     - Kind models runs no DRC, LVS or extraction, so a layout fault would have nothing to fail.
+     - high
+     - The drawn OTA gets a configuration of kind analog.
+     - not built yet (listed in ``signoff/pending``)
+   * - R7
+     - The default gmin of 1 pS per junction floors the output conductance, and at 70 °C the forward-biased junctions take 10 to 20 % of the output branch.
+     - medium
+     - gmin is 1e-15 for every bench, and the n+ diffusions in the forward-biased wells are short and shared.
+     - ``[spice]`` of ``signoff/lpf.toml``, ``ota_dc`` and ``fbb`` at ff_hot
+   * - R8
+     - A 30-sample sigma scatters by about 13 %, so a true 5.34 mV reads above 6 mV in 16 % of seed sets.
+     - medium
+     - The true sigma is budgeted at 4.95 mV or less.
+     - ``offset``, ``test_thirty_sample_bound``
+   * - R9
+     - A single replica device under-reads the input bulk current and reads zero when junction areas are left out.
+     - medium
+     - ``input_bulk_pct`` is the current into the inp port, and the ``fbb`` replicas use the netlist's own geometry and fail on zeros.
+     - ``junction``, ``fbb``, the zero-area test in ``tests/``
+   * - R10
+     - The input junction's THD share was ten times too small at 70 °C, and the gate-to-bulk capacitance of the wells was not budgeted.
+     - medium
+     - A 0.2 % HD2 share covers well capacitance and junction current.
+     - ``thd`` at ff_hot, ``junction``
+   * - R11
+     - The -3 dB budget put ±12 % on process and left out the mirror's β(T) and the junctions, which pull Gm down by up to about 24 % at 70 °C.
+     - medium
+     - The budget carries β(T) and the junction loss per corner and centres the design.
+     - ``filter_ac`` at every corner, ``test_chosen_spread_fits_window``
+   * - R12
+     - About 1,450 unit FETs and their resistances make 8,000 unknowns and a 15 to 30 minute THD run.
+     - medium
+     - Parallel arrays are one ``nf`` device, one tone per deck, 50 ms settling from the operating point, 50 µs largest step.
+     - CI wall times
+   * - R13
+     - The power allocation added to 401 nW.
+     - low
+     - The margin is 99 nW.
+     - ``power``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With the damping transconductor across C2, no ratio brings the input noise near 150 µVrms. Across C1 its noise refers to the input as a flat density and the loop stays exactly Butterworth with unity gain.
+     - high
+     - G4 sits on V1. With the kit's own noise (1.63 times 2qI per branch device) the 8:8:1:4 ratio still gives about 179 µVrms, so the error budget picks 18:18:1:6, which gives about 145 µVrms at the same distortion.
+     - ``noise`` bench, ``test_damping_on_v1_lowers_input_noise``
+   * - S2
+     - The start-up bench began with the reference current already flowing and measured settling against its own last sample, so an output stuck at 0 V would pass.
+     - high
+     - The reference current, vcm and the input rise with the supply, every node starts discharged, and settling is measured against the operating point at full supply.
+     - ``startup`` bench, settling tests in ``tests/``
+   * - S3
+     - No block gave the current gain between the 1 nA attenuator and the OTA tails, and the type of ``ibuf`` was never stated.
+     - high
+     - One bias unit is a sunk current of 1/6 nA at 27 °C. The OTA's PMOS input mirror sets its tail gain, and ``bias`` sources ``ibuf`` from its own PMOS mirror.
+     - ``buffer`` bench (bias currents printed), ``ota_dc``

@@ -1,0 +1,115 @@
+# Error budget arithmetic
+
+import math
+
+import numpy as np
+import pytest
+
+from analysis import budget
+
+
+CHOSEN = budget.PLACEMENTS[budget.CHOSEN]
+
+
+def test_chosen_placement_is_butterworth_at_100_hz():
+    print("checking Q and the -3 dB point of the chosen placement")
+    assert CHOSEN.quality() == pytest.approx(1 / math.sqrt(2), rel=0.04)
+    assert budget.f3db(CHOSEN) == pytest.approx(100.0, rel=0.03)
+
+
+def test_unit_gm_matches_hand_value():
+    print("checking the unit transconductance against a hand calculation")
+    c1, c2 = CHOSEN.node_capacitances()
+    expected = 2 * math.pi * 100 * math.sqrt(c1 * c2 / 18)
+    assert CHOSEN.unit_gm() == pytest.approx(expected, rel=1e-9)
+    assert 1.5e-9 < CHOSEN.unit_gm() < 1.8e-9
+
+
+def test_dc_gain_is_unity():
+    print("checking the passband gain at 0.01 Hz")
+    assert abs(CHOSEN.response([0.01])[0]) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_damping_on_v1_lowers_input_noise():
+    print("comparing the plan's placement with damping on V1")
+    plan, _ = budget.noise(budget.PLACEMENTS["1:1:2:2, damping on V2"], 0.35)
+    moved, _ = budget.noise(budget.PLACEMENTS["8:8:1:4, damping on V1"], 0.35)
+    assert moved < 0.6 * plan
+
+
+def test_noise_scales_with_square_root_of_linear_range():
+    print("checking that input noise follows sqrt(V_L) when white noise dominates")
+    low, _ = budget.noise(CHOSEN, 0.2)
+    high, _ = budget.noise(CHOSEN, 0.8)
+    assert high / low == pytest.approx(2.0, rel=0.05)
+
+
+def test_white_noise_integral_matches_hand_value():
+    print("integrating a flat density against the closed form")
+    frequency = np.logspace(math.log10(0.5), math.log10(250), 4000)
+    assert np.trapezoid(np.full_like(frequency, 1e-12), frequency) == pytest.approx(1e-12 * 249.5, rel=1e-6)
+
+
+def test_tanh_loop_third_harmonic_falls_with_square_of_range():
+    print("checking that HD3 falls four times when V_L doubles")
+    narrow = budget.loop_harmonics(CHOSEN, 0.4, celsius=27.0)[3]
+    wide = budget.loop_harmonics(CHOSEN, 0.8, celsius=27.0)[3]
+    assert narrow / wide == pytest.approx(4.0, rel=0.1)
+
+
+def test_symmetric_otas_make_no_second_harmonic():
+    print("checking that tanh OTAs alone give no HD2")
+    harmonics = budget.loop_harmonics(CHOSEN, 0.35)
+    assert harmonics[2] < 0.01 * harmonics[3]
+
+
+def test_cold_raises_distortion():
+    print("checking that 0 C distorts more than 27 C")
+    cold = budget.loop_harmonics(CHOSEN, 0.35, celsius=0.0)[3]
+    room = budget.loop_harmonics(CHOSEN, 0.35, celsius=27.0)[3]
+    assert cold / room == pytest.approx((300.15 / 273.15) ** 2, rel=0.05)
+
+
+def test_orders_add_in_quadrature():
+    print("checking that second-order shares add and orders add in quadrature")
+    total, harmonics = budget.thd_budget(CHOSEN, 0.35, well_hd2=0.3, buffer_hd2=0.1)
+    assert harmonics[2] == pytest.approx(0.4, abs=0.01)
+    assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in harmonics.values())))
+    assert total < harmonics[2] + harmonics[3]
+
+
+def test_thirty_sample_bound():
+    print("checking the 95 % bound on a 30-sample sigma")
+    assert budget.sigma_bound(6e-3) == pytest.approx(4.95e-3, abs=0.02e-3)
+
+
+def test_output_offset_weights():
+    print("checking the output offset weights of G1 to G4")
+    placement = budget.Placement((8, 8, 1, 4), 1)
+    assert budget.output_offset(placement, 1.0, 0.0) == pytest.approx(math.sqrt(2.5))
+    plan = budget.Placement((1, 1, 2, 2), 2)
+    assert budget.output_offset(plan, 1.0, 0.0) == pytest.approx(math.sqrt(2))
+
+
+def test_pelgrom_halves_with_four_times_area():
+    print("checking the area law of mismatch")
+    assert budget.pelgrom("nfet_01v8", 400) == pytest.approx(budget.pelgrom("nfet_01v8", 100) / 2)
+
+
+def test_cap_corners_move_f3db_inversely():
+    print("checking that high MIM capacitance lowers the corner")
+    nominal = budget.f3db(CHOSEN)
+    high = budget.f3db(CHOSEN, scale_c=budget.MIM_HIGH)
+    assert high < nominal
+    assert nominal / high == pytest.approx(budget.MIM_HIGH, rel=0.03)
+
+
+def test_chosen_spread_fits_window():
+    print("checking the -3 dB spread against 70 to 140 Hz")
+    for low, high in budget.f3db_spread(CHOSEN, budget.TARGET_HZ).values():
+        assert 70 < low < high < 140
+
+
+def test_power_under_limit():
+    print("checking the power estimate")
+    assert budget.power(CHOSEN, budget.LINEAR_RANGE) < 0.4e-6

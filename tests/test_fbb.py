@@ -1,0 +1,244 @@
+# Forward-body-bias junction bench
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from analysis.fbb import (check_junctions, evaluate, flatten, forward_biased, logical_lines, parse_netlist,
+                          print_lines, probe, read_netlist, split_words)
+from analysis.spiceio import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+HIERARCHICAL = """
+* two levels
+.param unit=0.5
+.subckt pair top gate bottom params: width=1
+xa top gate mid gate sky130_fd_pr__nfet_01v8 w={width} l=2 nf=1 as={0.29*width} ad=0.29
++ ps = 2.58 pd=2.58  $ spaced equals and a trailing comment
+xb mid gate bottom gate sky130_fd_pr__nfet_01v8 w={width} l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends pair
+.subckt ota vdd vss inp inn out ib
+XIN ng ng vss pair width={2*unit}
+xout out ng vss pair width=2
+xplain out inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmos ng ib vdd ib sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+c1 ng vss 1p
+.ends ota
+"""
+
+FLAT = """
+.subckt ota vdd vss inp inn out ib
+X0 vss a_12_7# a_40_7# a_12_7# sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
+X1 a_40_7# a_12_7# out a_12_7# sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
+X2 vss inp out vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2
+.ends
+"""
+
+
+# Parsing
+
+def test_continuations_and_comments():
+    lines = logical_lines("* title\nX1 a b\n+ c d ; note\n\n.END\n")
+    assert lines == ["x1 a b c d", ".end"]
+
+
+def test_words_keep_expressions_whole():
+    assert split_words("x1 a b m w = {2 * k} l='1+1' as=0.2") == ["x1", "a", "b", "m", "w={2 * k}", "l='1+1'", "as=0.2"]
+
+
+@pytest.mark.parametrize("text, value", [("2", 2.0), ("2u", 2e-6), ("1meg", 1e6), ("3m", 3e-3), ("1.5e-3", 1.5e-3),
+                                         ("{2*k}", 8.0), ("'k/2'", 2.0), ("4um", 4e-6), ("{int((3+1)/2)*0.29}", 0.58)])
+def test_evaluate(text, value):
+    assert evaluate(text, {"k": 4.0}) == pytest.approx(value)
+
+
+def test_evaluate_unknown_name_raises():
+    with pytest.raises(MeasurementError, match="cannot evaluate"):
+        evaluate("{wn*2}", {})
+
+
+def test_hierarchical_netlist_is_flattened():
+    subcircuits, parameters = parse_netlist(HIERARCHICAL)
+    devices = {device.name: device for device in flatten(subcircuits, parameters)}
+    assert sorted(devices) == ["xin.xa", "xin.xb", "xout.xa", "xout.xb", "xplain", "xpmos"]
+    inner = devices["xin.xb"]
+    assert (inner.drain, inner.gate, inner.source, inner.body) == ("xin.mid", "ng", "vss", "ng")
+    assert devices["xout.xa"].drain == "out"
+    assert devices["xin.xa"].geometry["w"] == pytest.approx(1.0)
+    assert devices["xout.xa"].geometry["w"] == pytest.approx(2.0)
+    assert devices["xout.xa"].geometry["as"] == pytest.approx(0.58)
+    assert devices["xin.xa"].geometry["ps"] == pytest.approx(2.58)
+
+
+def test_forward_biased_selection():
+    subcircuits, parameters = parse_netlist(HIERARCHICAL)
+    chosen = forward_biased(flatten(subcircuits, parameters))
+    assert sorted(device.name for device in chosen) == ["xin.xa", "xin.xb", "xout.xa", "xout.xb"]
+
+
+def test_flat_extracted_netlist():
+    subcircuits, parameters = parse_netlist(FLAT)
+    chosen = forward_biased(flatten(subcircuits, parameters))
+    assert [device.name for device in chosen] == ["x0", "x1"]
+    assert [probe(net) for net in (chosen[0].gate, chosen[0].source, chosen[1].source)] == \
+        ["v(x1.a_12_7#)", "v(x1.a_40_7#)", "v(out)"]
+
+
+def test_local_parameters_and_includes(tmp_path):
+    (tmp_path / "pair.spice").write_text(HIERARCHICAL.split(".subckt ota")[0].replace("xa top", ".param half={width/2}\nxa top")
+                                         .replace("w={width} l=2 nf=1 as={0.29*width}", "w={half} l=2 nf=1 as={0.29*width}"))
+    (tmp_path / "ota.spice").write_text('.include "pair.spice"\n.subckt ota' + HIERARCHICAL.split(".subckt ota")[1])
+    subcircuits, parameters = parse_netlist(read_netlist(tmp_path / "ota.spice"))
+    devices = {device.name: device for device in flatten(subcircuits, parameters)}
+    assert devices["xout.xa"].geometry["w"] == pytest.approx(1.0)
+    assert devices["xout.xb"].geometry["w"] == pytest.approx(2.0)
+
+
+def test_missing_include_raises(tmp_path):
+    (tmp_path / "ota.spice").write_text('.include "absent.spice"\n')
+    with pytest.raises(MeasurementError, match="does not exist"):
+        read_netlist(tmp_path / "ota.spice")
+
+
+def test_print_groups():
+    lines = print_lines([f"v(n{index})" for index in range(35)], "out.txt")
+    assert len(lines) == 3
+    assert lines[0].endswith("> out.txt") and lines[1].endswith(">> out.txt")
+    assert sum(line.count("v(n") for line in lines) == 35
+
+
+def test_nested_probe_names():
+    assert probe("xin.mid") == "v(x1.xin.mid)"
+    assert probe("vss") == "v(vss)"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("as={0.29*width}", "as=0", "as missing or zero"),
+    ("as={0.29*width} ad=0.29", "as={0.29*width}", "ad missing or zero"),
+    ("+ ps = 2.58 pd=2.58", "+ ps = 2.58", "pd missing or zero"),
+    ("+ ps = 2.58", "+ ps = 0.0", "ps missing or zero"),
+])
+def test_missing_junction_geometry_raises(old, new, message):
+    subcircuits, parameters = parse_netlist(HIERARCHICAL.replace(old, new))
+    with pytest.raises(MeasurementError, match=message):
+        check_junctions(forward_biased(flatten(subcircuits, parameters)))
+
+
+def test_no_forward_biased_device_raises():
+    subcircuits, parameters = parse_netlist(FLAT.replace("a_12_7# sky130", "vss sky130"))
+    with pytest.raises(MeasurementError, match="no forward-body-biased"):
+        check_junctions(forward_biased(flatten(subcircuits, parameters)))
+
+
+def test_missing_cell_raises():
+    subcircuits, parameters = parse_netlist(HIERARCHICAL.replace("ota", "other"))
+    with pytest.raises(MeasurementError, match="no subcircuit ota"):
+        flatten(subcircuits, parameters)
+
+
+def test_unclosed_subcircuit_raises():
+    with pytest.raises(MeasurementError, match="no .ends"):
+        parse_netlist(HIERARCHICAL.replace(".ends ota", ""))
+
+
+# Command line with ngspice
+
+def bench_environment(folder, netlist, library=KIT_LIBRARY):
+    init = folder / "init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    header = folder / "header.spice"
+    header.write_text(f".lib {library} tt\n.option seed=1 gmin=1e-15\n.temp 70\n.param vdd=0.9\n")
+    run = folder / "run"
+    run.mkdir(exist_ok=True)
+    return dict(os.environ) | {"SPICE_USERINIT_DIR": str(init), "SIGNOFF_HEADER": str(header),
+                               "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(run),
+                               "SIGNOFF_VDD": "0.9", "SIGNOFF_TEMP": "70", "SIGNOFF_CORNER": "tt"}
+
+
+def run_fbb(environment):
+    done = subprocess.run([sys.executable, "-m", "analysis.fbb"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    print(done.stderr)
+    return done.returncode, done.stdout, done.stderr
+
+
+def body_current(folder, environment, cards):
+    """Body current of devices at fixed terminal voltages, from a deck written here by hand."""
+    lines = ["direct body current", f".include {environment['SIGNOFF_HEADER']}"]
+    for index, (drain, gate, source, body, sizes) in enumerate(cards):
+        lines += [f"vd{index} d{index} 0 {drain}", f"vg{index} g{index} 0 {gate}", f"vs{index} s{index} 0 {source}",
+                  f"vb{index} b{index} 0 {body}", f"x{index} d{index} g{index} s{index} b{index} sky130_fd_pr__nfet_01v8 {sizes}"]
+    lines += [".control", "op", "print " + " ".join(f"i(vb{index})" for index in range(len(cards))) + " > direct.txt", ".endc", ".end"]
+    (folder / "direct.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, env=environment, capture_output=True, check=True)
+    values = re.findall(r"=\s*(\S+)", (folder / "direct.txt").read_text())
+    assert len(values) == len(cards)
+    return sum(abs(float(value)) for value in values)
+
+
+def test_devices_on_ports_match_a_direct_run(tmp_path):
+    environment = bench_environment(tmp_path, CASES / "fbb_ports.sp")
+    code, stdout, stderr = run_fbb(environment)
+    assert code == 0, stderr
+    match = re.fullmatch(r"body_pa = (\S+)\n", stdout)
+    assert match, stdout
+    expected = body_current(tmp_path, environment, [
+        (0.5, 0.5, 0, 0.5, "w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58"),
+        (0.5, 0.5, 0, 0.5, "w=4 l=1 nf=2 as=0.58 ad=1.16 ps=4.58 pd=9.16"),
+    ])
+    assert float(match[1]) == pytest.approx(1e12 * expected, rel=1e-4)
+
+
+def test_twenty_copies_read_twenty_times(tmp_path):
+    card = "xone{} out inp vss inp sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58"
+    netlist = tmp_path / "copies.spice"
+    netlist.write_text(".subckt ota vdd vss inp inn out ib\n" + "\n".join(card.format(index) for index in range(20))
+                       + "\nrload vdd ib 1g\n.ends ota\n")
+    environment = bench_environment(tmp_path, netlist)
+    code, stdout, stderr = run_fbb(environment)
+    assert code == 0, stderr
+    expected = body_current(tmp_path, environment, [(0.5, 0.5, 0, 0.5, "w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58")])
+    assert float(re.fullmatch(r"body_pa = (\S+)\n", stdout)[1]) == pytest.approx(20e12 * expected, rel=1e-4)
+
+
+def test_hierarchical_mirror(tmp_path):
+    code, stdout, stderr = run_fbb(bench_environment(tmp_path, CASES / "fbb_mirror.sp"))
+    assert code == 0, stderr
+    assert "4 forward-biased NMOS" in stderr
+    assert "xout.xb body" in stderr
+    value = float(re.fullmatch(r"body_pa = (\S+)\n", stdout)[1])
+    assert 1 < value < 1e4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("fbb_zero_area.sp", "xin.xb: as missing or zero"),
+    ("fbb_no_forward.sp", "no forward-body-biased"),
+    ("absent.sp", "does not exist"),
+])
+def test_bad_netlists_fail(tmp_path, case, message):
+    code, stdout, stderr = run_fbb(bench_environment(tmp_path, CASES / case))
+    assert code != 0 and stdout == ""
+    assert message in stderr
+
+
+def test_failed_simulation_fails(tmp_path):
+    environment = bench_environment(tmp_path, CASES / "fbb_mirror.sp", library=tmp_path / "nokit.lib.spice")
+    code, stdout, stderr = run_fbb(environment)
+    assert code != 0 and stdout == ""
+    assert "ngspice" in stderr
+
+
+@pytest.mark.parametrize("variable", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
+def test_missing_variable_fails(tmp_path, variable):
+    environment = bench_environment(tmp_path, CASES / "fbb_mirror.sp")
+    del environment[variable]
+    code, stdout, stderr = run_fbb(environment)
+    assert code != 0 and stdout == ""
+    assert f"{variable} is not set" in stderr

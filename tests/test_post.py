@@ -1,0 +1,170 @@
+# Post command line
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = ROOT / "tests" / "fixtures"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def post(folder, *arguments, environment=None):
+    env = dict(os.environ) if environment is None else environment
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    done = subprocess.run([sys.executable, "-m", "analysis.post", *arguments], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout, done.stderr
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray line on stdout: {line!r}"
+        found[match[1]] = float(match[2])
+    return found
+
+
+def copy_fixtures(folder, *names, rename=None):
+    for name in names:
+        shutil.copy(FIXTURES / name, folder / (rename or {}).get(name, name))
+
+
+def truncate(path, keep):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:keep]))
+
+
+def test_response_figures(tmp_path):
+    copy_fixtures(tmp_path, "ac_butterworth.txt", rename={"ac_butterworth.txt": "ac.txt"})
+    code, stdout, _ = post(tmp_path, "response", "ac.txt")
+    assert code == 0
+    found = figures(stdout)
+    assert sorted(found) == ["f3db_hz", "gain_2hz_db", "peaking_db"]
+    assert found["f3db_hz"] == pytest.approx(100.0, rel=3e-3)
+
+
+def test_thd_figure(tmp_path):
+    copy_fixtures(tmp_path, "tran_thd.txt")
+    code, stdout, _ = post(tmp_path, "thd", "tran_thd.txt", "--fundamental", "20")
+    assert code == 0
+    assert figures(stdout)["thd_pct"] == pytest.approx(2.2361, rel=2e-3)
+
+
+def test_thd_periods_option(tmp_path):
+    copy_fixtures(tmp_path, "tran_thd.txt")
+    code, stdout, stderr = post(tmp_path, "thd", "tran_thd.txt", "--fundamental", "20", "--periods", "5")
+    assert code != 0 and stdout == ""
+    assert "shorter than 5 periods" in stderr
+
+
+def test_noise_figures(tmp_path):
+    copy_fixtures(tmp_path, "noise_rc.txt")
+    code, stdout, _ = post(tmp_path, "noise", "noise_rc.txt")
+    assert code == 0
+    assert sorted(figures(stdout)) == ["vn_in_uvrms", "vn_out_uvrms"]
+
+
+def test_settle_with_default_final_file(tmp_path):
+    copy_fixtures(tmp_path, "tran_settle.txt", "final_settle.txt", rename={"final_settle.txt": "final.txt"})
+    code, stdout, _ = post(tmp_path, "settle", "tran_settle.txt")
+    assert code == 0
+    assert figures(stdout)["settle_ms"] == pytest.approx(11.353, rel=1e-3)
+
+
+def test_selectivity_with_default_tones(tmp_path):
+    copy_fixtures(tmp_path, "tran_selectivity.txt")
+    code, stdout, _ = post(tmp_path, "selectivity", "tran_selectivity.txt")
+    assert code == 0
+    assert figures(stdout)["selectivity_db"] == pytest.approx(19.87, abs=0.05)
+
+
+def test_unset_run_folder_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    code, stdout, stderr = post(None, "response", "ac.txt", environment=environment)
+    assert code != 0 and stdout == ""
+    assert "SIGNOFF_DIR" in stderr
+
+
+@pytest.mark.parametrize("arguments", [
+    ["response", "ac.txt"],
+    ["thd", "tran.txt", "--fundamental", "20"],
+    ["noise", "noise.txt"],
+    ["settle", "tran.txt"],
+    ["selectivity", "tran.txt"],
+])
+def test_missing_file_fails(tmp_path, arguments):
+    code, stdout, stderr = post(tmp_path, *arguments)
+    assert code != 0 and stdout == ""
+    assert "no such file" in stderr
+
+
+def test_missing_final_file_fails(tmp_path):
+    copy_fixtures(tmp_path, "tran_settle.txt")
+    code, stdout, stderr = post(tmp_path, "settle", "tran_settle.txt")
+    assert code != 0 and stdout == ""
+    assert "final.txt" in stderr
+
+
+@pytest.mark.parametrize("fixture, arguments, keep, message", [
+    ("ac_butterworth.txt", ["response"], 200, "must cover"),
+    ("noise_rc.txt", ["noise"], 60, "must cover"),
+    ("tran_thd.txt", ["thd", "--fundamental", "20"], 2000, "shorter than 4 periods"),
+    ("tran_settle.txt", ["settle", "--final", "final_settle.txt"], 300, "outside"),
+    ("tran_selectivity.txt", ["selectivity"], 2000, "shorter than 1 periods"),
+])
+def test_cut_runs_fail(tmp_path, fixture, arguments, keep, message):
+    copy_fixtures(tmp_path, fixture, "final_settle.txt")
+    truncate(tmp_path / fixture, keep)
+    code, stdout, stderr = post(tmp_path, arguments[0], fixture, *arguments[1:])
+    assert code != 0 and stdout == ""
+    assert message in stderr
+
+
+@pytest.mark.parametrize("fixture, arguments", [
+    ("ac_butterworth.txt", ["response"]),
+    ("noise_rc.txt", ["noise"]),
+    ("tran_thd.txt", ["thd", "--fundamental", "20"]),
+    ("tran_settle.txt", ["settle", "--final", "final_settle.txt"]),
+    ("tran_selectivity.txt", ["selectivity"]),
+])
+def test_row_cut_mid_line_fails(tmp_path, fixture, arguments):
+    # A run killed while writing leaves a short last row
+    copy_fixtures(tmp_path, fixture, "final_settle.txt")
+    path = tmp_path / fixture
+    path.write_text(path.read_text().rstrip("\n")[:-20] + "\n")
+    code, stdout, stderr = post(tmp_path, arguments[0], fixture, *arguments[1:])
+    assert code != 0 and stdout == ""
+    assert "columns" in stderr or "not a number" in stderr
+
+
+@pytest.mark.parametrize("fixture, arguments", [
+    ("ac_butterworth.txt", ["response"]),
+    ("tran_thd.txt", ["thd", "--fundamental", "20"]),
+])
+def test_garbled_and_empty_files_fail(tmp_path, fixture, arguments):
+    copy_fixtures(tmp_path, fixture)
+    path = tmp_path / fixture
+    lines = path.read_text().splitlines(keepends=True)
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("".join(lines))
+    code, stdout, stderr = post(tmp_path, arguments[0], fixture, *arguments[1:])
+    assert code != 0 and stdout == "" and "not a number" in stderr
+
+    path.write_text("")
+    code, stdout, stderr = post(tmp_path, arguments[0], fixture, *arguments[1:])
+    assert code != 0 and stdout == "" and "empty" in stderr
+
+
+def test_wrong_vector_count_fails(tmp_path):
+    copy_fixtures(tmp_path, "tran_selectivity.txt")
+    code, stdout, stderr = post(tmp_path, "thd", "tran_selectivity.txt", "--fundamental", "20")
+    assert code != 0 and stdout == ""
+    assert "3 columns, 2 expected" in stderr
