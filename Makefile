@@ -6,10 +6,14 @@ CORNER ?= tt
 FILTER_BENCHES := filter_ac thd noise offset power startup function
 BLOCK_BENCHES := ota_dc junction fbb buffer
 
-.PHONY: all test check signoff tt blocks budget kit-numbers clean
+.PHONY: all circuits test check signoff tt blocks budget kit-numbers clean
 
 all:
-	@echo "nothing to compile yet"
+	$(PYTHON) circuits/make_ota_spm.py --check
+
+# regenerate the testbench reference OTA
+circuits:
+	$(PYTHON) circuits/make_ota_spm.py
 
 # unit tests of the measurement and budget code
 test:

@@ -12,7 +12,7 @@ from analysis.spiceio import MeasurementError
 
 CELL = "ota"
 PORTS = ("vdd", "vss", "inp", "inn", "out", "ib")
-BIAS_AMPS = 0.25e-9
+BIAS_AMPS = 0.188e-9
 BIAS_KELVIN = 300.15
 LEVEL_VOLTS = 0.5
 GEOMETRY = ("w", "l", "nf", "as", "ad", "ps", "pd", "m", "mult")

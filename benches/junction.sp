@@ -2,7 +2,7 @@
 
 * supply and one PTAT bias unit
 vdd vdd 0 {vdd}
-bib ib 0 i = 0.25n*(temper+273.15)/300.15
+bib ib 0 i = 0.188n*(temper+273.15)/300.15
 
 * inp 100 mV below vcm, its current sensed
 vinp inpsrc 0 0.4

@@ -5,10 +5,10 @@ vdd vdd 0 {vdd}
 vcm cm 0 0.5
 
 * One bias unit for every OTA here, as G3 has, scaled PTAT
-bib1 ib1 0 i = 0.25n*(temper+273.15)/300.15
-bib2 ib2 0 i = 0.25n*(temper+273.15)/300.15
-bload1 ibl1 0 i = 0.25n*(temper+273.15)/300.15
-bload2 ibl2 0 i = 0.25n*(temper+273.15)/300.15
+bib1 ib1 0 i = 0.188n*(temper+273.15)/300.15
+bib2 ib2 0 i = 0.188n*(temper+273.15)/300.15
+bload1 ibl1 0 i = 0.188n*(temper+273.15)/300.15
+bload2 ibl2 0 i = 0.188n*(temper+273.15)/300.15
 
 * ota under test, its inn servoed to hold out at vcm
 vinp1 inp1 0 0.5

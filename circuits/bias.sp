@@ -18,9 +18,9 @@ xib2b ib2m iref vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 
 xib3a ib3 iref ib3m vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers a unit
 xib3b ib3m iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers a unit
 
-* Sink the G4 bias, 6 units
-xib4a ib4 iref ib4m vss sky130_fd_pr__nfet_01v8 w=12 l=20 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ 2 fingers a unit
-xib4b ib4m iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=20 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 $ 2 fingers a unit
+* Sink the G4 bias, 7 units
+xib4a ib4 iref ib4m vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 2 fingers a unit
+xib4b ib4m iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 2 fingers a unit
 
 * Sink the precharge timer, half a unit
 xprea ipre iref prem vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, half a unit
