@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lpf.toml
+LIMITS := signoff/lpf.limits.toml signoff/lpf.toml
 CORNER ?= tt
 FILTER_BENCHES := filter_ac thd noise offset power startup function
 BLOCK_BENCHES := ota_dc junction fbb buffer
 
-.PHONY: all circuits test check signoff tt blocks budget kit-numbers clean
+.PHONY: all circuits test check signoff tt results blocks budget kit-numbers clean
 
 all:
 	$(PYTHON) circuits/make_ota_spm.py --check
@@ -25,12 +26,17 @@ check: test signoff
 signoff:
 	signoff run $(CONFIG)
 
-# filter testbenches at one corner, schematic
+# filter testbenches at one corner, schematic, then their table
 tt:
 	@for bench in $(FILTER_BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+	$(PYTHON) -m analysis.results --limits $(LIMITS) --values $(foreach bench,$(FILTER_BENCHES),build/signoff/lpf.sim.$(bench)/spec/values.csv)
+
+# table of the last whole sign-off run
+results:
+	$(PYTHON) -m analysis.results --limits $(LIMITS) --values build/signoff/lpf/spec/values.csv
 
 blocks:
 	@for bench in $(BLOCK_BENCHES); do \

@@ -36,7 +36,7 @@ MIM_HIGH = 1.0 + 0.23 / 2.0
 MIM_LOW = 1.0 - 0.22 / 2.0
 
 CAPACITOR = 10e-12
-WELL_CAPACITANCE = 0.65e-12           # one n-well input
+WELL_CAPACITANCE = 1.92e-12           # one OTA input, ngspice .ac of circuits/ota.sp at 100 Hz, tt
 SOURCE_RESISTANCE = 100e3
 TARGET_HZ = 100.0
 
@@ -61,11 +61,13 @@ class Placement:
     """Bias units of G1 to G4 and the integrator node that carries G4."""
     units: tuple
     damping_node: int
+    well_capacitance: float = WELL_CAPACITANCE
+    gate_capacitance: float = 0.05e-12
 
     def node_capacitances(self):
         # G3+ always loads V1, G2- and the buffer gate load V2, G4- loads its own node
-        extra1 = WELL_CAPACITANCE * (2 if self.damping_node == 1 else 1)
-        extra2 = WELL_CAPACITANCE * (1 if self.damping_node == 1 else 2) + 0.05e-12
+        extra1 = self.well_capacitance * (2 if self.damping_node == 1 else 1)
+        extra2 = self.well_capacitance * (1 if self.damping_node == 1 else 2) + self.gate_capacitance
         return CAPACITOR + extra1, CAPACITOR + extra2
 
     def unit_gm(self, f0=TARGET_HZ):
@@ -200,12 +202,12 @@ def pelgrom(device, area):
 
 @dataclass(frozen=True)
 class OtaAreas:
-    """Gate areas in um2, per side."""
-    pair: float = 1000.0
-    nmos_input: float = 500.0
-    nmos_output: float = 500.0
-    fold: float = 700.0
-    fold_device: str = "pfet_01v8"
+    """Gate areas in um2, per side, as built in circuits/ota.sp."""
+    pair: float = 42.5 * 7 + 2 * 35 * 11
+    nmos_input: float = 768 * 2
+    nmos_output: float = 4 * 384 * 2
+    fold: float = 3 * 8 * 20 + 16 * 4
+    fold_device: str = "pfet_01v8_lvt"
 
 
 def ota_offset(linear_range, areas=OtaAreas()):
@@ -264,8 +266,13 @@ PLACEMENTS = {
     "8:8:1:4, damping on V1": Placement((8, 8, 1, 4), 1),
     "18:18:1:6, damping on V1": Placement((18, 18, 1, 6), 1),
     "32:32:1:8, damping on V1": Placement((32, 32, 1, 8), 1),
+    "18:18:1:7, damping on V1": Placement((18, 18, 1, 7), 1),
 }
+
+# The ideal placement, and the one built: one more G4 unit offsets the excess phase of the
+# one-unit G3 that the transistor filter shows as peaking.
 CHOSEN = "18:18:1:6, damping on V1"
+BUILT = "18:18:1:7, damping on V1"
 LINEAR_RANGE = 0.35
 
 
@@ -280,8 +287,8 @@ def report(linear_range=LINEAR_RANGE):
         print(f"{name:28s} {placement.unit_gm() * 1e9:8.3f} {placement.quality():6.3f} {total:9.3f} "
               f"{harmonics[2]:6.3f} {harmonics[3]:6.3f} {vn_in * 1e6:7.1f} {vn_out * 1e6:7.1f} {power(placement, linear_range) * 1e9:6.1f}")
     print()
-    chosen = PLACEMENTS[CHOSEN]
-    print(f"chosen: {CHOSEN}")
+    chosen = PLACEMENTS[BUILT]
+    print(f"built: {BUILT}")
     for attempt in (0.30, 0.35, 0.40):
         total, harmonics = thd_budget(chosen, attempt)
         vn_in, _ = noise(chosen, attempt)
@@ -290,9 +297,9 @@ def report(linear_range=LINEAR_RANGE):
     bound = sigma_bound(6e-3)
     out = output_offset(chosen, sigma, 1.5e-3)
     print(f"  OTA offset sigma {sigma * 1e3:.2f} mV, output sigma {out * 1e3:.2f} mV against {bound * 1e3:.2f} mV")
-    f0 = TARGET_HZ
-    for corner, (low, high) in f3db_spread(chosen, f0).items():
-        print(f"  f3db {corner:8s} {low:6.1f} to {high:6.1f} Hz")
+    for f0 in (TARGET_HZ, 110.0):
+        for corner, (low, high) in f3db_spread(chosen, f0).items():
+            print(f"  f3db {corner:8s} {low:6.1f} to {high:6.1f} Hz for f0 = {f0:.0f} Hz")
     print(f"  power {power(chosen, linear_range) * 1e9:.0f} nW against 400 nW")
 
 

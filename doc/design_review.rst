@@ -96,7 +96,7 @@ Second review
    * - S1
      - With the damping transconductor across C2, no ratio brings the input noise near 150 µVrms. Across C1 its noise refers to the input as a flat density and the loop stays exactly Butterworth with unity gain.
      - high
-     - G4 sits on V1. With the kit's own noise (1.63 times 2qI per branch device) the 8:8:1:4 ratio still gives about 179 µVrms, so the error budget picks 18:18:1:6, which gives about 145 µVrms at the same distortion.
+     - G4 sits on V1. The first transistor filter with 8:8:1:4 units read 192 µVrms (schematic, ``signoff sim`` of the noise testbench at tt, before the first commit), because the kit's weakly inverted devices make 1.63 times 2qI of noise. The units are now 18:18:1:7, which reads 135.9 µVrms (schematic, ``signoff run`` of revision 23c5ccf).
      - ``noise`` bench, ``test_damping_on_v1_lowers_input_noise``
    * - S2
      - The start-up bench began with the reference current already flowing and measured settling against its own last sample, so an output stuck at 0 V would pass.
@@ -106,5 +106,5 @@ Second review
    * - S3
      - No block gave the current gain between the 1 nA attenuator and the OTA tails, and the type of ``ibuf`` was never stated.
      - high
-     - One bias unit is a sunk current of 1/6 nA at 27 °C. The OTA's PMOS input mirror sets its tail gain, and ``bias`` sources ``ibuf`` from its own PMOS mirror.
-     - ``buffer`` bench (bias currents printed), ``ota_dc``
+     - One bias unit is a sunk current of 0.188 nA at 27 °C, proportional to absolute temperature. The OTA's PMOS input mirror multiplies its ``ib`` about 21 times into the tail, and ``bias`` sources about 3.8 nA into ``ibuf`` from its own PMOS mirror.
+     - ``unit_current`` row of ``signoff/lpf.toml`` on the ``buffer`` bench, which also prints every bias current

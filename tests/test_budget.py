@@ -9,12 +9,20 @@ from analysis import budget
 
 
 CHOSEN = budget.PLACEMENTS[budget.CHOSEN]
+BUILT = budget.PLACEMENTS[budget.BUILT]
+BARE = budget.Placement(CHOSEN.units, CHOSEN.damping_node, well_capacitance=0.0, gate_capacitance=0.0)
 
 
 def test_chosen_placement_is_butterworth_at_100_hz():
-    print("checking Q and the -3 dB point of the chosen placement")
-    assert CHOSEN.quality() == pytest.approx(1 / math.sqrt(2), rel=0.04)
-    assert budget.f3db(CHOSEN) == pytest.approx(100.0, rel=0.03)
+    print("checking Q and the -3 dB point of the chosen units on bare capacitors")
+    assert BARE.quality() == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert budget.f3db(BARE) == pytest.approx(100.0, rel=0.005)
+
+
+def test_well_capacitance_on_v1_raises_q():
+    print("checking that the two wells on V1 raise Q and one more G4 unit lowers it")
+    assert CHOSEN.quality() > BARE.quality()
+    assert BUILT.quality() == pytest.approx(CHOSEN.quality() * 6 / 7, rel=1e-9)
 
 
 def test_unit_gm_matches_hand_value():
@@ -22,7 +30,7 @@ def test_unit_gm_matches_hand_value():
     c1, c2 = CHOSEN.node_capacitances()
     expected = 2 * math.pi * 100 * math.sqrt(c1 * c2 / 18)
     assert CHOSEN.unit_gm() == pytest.approx(expected, rel=1e-9)
-    assert 1.5e-9 < CHOSEN.unit_gm() < 1.8e-9
+    assert 1.5e-9 < CHOSEN.unit_gm() < 2.0e-9
 
 
 def test_dc_gain_is_unity():
@@ -106,10 +114,10 @@ def test_cap_corners_move_f3db_inversely():
 
 def test_chosen_spread_fits_window():
     print("checking the -3 dB spread against 70 to 140 Hz")
-    for low, high in budget.f3db_spread(CHOSEN, budget.TARGET_HZ).values():
+    for low, high in budget.f3db_spread(BUILT, budget.TARGET_HZ).values():
         assert 70 < low < high < 140
 
 
 def test_power_under_limit():
     print("checking the power estimate")
-    assert budget.power(CHOSEN, budget.LINEAR_RANGE) < 0.4e-6
+    assert budget.power(BUILT, budget.LINEAR_RANGE) < 0.4e-6

@@ -1,0 +1,101 @@
+# Results table from sign-off values
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from analysis.spiceio import MeasurementError
+
+
+def read_limits(paths):
+    """Rows of the limits and configuration files, by name."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    if not rows:
+        raise MeasurementError("no [[spec]] rows in " + ", ".join(map(str, paths)))
+    return rows
+
+
+def read_values(paths):
+    """Values of every row and place, from signoff's values.csv files."""
+    values = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+                raise MeasurementError(f"{path}: not a values file (columns {reader.fieldnames})")
+            for record in reader:
+                try:
+                    number = float(record["value"])
+                except (TypeError, ValueError):
+                    raise MeasurementError(f"{path}: row {record['row']} has no number: {record['value']!r}") from None
+                values.setdefault(record["row"], []).append((record["where"], number, record["netlist"]))
+    return values
+
+
+def margin(row, value):
+    """Distance to the nearer bound, in the row's unit; larger is safer."""
+    gaps = []
+    if "min" in row:
+        gaps.append(value - row["min"])
+    if "max" in row:
+        gaps.append(row["max"] - value)
+    return min(gaps) if gaps else -value
+
+
+def worst(row, entries):
+    """The entry nearest a bound; for a row with no bound, the largest."""
+    if not entries:
+        raise MeasurementError(f"row {row['name']} has no value")
+    return min(entries, key=lambda entry: margin(row, entry[1]))
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) if parts else "reported"
+
+
+def table(limits, values):
+    lines = ["| row | limit | unit | tt | worst | at | from |", "|---|---|---|---|---|---|---|"]
+    for name, row in limits.items():
+        entries = values.get(name, [])
+        unit = row.get("unit", "")
+        label = name + (" (stretch)" if row.get("stretch") else "")
+        if not entries:
+            lines.append(f"| {label} | {limit_text(row)} | {unit} | not measured | | | |")
+            continue
+        typical = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == "tt"]
+        typical_text = f"{typical[0][1]:.4g}" if typical else ""
+        place, value, netlist = worst(row, entries)
+        lines.append(f"| {label} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} | {place} | {netlist} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the results table of a sign-off run")
+    parser.add_argument("--limits", nargs="+", required=True)
+    parser.add_argument("--values", nargs="+", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        print(table(read_limits(arguments.limits), read_values(arguments.values)))
+    except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
