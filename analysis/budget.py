@@ -122,6 +122,24 @@ def _response_scaled(placement, frequency, gms, scale_c):
     return g1 * g3 / (s * s * c1 * c2 + damping * s + g2 * g3)
 
 
+def v1_gain(placement, frequency, gms=None):
+    """V1 over the input; with damping on V1 it reaches g1/g4 near the corner."""
+    gms = gms or placement.gms()
+    c1, c2 = placement.node_capacitances()
+    g1, g2, g3, g4 = gms
+    s = 2j * math.pi * np.asarray(frequency, float)
+    if placement.damping_node == 1:
+        return g1 * s * c2 / placement.denominator(s, gms)
+    return g1 * (s * c2 + g4) / placement.denominator(s, gms)
+
+
+def v2_slew_ms(placement, linear_range, swing=0.5):
+    """Time for G3 alone to slew V2 from 0 V to vcm, as at power-up without a precharge."""
+    c1, c2 = placement.node_capacitances()
+    peak = placement.gms()[2] * linear_range
+    return 1e3 * c2 * swing / peak
+
+
 # ---- noise ----
 
 def ota_noise_density(gm, linear_range, frequency):
@@ -301,6 +319,9 @@ def report(linear_range=LINEAR_RANGE):
         for corner, (low, high) in f3db_spread(chosen, f0).items():
             print(f"  f3db {corner:8s} {low:6.1f} to {high:6.1f} Hz for f0 = {f0:.0f} Hz")
     print(f"  power {power(chosen, linear_range) * 1e9:.0f} nW against 400 nW")
+    frequency = np.logspace(0, 3, 2000)
+    print(f"  V1 peaks at {np.max(np.abs(v1_gain(chosen, frequency))):.2f} times the input near the corner")
+    print(f"  G3 alone slews V2 to vcm in {v2_slew_ms(chosen, linear_range):.1f} ms, so the integrators are precharged")
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from analysis.spiceio import MeasurementError
+from analysis.spiceio import MeasurementError, print_figures
 
 CELL = "ota"
 PORTS = ("vdd", "vss", "inp", "inn", "out", "ib")
@@ -389,12 +389,10 @@ def measure():
 
 def main():
     try:
-        figures = measure()
+        print_figures(measure())
     except MeasurementError as error:
         print(f"fbb failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

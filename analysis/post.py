@@ -1,11 +1,10 @@
 # Post-processing of bench runs
 
 import argparse
-import math
 import sys
 
 from analysis import noise, response, selectivity, settle, thd
-from analysis.spiceio import MeasurementError, read_wrdata, run_folder
+from analysis.spiceio import MeasurementError, print_figures, read_wrdata, run_folder
 
 
 def measure_response(folder, arguments):
@@ -73,17 +72,10 @@ def main(argv=None):
     try:
         folder = run_folder()
         print(f"post {arguments.kind}: reading {folder / arguments.file}", file=sys.stderr)
-        figures = arguments.measure(folder, arguments)
+        print_figures(arguments.measure(folder, arguments))
     except MeasurementError as error:
         print(f"post {arguments.kind} failed: {error}", file=sys.stderr)
         return 1
-
-    # Print only finite figures, all or none
-    if not all(math.isfinite(value) for value in figures.values()):
-        print(f"post {arguments.kind} failed: a figure is not a finite number", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -94,3 +94,11 @@ def check_span(table, start, stop, unit):
     if first > start * (1 + 1e-9) or last < stop * (1 - 1e-9):
         raise MeasurementError(f"{table.path.name}: the {table.names[0]} runs from {first:g} to {last:g} {unit}, "
                                f"and must cover {start:g} to {stop:g} {unit}")
+
+
+def print_figures(figures):
+    """Print every figure as 'name = value', all or none."""
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise MeasurementError("a figure is not a finite number")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

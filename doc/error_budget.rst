@@ -102,6 +102,13 @@ The budget runs the loop as a differential equation with a tanh characteristic i
 
 A V_L of 300 mV gives 0.91 % and 133 µVrms, and 400 mV gives 0.57 % and 153 µVrms, so the budget asks for a V_L between about 320 and 380 mV. The V_L of the transistor OTA is not measured on its own, only through the THD and noise rows.
 
+Swing of V1 and start-up
+------------------------
+
+With the damping on V1, V1 swings g1/g4 times the input near the corner, 2.57 times for 18:18:1:7, and 0.78 times at 20 Hz. The THD row at 20 Hz is therefore set by G3 and G4 as above, while a tone near 100 Hz drives G3 and G4 far into their tanh. The testbench ``thd_corner`` reports that case as a stretch row.
+
+At power-up G3 alone would slew V2 from 0 V to vcm in about 9 ms at 0.35 V of V_L, and the loop needs about 12 ms more to settle within 2 mV, against 20 ms. The integrators are therefore held at vcm by the precharge cell until the bias has started.
+
 Offset
 ------
 

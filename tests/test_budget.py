@@ -121,3 +121,16 @@ def test_chosen_spread_fits_window():
 def test_power_under_limit():
     print("checking the power estimate")
     assert budget.power(BUILT, budget.LINEAR_RANGE) < 0.4e-6
+
+
+def test_v1_gain_at_corner_is_g1_over_g4():
+    print("checking the V1 swing at f0 against g1/g4")
+    f0 = math.sqrt(BARE.gms()[1] * BARE.gms()[2]) / (2 * math.pi * budget.CAPACITOR)
+    assert abs(budget.v1_gain(BARE, [f0])[0]) == pytest.approx(18 / 6, rel=1e-6)
+    assert abs(budget.v1_gain(BARE, [0.01])[0]) < 1e-3
+
+
+def test_v2_slew_halves_with_twice_the_range():
+    print("checking the start-up slew time of V2")
+    assert budget.v2_slew_ms(BUILT, 0.2) == pytest.approx(2 * budget.v2_slew_ms(BUILT, 0.4))
+    assert budget.v2_slew_ms(BUILT, 0.35) > 5.0

@@ -22,7 +22,7 @@ with a DC gain of g1/g2 = 1. The design and its choices are in `doc/error_budget
 
 ## Results
 
-Every figure in this table comes from the schematic (transistors with junction areas, kit MIM capacitors and estimated wire loads, no layout yet), from `signoff run signoff/lpf.toml` on the circuits of revision 23c5ccf. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
+Every figure in this table comes from the schematic (transistors with junction areas, kit MIM capacitors and estimated wire loads on the integrator and output nets, no layout yet), from `signoff run signoff/lpf.toml` on the circuits of revision 23c5ccf. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
 
 | row | limit | unit | tt | worst | at | from |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,10 @@ Every figure in this table comes from the schematic (transistors with junction a
 | thd_300mvpp (stretch) | ≤ 1 | % | 1.076 | 1.485 | ss_cold | schematic |
 | noise_100uv (stretch) | ≤ 100 | uVrms | 135.9 | 135.9 | tt | schematic |
 | unit_current | ≥ 0.15 and ≤ 0.25 | nA | 0.1879 | 0.161 | ss_cold | schematic |
+| thd_corner (stretch) | ≤ 1 | % | 2.847 | 2.969 | ss_cold | schematic |
+| v1_swing (stretch) | reported | mV | 580.7 | 580.7 | tt | schematic |
 
-The stretch rows are printed and gate nothing. Two of them are missed: THD at 300 mVpp reaches 1.48 % at ss_cold, and the input noise is 135.9 µVrms against the 100 µVrms stretch limit. The model row is not measured, because the Verilog-A model does not exist yet. The OTA is not drawn yet, so no row has run on extracted transistors. `signoff/pending` lists these open items, and CI prints it.
+The stretch rows are printed and gate nothing. Three of them are missed: THD at 300 mVpp reaches 1.48 % at ss_cold, the input noise is 135.9 µVrms against the 100 µVrms stretch limit, and a 200 mVpp tone at 100 Hz, where V1 swings 2.6 times the input, gives up to 2.97 % THD. The last two rows (`thd_corner`, `v1_swing`) and `unit_current` are the project's own, in `signoff/lpf.toml`. The model row is not measured, because the Verilog-A model does not exist yet. The OTA is not drawn yet, so no row has run on extracted transistors. `signoff/pending` lists these open items, and CI prints it.
 
 ## Getting started
 
@@ -77,7 +79,7 @@ The whole check that CI runs is `make check`, which runs the tests and then `sig
 | folder | contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `buffer`, `precharge`, and the top level `lpf`), and `ota_spm.sp`, which `make circuits` writes from `ota.sp` |
-| `benches/` | the ngspice testbenches, one per row |
+| `benches/` | the ngspice testbenches, one per row, and `thd_corner` for the reported THD at 100 Hz |
 | `analysis/` | the error budget and the measurement code of the testbenches |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest tests, the inputs they write (`cases/`), ngspice output they read (`fixtures/`) and the planted faults (`faults/`) |
