@@ -3,7 +3,7 @@
 
 * Mirror the timer current from the bias
 xdiode ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, so the supply ramp couples little charge
-xsource hold ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of one unit
+xsource hold ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of the half-unit timer current
 
 * Time the release, about 8 ms from bias to 0.25 V
 xtimer hold vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
