@@ -36,7 +36,7 @@ MIM_HIGH = 1.0 + 0.23 / 2.0
 MIM_LOW = 1.0 - 0.22 / 2.0
 
 CAPACITOR = 10e-12
-WELL_CAPACITANCE = 1.92e-12           # one OTA input, ngspice .ac of circuits/ota.sp at 100 Hz, tt
+WELL_CAPACITANCE = 1.92e-12           # one OTA input at one bias unit, also from kit_devices.sp
 SOURCE_RESISTANCE = 100e3
 TARGET_HZ = 100.0
 

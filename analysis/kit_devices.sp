@@ -21,6 +21,15 @@ xcopy dm gm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
 rsense dm dsense 1k noisy=0
 vsense dsense 0 0.5
 
+* OTA input capacitance at one bias unit
+.include ../circuits/ota.sp
+vota vdd 0 0.9
+vinput inp 0 dc 0.5 ac 1
+vother inn 0 0.5
+voutput out 0 0.5
+iunit ib 0 0.188n
+xota vdd 0 inp inn out ib ota
+
 .control
 set num_threads=1
 op
@@ -31,5 +40,9 @@ noise v(dm,dsense) ibranch dec 1 1 1k
 setplot noise1
 let branch_noise = onoise_spectrum/1000
 print branch_noise
+setplot const
+ac lin 1 100 100
+let input_capacitance = -imag(i(vinput))/(2*pi*100)
+print input_capacitance
 .endc
 .end

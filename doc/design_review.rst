@@ -96,10 +96,10 @@ Second review
    * - S1
      - With the damping transconductor across C2, no ratio brings the input noise near 150 µVrms. Across C1 its noise refers to the input as a flat density and the loop stays exactly Butterworth with unity gain.
      - high
-     - G4 sits on V1. The first transistor filter with 8:8:1:4 units read 192 µVrms (schematic, ``signoff sim`` of the noise testbench at tt, before the first commit), because the kit's weakly inverted devices make 1.63 times 2qI of noise. The units are now 18:18:1:7, which reads 135.9 µVrms (schematic, ``signoff run`` of revision 23c5ccf).
+     - G4 sits on V1. The first transistor filter with 8:8:1:4 units read 192 µVrms (schematic, ``signoff sim`` of the noise testbench at tt, before the first commit), because the kit's weakly inverted devices make 1.63 times 2qI of noise. The units are now 18:18:1:7, which reads 135.9 µVrms (schematic, ``signoff run`` at revision 48d1d76).
      - ``noise`` bench, ``test_damping_on_v1_lowers_input_noise``
    * - S1a
-     - With damping on V1, V1 swings g1/g4 times the input near the corner, 2.6 times for 18:18:1:7. A 200 mVpp tone at 100 Hz swings V1 by 526 to 581 mVpp and gives 1.4 to 3.0 % THD at the output (schematic). The specification's THD row is at 20 Hz, where V1 swings 0.78 times the input, and it is met.
+     - With damping on V1, V1 swings g1/g4 times the input near the corner, 2.6 times for 18:18:1:7. A 200 mVpp tone at 100 Hz swings V1 by 526 to 581 mVpp and gives 1.4 to 3.0 % THD at the output (schematic, ``signoff run`` at revision 48d1d76). The specification's THD row is at 20 Hz, where V1 swings 0.78 times the input, and it is met.
      - medium
      - No fix. The swing and the THD at 100 Hz are reported as stretch rows, so a change that makes them worse is seen.
      - ``thd_corner`` and ``v1_swing`` stretch rows, ``test_v1_gain_at_corner_is_g1_over_g4``
@@ -109,14 +109,14 @@ Second review
      - The reference current, vcm and the input rise with the supply, every node starts discharged, and settling is measured against the operating point at full supply.
      - ``startup`` bench, settling tests in ``tests/``
    * - S2a
-     - Run as the fixed bench, the first filter settled in 27 ms at tt and 28.5 ms at ss_cold. G3 alone slews V2 from 0 V to vcm in about 9 ms, after about 5 ms of bias start-up, and the loop then needs about 12 ms to settle within 2 mV.
+     - Run as the fixed bench, the first filter settled in 27 ms at tt and 28.5 ms at ss_cold (schematic, before the first commit). G3 alone slews V2 from 0 V to vcm in about 9 ms, after about 5 ms of bias start-up, and the loop then needs about 12 ms to settle within 2 mV.
      - high
-     - A precharge cell holds V1 and V2 at vcm until a timer fed by the bias releases them. The filter now settles in 5.5 to 16.1 ms.
+     - A precharge cell holds V1 and V2 at vcm until a timer fed by the bias releases them. The filter now settles in 5.5 to 16.1 ms (schematic, ``signoff run`` at revision 48d1d76).
      - ``startup`` at every corner
    * - S3
      - No block gave the current gain between the 1 nA attenuator and the OTA tails, and the type of ``ibuf`` was never stated.
      - high
-     - One bias unit is a sunk current of 0.188 nA at 27 °C, proportional to absolute temperature. The OTA's PMOS input mirror multiplies its ``ib`` about 21 times into the tail, and ``bias`` sources about 3.8 nA into ``ibuf`` from its own PMOS mirror.
+     - One bias unit is a sunk current of 0.188 nA at 27 °C, proportional to absolute temperature. The OTA's PMOS input mirror multiplies its ``ib`` about 21 times into the tail, and ``bias`` sources 3.78 nA into ``ibuf`` from its own PMOS mirror (``buffer`` testbench at tt, schematic, revision 48d1d76).
      - ``unit_current`` row of ``signoff/lpf.toml`` on the ``buffer`` bench, which also prints every bias current
 
 Changes after the reviews

@@ -31,7 +31,7 @@ The budget takes its device numbers from the SKY130 kit on this machine.
      - SKY130 model library, capacitor parameters
    * - OTA input capacitance
      - 1.92 pF
-     - ``.ac`` of ``circuits/ota.sp`` at 100 Hz, tt
+     - ``.ac`` of ``circuits/ota.sp`` at one bias unit and 100 Hz, in the same run
 
 Run ``make kit-numbers`` to repeat the kit runs.
 
@@ -127,7 +127,7 @@ The budget allocates 250 nW to the OTAs, 20 nW to the bias, 30 nW to the buffer 
 Against the transistors
 -----------------------
 
-The table below sets the budget beside the whole-filter testbenches (schematic, ``signoff run signoff/lpf.toml`` of this revision).
+The table below sets the budget beside the whole-filter testbenches (schematic, ``signoff run signoff/lpf.toml`` at revision 48d1d76).
 
 .. list-table::
    :header-rows: 1

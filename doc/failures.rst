@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the filter was built is kept here with its cause and its fix. Figures come from the schematic, in ``signoff sim`` runs of one testbench unless a note says otherwise.
+Each failure met while the filter was built is kept here with its cause and its fix. Its figures come from the schematic, in ``signoff sim`` and ``signoff run`` runs made while the design changed, so they describe intermediate circuits. The figures of the current design are in the README.
 
 Error budget
 ------------

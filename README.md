@@ -22,7 +22,7 @@ with a DC gain of g1/g2 = 1. The design and its choices are in `doc/error_budget
 
 ## Results
 
-Every figure in this table comes from the schematic (transistors with junction areas, kit MIM capacitors and estimated wire loads on the integrator and output nets, no layout yet), from `signoff run signoff/lpf.toml` on the circuits of revision 23c5ccf. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
+Every figure in this table comes from the schematic (transistors with junction areas, kit MIM capacitors and estimated wire loads on the integrator and output nets, no layout yet), from `signoff run signoff/lpf.toml` at revision 48d1d76. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
 
 | row | limit | unit | tt | worst | at | from |
 |---|---|---|---|---|---|---|
