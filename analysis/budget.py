@@ -64,11 +64,11 @@ class Placement:
     well_capacitance: float = WELL_CAPACITANCE
     gate_capacitance: float = 0.05e-12
 
-    def node_capacitances(self):
+    def node_capacitances(self, scale_c=1.0):
         # G3+ always loads V1, G2- and the buffer gate load V2, G4- loads its own node
         extra1 = self.well_capacitance * (2 if self.damping_node == 1 else 1)
         extra2 = self.well_capacitance * (1 if self.damping_node == 1 else 2) + self.gate_capacitance
-        return CAPACITOR + extra1, CAPACITOR + extra2
+        return CAPACITOR * scale_c + extra1, CAPACITOR * scale_c + extra2
 
     def unit_gm(self, f0=TARGET_HZ):
         c1, c2 = self.node_capacitances()
@@ -79,16 +79,16 @@ class Placement:
         unit = self.unit_gm(f0)
         return [k * unit for k in self.units]
 
-    def denominator(self, s, gms):
-        c1, c2 = self.node_capacitances()
+    def denominator(self, s, gms, scale_c=1.0):
+        c1, c2 = self.node_capacitances(scale_c)
         g1, g2, g3, g4 = gms
         damping = g4 * c2 if self.damping_node == 1 else g4 * c1
         return s * s * c1 * c2 + damping * s + g2 * g3
 
-    def response(self, frequency, gms=None):
+    def response(self, frequency, gms=None, scale_c=1.0):
         gms = gms or self.gms()
         s = 2j * math.pi * np.asarray(frequency, float)
-        return gms[0] * gms[2] / self.denominator(s, gms)
+        return gms[0] * gms[2] / self.denominator(s, gms, scale_c)
 
     def quality(self):
         c1, c2 = self.node_capacitances()
@@ -100,7 +100,7 @@ class Placement:
 def f3db(placement, gms=None, scale_c=1.0):
     frequency = np.logspace(0, 3.5, 4000)
     gms = gms or placement.gms()
-    gain = np.abs(_response_scaled(placement, frequency, gms, scale_c))
+    gain = np.abs(placement.response(frequency, gms, scale_c))
     reference = gain[0]
     below = np.nonzero(gain < reference / math.sqrt(2))[0]
     if not len(below):
@@ -110,16 +110,6 @@ def f3db(placement, gms=None, scale_c=1.0):
     y = np.log([gain[k - 1], gain[k]])
     target = math.log(reference / math.sqrt(2))
     return float(math.exp(x[0] + (target - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
-
-
-def _response_scaled(placement, frequency, gms, scale_c):
-    c1, c2 = placement.node_capacitances()
-    c1 = CAPACITOR * scale_c + (c1 - CAPACITOR)
-    c2 = CAPACITOR * scale_c + (c2 - CAPACITOR)
-    g1, g2, g3, g4 = gms
-    s = 2j * math.pi * np.asarray(frequency, float)
-    damping = g4 * c2 if placement.damping_node == 1 else g4 * c1
-    return g1 * g3 / (s * s * c1 * c2 + damping * s + g2 * g3)
 
 
 def v1_gain(placement, frequency, gms=None):
@@ -135,7 +125,7 @@ def v1_gain(placement, frequency, gms=None):
 
 def v2_slew_ms(placement, linear_range, swing=0.5):
     """Time for G3 alone to slew V2 from 0 V to vcm, as at power-up without a precharge."""
-    c1, c2 = placement.node_capacitances()
+    c2 = placement.node_capacitances()[1]
     peak = placement.gms()[2] * linear_range
     return 1e3 * c2 * swing / peak
 
