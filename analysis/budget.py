@@ -8,6 +8,8 @@ import numpy as np
 from scipy import stats
 from scipy.integrate import solve_ivp
 
+from analysis.response import pole_pair
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
@@ -40,6 +42,14 @@ WELL_CAPACITANCE = 1.92e-12           # one OTA input at one bias unit, also fro
 SOURCE_RESISTANCE = 100e3
 TARGET_HZ = 100.0
 
+# The OTA at the filter's bias units, from the ota_ac testbench on the schematic (signoff sim,
+# one unit of 0.2055 nA at 27 C): Gm at 18, 1 and 8.5 units at tt, the phase lag at 100 Hz of
+# the one-unit OTA at each corner, taken as a single pole, and the second-harmonic slope of its
+# output current under a single-ended input at ss_cold (a2/a1, 1/V).
+OTA_GM_NS = {18: 31.039, 1: 2.4288, 8.5: 15.809}
+UNIT_LAG_DEG = {"tt": 18.0, "ss_cold": 19.6, "ff_hot": 10.2}
+SINGLE_ENDED_HD2_PER_V = -0.218
+
 
 def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + KELVIN) / CHARGE
@@ -63,6 +73,11 @@ class Placement:
     damping_node: int
     well_capacitance: float = WELL_CAPACITANCE
     gate_capacitance: float = 0.05e-12
+    transconductance: tuple = None
+
+    def weights(self):
+        """Transconductances relative to one unit; the bias units unless measured ones are given."""
+        return self.transconductance or self.units
 
     def node_capacitances(self, scale_c=1.0):
         # G3+ always loads V1, G2- and the buffer gate load V2, G4- loads its own node
@@ -72,12 +87,12 @@ class Placement:
 
     def unit_gm(self, f0=TARGET_HZ):
         c1, c2 = self.node_capacitances()
-        g1, g2, g3, g4 = self.units
+        g1, g2, g3, g4 = self.weights()
         return 2 * math.pi * f0 * math.sqrt(c1 * c2 / (g2 * g3))
 
     def gms(self, f0=TARGET_HZ):
         unit = self.unit_gm(f0)
-        return [k * unit for k in self.units]
+        return [k * unit for k in self.weights()]
 
     def denominator(self, s, gms, scale_c=1.0):
         c1, c2 = self.node_capacitances(scale_c)
@@ -85,9 +100,17 @@ class Placement:
         damping = g4 * c2 if self.damping_node == 1 else g4 * c1
         return s * s * c1 * c2 + damping * s + g2 * g3
 
-    def response(self, frequency, gms=None, scale_c=1.0):
+    def lagged(self, s, gms, unit_lag_deg):
+        """Each transconductance with its own pole, which rises with its bias units."""
+        if unit_lag_deg is None:
+            return gms
+        pole = 2 * math.pi * 100.0 / math.tan(math.radians(unit_lag_deg))
+        return [g / (1 + s / (pole * k)) for g, k in zip(gms, self.units)]
+
+    def response(self, frequency, gms=None, scale_c=1.0, unit_lag_deg=None):
         gms = gms or self.gms()
         s = 2j * math.pi * np.asarray(frequency, float)
+        gms = self.lagged(s, gms, unit_lag_deg)
         return gms[0] * gms[2] / self.denominator(s, gms, scale_c)
 
     def quality(self):
@@ -97,10 +120,10 @@ class Placement:
         return (c1 if self.damping_node == 1 else c2) * w0 / g4
 
 
-def f3db(placement, gms=None, scale_c=1.0):
+def f3db(placement, gms=None, scale_c=1.0, unit_lag_deg=None):
     frequency = np.logspace(0, 3.5, 4000)
     gms = gms or placement.gms()
-    gain = np.abs(placement.response(frequency, gms, scale_c))
+    gain = np.abs(placement.response(frequency, gms, scale_c, unit_lag_deg))
     reference = gain[0]
     below = np.nonzero(gain < reference / math.sqrt(2))[0]
     if not len(below):
@@ -110,6 +133,12 @@ def f3db(placement, gms=None, scale_c=1.0):
     y = np.log([gain[k - 1], gain[k]])
     target = math.log(reference / math.sqrt(2))
     return float(math.exp(x[0] + (target - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def loop_q(placement, unit_lag_deg=None, gms=None, scale_c=1.0):
+    """Q and natural frequency of the pole pair, read as the filter_ac testbench reads them."""
+    frequency = np.logspace(math.log10(0.5), 4, 201)
+    return pole_pair(frequency, placement.response(frequency, gms, scale_c, unit_lag_deg))
 
 
 def v1_gain(placement, frequency, gms=None):
@@ -168,22 +197,28 @@ def noise(placement, linear_range, low=0.5, high=250.0, points=4000):
 
 # ---- distortion ----
 
-def loop_harmonics(placement, linear_range, amplitude=0.1, fundamental=20.0, celsius=0.0, periods=8, samples=512):
-    """Harmonics of V2 in % of the fundamental, every OTA a tanh with V_L proportional to T."""
+def loop_harmonics(placement, linear_range, amplitude=0.1, fundamental=20.0, celsius=0.0, periods=8, samples=512,
+                   single_ended_hd2=SINGLE_ENDED_HD2_PER_V):
+    """Harmonics of V2 in % of the fundamental.
+
+    Every OTA is a tanh with V_L proportional to T, and its transconductance moves
+    with its input common mode, which a single-ended input shifts by half its swing.
+    """
     scaled = linear_range * (celsius + KELVIN) / (ROOM + KELVIN)
     gms = placement.gms()
     c1, c2 = placement.node_capacitances()
     peak = [g * scaled for g in gms]
+    common_mode_slope = 2 * single_ended_hd2
 
-    def ota(k, v):
-        return peak[k] * math.tanh(v / scaled)
+    def ota(k, plus, minus):
+        return peak[k] * math.tanh((plus - minus) / scaled) * (1 + common_mode_slope * (plus + minus) / 2)
 
     def derivative(t, state):
         v1, v2 = state
         vin = amplitude * math.sin(2 * math.pi * fundamental * t)
-        damping = ota(3, -v1) if placement.damping_node == 1 else 0.0
-        into_v1 = ota(0, vin) + ota(1, -v2) + damping
-        into_v2 = ota(2, v1) + (ota(3, -v2) if placement.damping_node == 2 else 0.0)
+        damping = ota(3, 0.0, v1) if placement.damping_node == 1 else 0.0
+        into_v1 = ota(0, vin, 0.0) + ota(1, 0.0, v2) + damping
+        into_v2 = ota(2, v1, 0.0) + (ota(3, 0.0, v2) if placement.damping_node == 2 else 0.0)
         return [into_v1 / c1, into_v2 / c2]
 
     period = 1 / fundamental
@@ -214,7 +249,7 @@ class OtaAreas:
     pair: float = 42.5 * 7 + 2 * 35 * 11
     nmos_input: float = 768 * 2
     nmos_output: float = 4 * 384 * 2
-    fold: float = 3 * 8 * 20 + 16 * 4
+    fold: float = 3 * 16 * 20 + 16 * 4
     fold_device: str = "pfet_01v8_lvt"
 
 
@@ -242,20 +277,31 @@ def sigma_bound(limit, samples=30, confidence=0.95):
 
 # ---- corner frequency spread ----
 
+# One-unit OTA transconductance at each corner over tt (ota_ac testbench, schematic): 2.429,
+# 2.297 and 2.482 nS. Its temperature and junction terms are in the ratio, so only process
+# within the corner (+-3 %) and the unit's own spread (+-2 %) are added.
+CORNER_GM = {"tt": 1.0, "ss_cold": 2.297 / 2.429, "ff_hot": 2.482 / 2.429}
 CORNER_FACTORS = {
-    # capacitance factor, and Gm low and high factors (mirror beta, junctions, process, supply)
-    "tt": (1.0, 0.99 * 0.98, 1.01 * 1.02),
-    "ss_cold": (MIM_HIGH, 0.96 * 0.99 * 0.98, 1.09 * 1.01 * 1.02),
-    "ff_hot": (MIM_LOW, 0.76 * 0.99 * 0.98, 1.00 * 1.01 * 1.02),
+    # capacitance factor, and Gm low and high factors
+    "tt": (1.0, 0.97 * 0.98, 1.03 * 1.02),
+    "ss_cold": (MIM_HIGH, CORNER_GM["ss_cold"] * 0.97 * 0.98, CORNER_GM["ss_cold"] * 1.03 * 1.02),
+    "ff_hot": (MIM_LOW, CORNER_GM["ff_hot"] * 0.97 * 0.98, CORNER_GM["ff_hot"] * 1.03 * 1.02),
 }
 
 
 def f3db_spread(placement, f0):
+    """Lowest and highest -3 dB frequency at each corner, with that corner's OTA lag."""
     spread = {}
     for corner, (cap, low, high) in CORNER_FACTORS.items():
         gms = placement.gms(f0)
-        spread[corner] = tuple(f3db(placement, [g * factor for g in gms], cap) for factor in (low, high))
+        spread[corner] = tuple(f3db(placement, [g * factor for g in gms], cap, UNIT_LAG_DEG[corner])
+                               for factor in (low, high))
     return spread
+
+
+def q_spread(placement):
+    """Q of the pole pair at each corner, from the lag of that corner alone."""
+    return {corner: loop_q(placement, lag)[0] for corner, lag in UNIT_LAG_DEG.items()}
 
 
 # ---- power ----
@@ -275,13 +321,17 @@ PLACEMENTS = {
     "18:18:1:6, damping on V1": Placement((18, 18, 1, 6), 1),
     "32:32:1:8, damping on V1": Placement((32, 32, 1, 8), 1),
     "18:18:1:7, damping on V1": Placement((18, 18, 1, 7), 1),
+    "18:18:1:8.5, damping on V1": Placement((18, 18, 1, 8.5), 1),
+    "18:18:1:8.5 as built": Placement((18, 18, 1, 8.5), 1, transconductance=(
+        18, 18, 18 * OTA_GM_NS[1] / OTA_GM_NS[18], 18 * OTA_GM_NS[8.5] / OTA_GM_NS[18])),
 }
 
-# The ideal placement, and the one built: one more G4 unit offsets the excess phase of the
-# one-unit G3 that the transistor filter shows as peaking.
+# The ideal placement, and the one built. G4 carries 2.5 units more than the ideal, because
+# the lag of the one-unit G3, its higher Gm per unit and the two wells on V1 all raise Q.
 CHOSEN = "18:18:1:6, damping on V1"
-BUILT = "18:18:1:7, damping on V1"
+BUILT = "18:18:1:8.5 as built"
 LINEAR_RANGE = 0.35
+OFFSET_TARGET = 4.5e-3
 
 
 def report(linear_range=LINEAR_RANGE):
@@ -302,9 +352,12 @@ def report(linear_range=LINEAR_RANGE):
         vn_in, _ = noise(chosen, attempt)
         print(f"  V_L {attempt * 1e3:.0f} mV: THD {total:.3f} % at 0 C, input noise {vn_in * 1e6:.1f} uVrms")
     sigma = ota_offset(linear_range)
-    bound = sigma_bound(6e-3)
     out = output_offset(chosen, sigma, 1.5e-3)
-    print(f"  OTA offset sigma {sigma * 1e3:.2f} mV, output sigma {out * 1e3:.2f} mV against {bound * 1e3:.2f} mV")
+    print(f"  OTA offset sigma {sigma * 1e3:.2f} mV, output sigma {out * 1e3:.2f} mV against a target of "
+          f"{OFFSET_TARGET * 1e3:.2f} mV ({sigma_bound(6e-3) * 1e3:.2f} mV keeps 30 samples under 6 mV at 95 %)")
+    for corner, quality in q_spread(chosen).items():
+        print(f"  Q {corner:8s} {quality:.3f} with the one-unit OTA {UNIT_LAG_DEG[corner]:.1f} deg late at 100 Hz "
+              f"(bare loop {chosen.quality():.3f})")
     for f0 in (TARGET_HZ, 110.0):
         for corner, (low, high) in f3db_spread(chosen, f0).items():
             print(f"  f3db {corner:8s} {low:6.1f} to {high:6.1f} Hz for f0 = {f0:.0f} Hz")

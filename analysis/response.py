@@ -7,6 +7,11 @@ from analysis.spiceio import MeasurementError
 REFERENCE_HZ = 2.0
 SWEEP_START_HZ = 0.5
 SWEEP_STOP_HZ = 10e3
+FIT_START_HZ = 1.0
+FIT_STOP_HZ = 400.0
+FIT_SCALE_HZ = 100.0
+FIT_ORDER = 4
+FIT_RESIDUAL = 0.02
 
 
 def gain_db(gain):
@@ -52,6 +57,42 @@ def peak_db(frequency, level_db):
     return float(max(c - b * b / (4 * a), level_db[index]))
 
 
+def pole_pair(frequency, gain, start_hz=FIT_START_HZ, stop_hz=FIT_STOP_HZ):
+    """Q and natural frequency of the dominant pole pair.
+
+    The response is fitted as K / D(s) with D of fourth order, whose higher
+    poles take up the lag of slow transconductors in the loop, by least squares
+    on H(s) D(s) = 1 so that every frequency counts by its relative error. The
+    pair is the two roots of D nearest the origin.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    inside = (frequency >= start_hz * (1 - 1e-9)) & (frequency <= stop_hz * (1 + 1e-9))
+    if frequency[0] > start_hz * (1 + 1e-9) or frequency[-1] < stop_hz * (1 - 1e-9) or inside.sum() < 20:
+        raise MeasurementError(f"the pole-pair fit needs at least 20 points from {start_hz:g} to {stop_hz:g} Hz")
+
+    # Solve for the denominator, in s scaled to 100 Hz
+    s = 1j * frequency[inside] / FIT_SCALE_HZ
+    response = gain[inside]
+    columns = np.stack([response * s ** power for power in range(FIT_ORDER + 1)], axis=1)
+    matrix = np.vstack([columns.real, columns.imag])
+    target = np.concatenate([np.ones(len(s)), np.zeros(len(s))])
+    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = np.abs(columns @ coefficients - 1)
+    if np.sqrt(np.mean(residual ** 2)) > FIT_RESIDUAL:
+        raise MeasurementError(f"the response is not a low-pass of fourth order or less "
+                               f"(fit error {100 * np.sqrt(np.mean(residual ** 2)):.1f} %)")
+
+    # Take the pair nearest the origin
+    roots = np.roots(coefficients[::-1])
+    roots = roots[np.argsort(np.abs(roots))]
+    product, total = (roots[0] * roots[1]).real, (roots[0] + roots[1]).real
+    if product <= 0 or total >= 0:
+        raise MeasurementError(f"the fitted poles {roots[0]:.3g} and {roots[1]:.3g} are not a stable pair")
+    natural = np.sqrt(product)
+    return float(natural / -total), float(natural * FIT_SCALE_HZ)
+
+
 def measure(frequency, gain, start_hz=SWEEP_START_HZ, stop_hz=SWEEP_STOP_HZ, reference_hz=REFERENCE_HZ):
     """gain_2hz_db, f3db_hz and peaking_db of a complex response."""
     frequency = np.asarray(frequency, dtype=float)
@@ -68,4 +109,8 @@ def measure(frequency, gain, start_hz=SWEEP_START_HZ, stop_hz=SWEEP_STOP_HZ, ref
 
 
 def measure_table(table):
-    return measure(table.scale, table.complex_column(1))
+    """The figures of measure, and the Q and natural frequency of the pole pair."""
+    gain = table.complex_column(1)
+    figures = measure(table.scale, gain)
+    figures["q"], figures["f0_hz"] = pole_pair(table.scale, gain)
+    return figures

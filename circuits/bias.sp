@@ -2,9 +2,9 @@
 .subckt bias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre
 
 * Take iref into a 6-finger diode
-* Each unit is two series steps of two fingers against these six. That gives 0.187 nA from 1 nA
-* because two of these devices in series pass 1/1.78 of the current of one, not 1/2.
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=20 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 $ 1 um fingers, long for matching
+* Each unit is two series steps of two 1 um fingers against these six 0.9 um ones. That gives
+* 0.2055 nA from 1 nA, because two devices in series pass 1/1.78 of the current of one, not 1/2.
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=20 nf=6 ad=0.783 as=1.044 pd=7.14 ps=9.52 $ 0.9 um fingers set the unit 9 % above 6 um
 
 * Sink the G1 bias, 18 units
 xib1a ib1 iref ib1m vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02 $ 2 fingers a unit
@@ -18,9 +18,9 @@ xib2b ib2m iref vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 
 xib3a ib3 iref ib3m vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers a unit
 xib3b ib3m iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers a unit
 
-* Sink the G4 bias, 7 units
-xib4a ib4 iref ib4m vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 2 fingers a unit
-xib4b ib4m iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=14 ad=2.03 as=2.32 pd=18.06 ps=20.64 $ 2 fingers a unit
+* Sink the G4 bias, 8.5 units
+xib4a ib4 iref ib4m vss sky130_fd_pr__nfet_01v8 w=17 l=20 nf=17 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ 2 fingers a unit, the half unit trims Q
+xib4b ib4m iref vss vss sky130_fd_pr__nfet_01v8 w=17 l=20 nf=17 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ 2 fingers a unit
 
 * Sink the precharge timer, half a unit
 xprea ipre iref prem vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, half a unit

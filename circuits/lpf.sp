@@ -21,7 +21,7 @@ cw1 v1 vss 20f
 cw2 v2 vss 20f
 cwout vout vss 10f
 
-* bias units 18:18:1:7, buffer current and precharge timer
+* bias units 18:18:1:8.5, buffer current and precharge timer
 xbias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre bias
 
 * hold the integrators at vcm while the bias starts

@@ -20,9 +20,35 @@ def test_chosen_placement_is_butterworth_at_100_hz():
 
 
 def test_well_capacitance_on_v1_raises_q():
-    print("checking that the two wells on V1 raise Q and one more G4 unit lowers it")
+    print("checking that the two wells on V1 raise Q and more G4 units lower it")
     assert CHOSEN.quality() > BARE.quality()
-    assert BUILT.quality() == pytest.approx(CHOSEN.quality() * 6 / 7, rel=1e-9)
+    more = budget.PLACEMENTS["18:18:1:8.5, damping on V1"]
+    assert more.quality() == pytest.approx(CHOSEN.quality() * 6 / 8.5, rel=1e-9)
+
+
+def test_lag_of_g3_raises_q():
+    print("checking that a late G3 raises Q, and more for a later one")
+    bare = budget.loop_q(CHOSEN)[0]
+    late = budget.loop_q(CHOSEN, 10.0)[0]
+    later = budget.loop_q(CHOSEN, 20.0)[0]
+    assert bare == pytest.approx(CHOSEN.quality(), rel=0.01)
+    assert bare < late < later
+    assert later / bare > 1.25
+
+
+def test_lag_scales_with_units():
+    print("checking that the lag falls as an OTA's units rise")
+    frequency = np.array([100.0])
+    s = 2j * math.pi * frequency
+    gms = BUILT.lagged(s, [1.0, 1.0, 1.0, 1.0], 18.0)
+    assert np.degrees(-np.angle(gms[2]))[0] == pytest.approx(18.0, rel=1e-6)
+    assert np.degrees(-np.angle(gms[0]))[0] == pytest.approx(np.degrees(np.arctan(np.tan(np.radians(18)) / 18)), rel=1e-6)
+
+
+def test_built_q_near_butterworth():
+    print("checking the budget's Q of the built units at every corner")
+    for corner, quality in budget.q_spread(BUILT).items():
+        assert 0.62 < quality < 0.8, corner
 
 
 def test_unit_gm_matches_hand_value():
@@ -67,8 +93,17 @@ def test_tanh_loop_third_harmonic_falls_with_square_of_range():
 
 def test_symmetric_otas_make_no_second_harmonic():
     print("checking that tanh OTAs alone give no HD2")
-    harmonics = budget.loop_harmonics(CHOSEN, 0.35)
+    harmonics = budget.loop_harmonics(CHOSEN, 0.35, single_ended_hd2=0.0)
     assert harmonics[2] < 0.01 * harmonics[3]
+
+
+def test_common_mode_slope_sets_second_harmonic():
+    print("checking that HD2 follows the single-ended slope, whatever its sign")
+    small = budget.loop_harmonics(CHOSEN, 0.35, single_ended_hd2=0.1)[2]
+    large = budget.loop_harmonics(CHOSEN, 0.35, single_ended_hd2=0.2)[2]
+    negative = budget.loop_harmonics(CHOSEN, 0.35, single_ended_hd2=-0.2)[2]
+    assert large / small == pytest.approx(2.0, rel=0.05)
+    assert negative == pytest.approx(large, rel=0.05)
 
 
 def test_cold_raises_distortion():
@@ -80,7 +115,7 @@ def test_cold_raises_distortion():
 
 def test_orders_add_in_quadrature():
     print("checking that second-order shares add and orders add in quadrature")
-    total, harmonics = budget.thd_budget(CHOSEN, 0.35, well_hd2=0.3, buffer_hd2=0.1)
+    total, harmonics = budget.thd_budget(CHOSEN, 0.35, well_hd2=0.3, buffer_hd2=0.1, single_ended_hd2=0.0)
     assert harmonics[2] == pytest.approx(0.4, abs=0.01)
     assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in harmonics.values())))
     assert total < harmonics[2] + harmonics[3]

@@ -47,8 +47,9 @@ def test_response_figures(tmp_path):
     code, stdout, _ = post(tmp_path, "response", "ac.txt")
     assert code == 0
     found = figures(stdout)
-    assert sorted(found) == ["f3db_hz", "gain_2hz_db", "peaking_db"]
+    assert sorted(found) == ["f0_hz", "f3db_hz", "gain_2hz_db", "peaking_db", "q"]
     assert found["f3db_hz"] == pytest.approx(100.0, rel=3e-3)
+    assert found["q"] == pytest.approx(0.7071, rel=0.01)
 
 
 def test_thd_figure(tmp_path):

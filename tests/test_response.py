@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis.response import measure, measure_table
+from analysis.response import measure, measure_table, pole_pair
 from analysis.spiceio import MeasurementError, read_wrdata
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -108,3 +108,61 @@ def test_ngspice_peaked_fixture():
     figures = measure_table(read_wrdata(FIXTURES / "ac_peaked.txt", 3, "frequency"))
     assert figures["peaking_db"] == pytest.approx(6.3009, abs=0.01)
     assert figures["f3db_hz"] == pytest.approx(148.45, rel=3e-3)
+
+
+# Pole pair
+
+def with_extra_pole(frequency, pole_hz, **kwargs):
+    return lowpass(frequency, **kwargs) / (1 + 1j * frequency / pole_hz)
+
+
+@pytest.mark.parametrize("q", [0.5, 1 / np.sqrt(2), 1.0])
+def test_pair_q_with_far_pole(q):
+    frequency = sweep()
+    quality, natural = pole_pair(frequency, with_extra_pole(frequency, 2e3, q=q))
+    assert quality == pytest.approx(q, rel=0.02)
+    assert natural == pytest.approx(100.0, rel=0.02)
+
+
+def test_pair_q_with_near_pole():
+    # A pole at three times f0, as a slow transconductor adds, must not move the pair
+    frequency = sweep()
+    quality, natural = pole_pair(frequency, with_extra_pole(frequency, 300.0, q=0.9, f0=80.0))
+    assert quality == pytest.approx(0.9, rel=0.01)
+    assert natural == pytest.approx(80.0, rel=0.01)
+
+
+def test_pair_q_is_not_inverted():
+    frequency = sweep()
+    low = pole_pair(frequency, lowpass(frequency, q=0.6))[0]
+    high = pole_pair(frequency, lowpass(frequency, q=1.2))[0]
+    assert low == pytest.approx(0.6, rel=1e-3)
+    assert high == pytest.approx(1.2, rel=1e-3)
+
+
+def test_pair_needs_the_fit_band():
+    frequency = sweep(stop=300.0)
+    with pytest.raises(MeasurementError, match="at least 20 points"):
+        pole_pair(frequency, lowpass(frequency))
+
+
+def test_pair_rejects_a_garbled_response():
+    frequency = sweep()
+    gain = lowpass(frequency) * (1 + 0.3 * np.random.default_rng(7).standard_normal(len(frequency)))
+    with pytest.raises(MeasurementError, match="not a low-pass"):
+        pole_pair(frequency, gain)
+
+
+def test_pair_rejects_an_unstable_pair():
+    frequency = sweep()
+    s = 1j * frequency / 100.0
+    with pytest.raises(MeasurementError, match="stable pair"):
+        pole_pair(frequency, 1 / (s * s - s / 2 + 1))
+
+
+def test_ngspice_fixtures_pair_q():
+    butterworth = measure_table(read_wrdata(FIXTURES / "ac_butterworth.txt", 3, "frequency"))
+    peaked = measure_table(read_wrdata(FIXTURES / "ac_peaked.txt", 3, "frequency"))
+    assert butterworth["q"] == pytest.approx(1 / np.sqrt(2), rel=0.01)
+    assert peaked["q"] == pytest.approx(2.0, rel=0.01)
+    assert butterworth["f0_hz"] == pytest.approx(100.0, rel=0.01)
