@@ -49,6 +49,7 @@ budget:
 
 kit-numbers:
 	cd analysis && ngspice -b kit_devices.sp
+	cd analysis && ngspice -b kit_leakage.sp
 
 clean:
 	rm -rf build
