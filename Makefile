@@ -44,6 +44,11 @@ blocks:
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# OTA layout, GDS for sign-off
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
+
 budget:
 	$(PYTHON) -m analysis.budget
 
