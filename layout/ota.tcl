@@ -211,18 +211,32 @@ proc device_row {ytop segments} {
     return [expr {$ygate + 0.18}]
 }
 
-# one row of taps from ybottom; segments are {kind x1 x2 net}, kind p or n
+# One row of taps from ybottom. Segments are {kind x1 x2 net how}, kind p or n.
+# A tap reaches its bus on the row's track for its net, or with how = strap only
+# through a metal 3 strap at x1 + 0.5 that joins the taps of its well.
+set straps {}
 proc tap_row {ybottom segments} {
-    set nets [unique [lmap segment $segments {lindex $segment 3}]]
-    set half [expr {[llength $nets] > 1 ? 0.7 : 0.4}]
+    global straps
+    set nets {}
+    set strapped 0
+    foreach segment $segments {
+        if {[lindex $segment 4] eq "strap"} {
+            set strapped 1
+        } else {
+            lappend nets [lindex $segment 3]
+        }
+    }
+    set nets [unique $nets]
+    set slots [expr {$strapped ? [concat $nets strap] : $nets}]
+    set half [expr {[llength $slots] > 1 ? 0.7 : 0.4}]
     set yc [expr {$ybottom + $half}]
-    set ys [track_ys $nets [expr {$yc - $half + 0.25}] [expr {$yc + $half - 0.25}]]
-    foreach net $nets y $ys {
+    set ys [track_ys $slots [expr {$yc - $half + 0.25}] [expr {$yc + $half - 0.25}]]
+    foreach net $slots y $ys {
         set yof($net) $y
         set xmax($net) 0
     }
     foreach segment $segments {
-        lassign $segment kind x1 x2 net
+        lassign $segment kind x1 x2 net how
         set y1 [expr {$yc - $half}]
         set y2 [expr {$yc + $half}]
         rect ${kind}sd $x1 $y1 $x2 $y2
@@ -235,7 +249,17 @@ proc tap_row {ybottom segments} {
         rect mcon $cx1 $cy1 $cx2 $cy2
         rect m1 [expr {$cx1 - 0.06}] [expr {$cy1 - 0.03}] [expr {$cx2 + 0.06}] [expr {$cy2 + 0.03}]
         set xvia [expr {$x1 + 0.5}]
+        if {$how eq "strap"} {
+            via via1 $xvia $yof(strap)
+            via via2 $xvia $yof(strap)
+            lappend straps [list $xvia $yof(strap)]
+            continue
+        }
         via via1 $xvia $yof($net)
+        if {$how eq "joined"} {
+            via via2 $xvia $yof($net)
+            lappend straps [list $xvia $yof($net)]
+        }
         set xmax($net) [expr {max($xmax($net), $xvia)}]
     }
     foreach net $nets {
@@ -245,13 +269,16 @@ proc tap_row {ybottom segments} {
 }
 
 # Stack rows upwards from y with taps between them, and return the top of the last taps.
-proc stack {rows taps} {
+# The taps are one list for every tap row, or one list for each.
+proc stack {rows taps {each 0}} {
     global y
-    set y [expr {[tap_row $y $taps] + 0.45}]
+    set count 0
+    set y [expr {[tap_row $y [expr {$each ? [lindex $taps 0] : $taps}]] + 0.45}]
     foreach row $rows {
+        incr count
         set wmax [tcl::mathfunc::max {*}[lmap segment $row {dict get $segment wf}]]
         set y [expr {[device_row [expr {$y + 0.13 + $wmax}] $row] + 0.45}]
-        set y [expr {[tap_row $y $taps] + 0.45}]
+        set y [expr {[tap_row $y [expr {$each ? [lindex $taps $count] : $taps}]] + 0.45}]
     }
     return [expr {$y - 0.45}]
 }
@@ -352,12 +379,22 @@ foreach stage {1 2 3} {
     }
     lappend rows $row
 }
-set taps [lmap member $quad {
-    lassign $member side well x
-    list n [expr {$x - 0.2}] [expr {$x + $island + 0.2}] $well
-}]
+
+# Each well's taps are strapped in metal 3. Only the bottom taps carry an inp
+# track and only the top ones an inn track, so the two wells never run side by side.
+set taps {}
+foreach level {0 1 2 3} {
+    lappend taps [lmap member $quad {
+        lassign $member side well x
+        set how strap
+        if {($level == 0 && $well eq "inp") || ($level == 3 && $well eq "inn")} {
+            set how joined
+        }
+        list n [expr {$x - 0.2}] [expr {$x + $island + 0.2}] $well $how
+    }]
+}
 set quad_bottom $y
-set quad_top [stack $rows $taps]
+set quad_top [stack $rows $taps 1]
 foreach member $quad {
     lassign $member side well x
     rect nwell [expr {$x - 0.6}] [expr {$quad_bottom - 0.4}] [expr {$x + $island + 0.6}] [expr {$quad_top + 0.4}]
@@ -407,6 +444,16 @@ foreach request $tracks {
 }
 foreach net $bus_order {
     rect m3 [expr {$bus($net) - 0.2}] [expr {$low($net) - 0.3}] [expr {$bus($net) + 0.2}] [expr {$high($net) + 0.3}]
+}
+
+# well straps
+foreach strap $straps {
+    lassign $strap x ystrap
+    lappend strap_ys($x) $ystrap
+}
+foreach x [array names strap_ys] {
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$strap_ys($x)] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$strap_ys($x)] + 0.2}]
 }
 
 # port labels at the bus tops
