@@ -48,6 +48,8 @@ blocks:
 .PHONY: layout
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/ota_merged.spice
 
 budget:
 	$(PYTHON) -m analysis.budget
