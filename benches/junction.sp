@@ -1,8 +1,9 @@
 * ota input bulk current at vcm - 100 mV
+.include common/bias_unit.sp
 
 * supply and one PTAT bias unit
 vdd vdd 0 {vdd}
-bib ib 0 i = 0.188n*(temper+273.15)/300.15
+bib ib 0 i = unit_amps*(temper+273.15)/unit_kelvin
 
 * inp 100 mV below vcm, its current sensed
 vinp inpsrc 0 0.4

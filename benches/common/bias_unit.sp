@@ -1,0 +1,4 @@
+* bias unit
+* One unit sunk from an OTA's ib pin at 27 C, proportional to absolute temperature.
+.param unit_amps = 0.188n
+.param unit_kelvin = 300.15
