@@ -1,14 +1,17 @@
-* ota open-loop dc gain against ota_spm
+* ota open-loop dc gain against ota_spm and ota_scm
+.include common/bias_unit.sp
 
 * supply and common mode
 vdd vdd 0 {vdd}
 vcm cm 0 0.5
 
 * One bias unit for every OTA here, as G3 has, scaled PTAT
-bib1 ib1 0 i = 0.188n*(temper+273.15)/300.15
-bib2 ib2 0 i = 0.188n*(temper+273.15)/300.15
-bload1 ibl1 0 i = 0.188n*(temper+273.15)/300.15
-bload2 ibl2 0 i = 0.188n*(temper+273.15)/300.15
+bib1 ib1 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bib2 ib2 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bib3 ib3 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bload1 ibl1 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bload2 ibl2 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bload3 ibl3 0 i = unit_amps*(temper+273.15)/unit_kelvin
 
 * ota under test, its inn servoed to hold out at vcm
 vinp1 inp1 0 0.5
@@ -19,7 +22,7 @@ cint1 out1 0 10p
 xload1 vdd 0 out1 cm outl1 ibl1 ota
 vloadout1 outl1 0 0.5
 
-* ota_spm, loaded the same way
+* ota_spm, plain series-parallel mirrors, loaded the same way
 vinp2 inp2 0 0.5
 vref2 ref2 0 0.5
 eservo2 inn2 ref2 out2 cm 1
@@ -28,6 +31,15 @@ cint2 out2 0 10p
 xload2 vdd 0 out2 cm outl2 ibl2 ota
 vloadout2 outl2 0 0.5
 
+* ota_scm, self-cascode mirrors without forward bias, loaded the same way
+vinp3 inp3 0 0.5
+vref3 ref3 0 0.5
+eservo3 inn3 ref3 out3 cm 1
+xscm vdd 0 inp3 inn3 out3 ib3 ota_scm
+cint3 out3 0 10p
+xload3 vdd 0 out3 cm outl3 ibl3 ota
+vloadout3 outl3 0 0.5
+
 .control
 set num_threads=1
 
@@ -35,12 +47,15 @@ set num_threads=1
 op
 let hold1 = v(inn1)
 let hold2 = v(inn2)
+let hold3 = v(inn3)
 alter vref1 dc = hold1
 alter vref2 dc = hold2
+alter vref3 dc = hold3
 alter eservo1 gain = 0
 alter eservo2 gain = 0
+alter eservo3 gain = 0
 op
-let drift = abs(v(out1) - 0.5) + abs(v(out2) - 0.5)
+let drift = abs(v(out1) - 0.5) + abs(v(out2) - 0.5) + abs(v(out3) - 0.5)
 set drift = "$&drift"
 
 * Take the dc gain of each from its frozen operating point
@@ -49,13 +64,19 @@ let gain = db(transfer_function)
 set gain = "$&gain"
 tf v(out2) vinp2
 let gain_spm = db(transfer_function)
-let advantage = $gain - gain_spm
+set gain_spm = "$&gain_spm"
+tf v(out3) vinp3
+let gain_scm = db(transfer_function)
+let advantage = $gain - $gain_spm
+let fbb_advantage = $gain - gain_scm
 
-* Print only when both outputs stayed near vcm
+* Print only when every output stayed near vcm
 if $drift < 0.05
   echo "gain_db = $gain"
-  echo "gain_spm_db = $&gain_spm"
+  echo "gain_spm_db = $gain_spm"
+  echo "gain_scm_db = $&gain_scm"
   echo "gain_advantage_db = $&advantage"
+  echo "fbb_advantage_db = $&fbb_advantage"
 end
 .endc
 .end
