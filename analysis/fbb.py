@@ -12,8 +12,7 @@ from analysis.spiceio import MeasurementError, print_figures
 
 CELL = "ota"
 PORTS = ("vdd", "vss", "inp", "inn", "out", "ib")
-BIAS_AMPS = 0.188e-9
-BIAS_KELVIN = 300.15
+UNIT_FILE = Path(__file__).resolve().parent.parent / "benches" / "common" / "bias_unit.sp"
 LEVEL_VOLTS = 0.5
 GEOMETRY = ("w", "l", "nf", "as", "ad", "ps", "pd", "m", "mult")
 JUNCTIONS = ("as", "ad", "ps", "pd")
@@ -233,12 +232,31 @@ def forward_biased(devices, ground="vss"):
 
 
 def check_junctions(devices):
+    """Every junction of the devices must carry area and perimeter, its own or a sibling's.
+
+    An extractor may put the whole of a shared diffusion on one device of a
+    net and zero on the others. A zero is taken only where another device in
+    the same well and on the same net carries that junction.
+    """
     if not devices:
         raise MeasurementError(f"no forward-body-biased NMOS (body on its own gate, not vss) in the {CELL} subcircuit")
+    carried = {}
     for device in devices:
-        missing = [name for name in JUNCTIONS if not device.geometry.get(name)]
+        for side, net in (("s", device.source), ("d", device.drain)):
+            for kind in ("a", "p"):
+                if device.geometry.get(kind + side):
+                    carried.setdefault((device.body, net, kind), []).append(device.name)
+    for device in devices:
+        missing = []
+        for name in JUNCTIONS:
+            if device.geometry.get(name):
+                continue
+            net = device.source if name[1] == "s" else device.drain
+            if not carried.get((device.body, net, name[0])):
+                missing.append(name)
         if missing:
-            raise MeasurementError(f"{device.name}: {', '.join(missing)} missing or zero, so its junction current would read zero")
+            raise MeasurementError(f"{device.name}: {', '.join(missing)} missing or zero, and no device in its well "
+                                   f"carries that junction, so its junction current would read zero")
         for name in ("w", "l"):
             if not device.geometry.get(name):
                 raise MeasurementError(f"{device.name}: {name} missing or zero")
@@ -250,8 +268,22 @@ def probe(net):
     return f"v({net})" if net in PORTS else f"v(x1.{net})"
 
 
-def operating_point_deck(header, netlist, ports, nets, vdd, celsius):
-    bias = BIAS_AMPS * (celsius + 273.15) / BIAS_KELVIN
+def bias_unit(path=UNIT_FILE):
+    """(amperes at the reference temperature, reference kelvin) of one bias unit, from its parameter file."""
+    parameters = parse_netlist(read_netlist(path))[1]
+    missing = [name for name in ("unit_amps", "unit_kelvin") if name not in parameters]
+    if missing:
+        raise MeasurementError(f"{path} does not set {', '.join(missing)}")
+    values = resolve(parameters, {})
+    amps, kelvin = values["unit_amps"], values["unit_kelvin"]
+    if not (math.isfinite(amps) and math.isfinite(kelvin) and amps > 0 and kelvin > 0):
+        raise MeasurementError(f"{path}: the bias unit must be a positive current at a positive temperature")
+    return amps, kelvin
+
+
+def operating_point_deck(header, netlist, ports, nets, vdd, celsius, unit):
+    amps, kelvin = unit
+    bias = amps * (celsius + 273.15) / kelvin
     lines = [
         "fbb operating point of one ota",
         f'.include "{header}"',
@@ -372,7 +404,8 @@ def measure():
     # Probe their terminals in the cell
     nets = list(dict.fromkeys(net for device in devices for net in (device.drain, device.gate, device.source, device.body)))
     probes = [probe(net) for net in nets]
-    found = run_ngspice(folder, "fbb_op", operating_point_deck(header, netlist, ports, nets, vdd, celsius), probes)
+    deck = operating_point_deck(header, netlist, ports, nets, vdd, celsius, bias_unit())
+    found = run_ngspice(folder, "fbb_op", deck, probes)
     voltages = {net: found[name] for net, name in zip(nets, probes)}
 
     # Drive the replicas

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from analysis.fbb import (check_junctions, evaluate, flatten, forward_biased, logical_lines, parse_netlist,
-                          print_lines, probe, read_netlist, split_words)
+from analysis.fbb import (PORTS, UNIT_FILE, bias_unit, check_junctions, evaluate, flatten, forward_biased, logical_lines,
+                          operating_point_deck, parse_netlist, print_lines, probe, read_netlist, split_words)
 from analysis.spiceio import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -119,15 +119,41 @@ def test_nested_probe_names():
     assert probe("vss") == "v(vss)"
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("as={0.29*width}", "as=0", "as missing or zero"),
-    ("as={0.29*width} ad=0.29", "as={0.29*width}", "ad missing or zero"),
-    ("+ ps = 2.58 pd=2.58", "+ ps = 2.58", "pd missing or zero"),
-    ("+ ps = 2.58", "+ ps = 0.0", "ps missing or zero"),
+SECOND = "xb mid gate bottom gate sky130_fd_pr__nfet_01v8 w={width} l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("as={0.29*width}", "as=0"), (SECOND, SECOND.replace("ad=0.29", "ad=0"))], "xin.xa: as missing or zero"),
+    ([("as={0.29*width} ad=0.29", "as={0.29*width}")], "xin.xa: ad missing or zero"),
+    ([("+ ps = 2.58 pd=2.58", "+ ps = 2.58")], "xin.xa: pd missing or zero"),
+    ([("+ ps = 2.58", "+ ps = 0.0"), (SECOND, SECOND.replace("pd=2.58", "pd=0"))], "xin.xa: ps missing or zero"),
 ])
-def test_missing_junction_geometry_raises(old, new, message):
-    subcircuits, parameters = parse_netlist(HIERARCHICAL.replace(old, new))
+def test_missing_junction_geometry_raises(changes, message):
+    text = HIERARCHICAL
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    subcircuits, parameters = parse_netlist(text)
     with pytest.raises(MeasurementError, match=message):
+        check_junctions(forward_biased(flatten(subcircuits, parameters)))
+
+
+def test_junction_carried_by_a_finger_in_the_same_well():
+    # xa's source and xb's drain are the net mid, whose area sits on xb alone
+    subcircuits, parameters = parse_netlist(HIERARCHICAL.replace("as={0.29*width}", "as=0").replace("+ ps = 2.58", "+ ps = 0"))
+    devices = forward_biased(flatten(subcircuits, parameters))
+    check_junctions(devices)
+    assert devices[0].geometry["as"] == 0
+
+
+def test_junction_carried_only_in_another_well_raises():
+    text = FLAT.replace("a_40_7# a_12_7# out a_12_7# sky130_fd_pr__nfet_01v8 ad=0.29",
+                        "a_40_7# a_12_7# out a_12_7# sky130_fd_pr__nfet_01v8 ad=0")
+    text = text.replace(".ends", "X3 a_40_7# vss vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=2\n.ends")
+    text = text.replace("X0 vss a_12_7# a_40_7# a_12_7# sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29",
+                        "X0 vss a_12_7# a_40_7# a_12_7# sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0")
+    subcircuits, parameters = parse_netlist(text)
+    with pytest.raises(MeasurementError, match="x0: as missing or zero"):
         check_junctions(forward_biased(flatten(subcircuits, parameters)))
 
 
@@ -146,6 +172,57 @@ def test_missing_cell_raises():
 def test_unclosed_subcircuit_raises():
     with pytest.raises(MeasurementError, match="no .ends"):
         parse_netlist(HIERARCHICAL.replace(".ends ota", ""))
+
+
+# Bias unit
+
+def test_bias_unit_from_a_case():
+    amps, kelvin = bias_unit(CASES / "bias_unit_example.sp")
+    assert amps == pytest.approx(2.5e-9) and kelvin == pytest.approx(310)
+
+
+def test_operating_point_scales_the_unit_with_temperature():
+    deck = operating_point_deck("header.spice", "ota.spice", list(PORTS), [], 0.9, 70, (2.5e-9, 310))
+    amps = float(re.search(r"(?m)^ibias ib vss (\S+)$", deck)[1])
+    assert amps == pytest.approx(2.5e-9 * 343.15 / 310)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param unit_amps = 0.188n\n", "does not set unit_kelvin"),
+    (".param unit_kelvin = 300.15\n", "does not set unit_amps"),
+    (".param unit_amps = two\n.param unit_kelvin = 300.15\n", "cannot evaluate"),
+    (".param unit_amps = -0.188n\n.param unit_kelvin = 300.15\n", "positive current"),
+])
+def test_bad_bias_unit_fails(tmp_path, text, message):
+    path = tmp_path / "unit.sp"
+    path.write_text("* bias unit\n" + text)
+    with pytest.raises(MeasurementError, match=message):
+        bias_unit(path)
+
+
+def test_missing_bias_unit_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="does not exist"):
+        bias_unit(tmp_path / "absent.sp")
+
+
+def test_project_bias_unit_reads_as_ngspice_reads_it(tmp_path):
+    amps, kelvin = bias_unit()
+    print(f"bias unit {amps:g} A at {kelvin:g} K")
+    (tmp_path / "unit.sp").write_text(f'unit read\n.include "{UNIT_FILE}"\nvamps amps 0 {{unit_amps*1e9}}\n'
+                                      "vkelvin kelvin 0 {unit_kelvin}\n.control\nop\n"
+                                      "print v(amps) v(kelvin) > unit.txt\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "unit.sp"], cwd=tmp_path, capture_output=True, check=True)
+    values = dict(re.findall(r"v\((\w+)\)\s*=\s*(\S+)", (tmp_path / "unit.txt").read_text()))
+    assert float(values["amps"]) * 1e-9 == pytest.approx(amps, rel=1e-9)
+    assert float(values["kelvin"]) == pytest.approx(kelvin, rel=1e-9)
+
+
+@pytest.mark.parametrize("deck", ["ota_dc.sp", "junction.sp"])
+def test_benches_take_the_unit_from_its_file(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert ".include common/bias_unit.sp" in text
+    sources = [line for line in text.splitlines() if re.match(r"b\w+ \w+ 0 i = ", line)]
+    assert sources and all(line.endswith("i = unit_amps*(temper+273.15)/unit_kelvin") for line in sources)
 
 
 # Command line with ngspice
@@ -194,6 +271,18 @@ def test_devices_on_ports_match_a_direct_run(tmp_path):
         (0.5, 0.5, 0, 0.5, "w=4 l=1 nf=2 as=0.58 ad=1.16 ps=4.58 pd=9.16"),
     ])
     assert float(match[1]) == pytest.approx(1e12 * expected, rel=1e-4)
+
+
+def test_magic_style_flat_netlist_matches_a_direct_run(tmp_path):
+    environment = bench_environment(tmp_path, CASES / "fbb_extracted.sp")
+    code, stdout, stderr = run_fbb(environment)
+    assert code == 0, stderr
+    assert "2 forward-biased NMOS" in stderr and "x2 body" in stderr
+    expected = body_current(tmp_path, environment, [
+        (0.5, 0.5, 0, 0.5, "w=2 l=1 ad=0.58 pd=4.58 as=0.29 ps=2.29"),
+        (0, 0.5, 0.5, 0.5, "w=2 l=1 ad=0.29 pd=2.29 as=0 ps=0"),
+    ])
+    assert float(re.fullmatch(r"body_pa = (\S+)\n", stdout)[1]) == pytest.approx(1e12 * expected, rel=1e-3)
 
 
 def test_twenty_copies_read_twenty_times(tmp_path):
