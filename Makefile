@@ -2,17 +2,18 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lpf.toml
+CONFIGS := signoff/ota.toml signoff/lpf.toml
 LIMITS := signoff/lpf.limits.toml signoff/lpf.toml
 CORNER ?= tt
 FILTER_BENCHES := filter_ac thd noise offset power startup function
-BLOCK_BENCHES := ota_dc junction fbb buffer
+BLOCK_BENCHES := ota_dc ota_ac junction fbb buffer
 
 .PHONY: all circuits test check signoff tt results blocks budget kit-numbers clean
 
-all:
+all: layout
 	$(PYTHON) circuits/make_ota_spm.py --check
 
-# regenerate the testbench reference OTA
+# regenerate the testbench reference OTAs
 circuits:
 	$(PYTHON) circuits/make_ota_spm.py
 
@@ -23,8 +24,12 @@ test:
 # the project's whole check: tests, then sign-off
 check: test signoff
 
+# Run every configuration, even after one fails, and fail at the end.
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # filter testbenches at one corner, schematic, then their table
 tt:

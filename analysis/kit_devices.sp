@@ -27,7 +27,8 @@ vota vdd 0 0.9
 vinput inp 0 dc 0.5 ac 1
 vother inn 0 0.5
 voutput out 0 0.5
-iunit ib 0 0.188n
+.include ../benches/common/bias_unit.sp
+iunit ib 0 {unit_amps}
 xota vdd 0 inp inn out ib ota
 
 .control

@@ -1,10 +1,11 @@
 * ota transconductance at the filter's bias units
+.include common/bias_unit.sp
 
 * supply and PTAT bias units of G1, G3 and G4
 vdd vdd 0 {vdd}
-bib1 ib1 0 i = 18*0.2055n*(temper+273.15)/300.15
-bib3 ib3 0 i = 0.2055n*(temper+273.15)/300.15
-bib4 ib4 0 i = 8.5*0.2055n*(temper+273.15)/300.15
+bib1 ib1 0 i = 18*unit_amps*(temper+273.15)/unit_kelvin
+bib3 ib3 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bib4 ib4 0 i = 8.5*unit_amps*(temper+273.15)/unit_kelvin
 
 * differential drive about vcm, outputs held at vcm
 vinp inp 0 dc 0.5 ac 0.5
@@ -17,8 +18,8 @@ xg3 vdd 0 inp inn out3 ib3 ota
 xg4 vdd 0 inp inn out4 ib4 ota
 
 * one-unit copies with inp 50 mV either side of vcm, inn at vcm
-bibl ibl 0 i = 0.2055n*(temper+273.15)/300.15
-bibh ibh 0 i = 0.2055n*(temper+273.15)/300.15
+bibl ibl 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bibh ibh 0 i = unit_amps*(temper+273.15)/unit_kelvin
 vlow low 0 0.45
 vhigh high 0 0.55
 vcm cm 0 0.5

@@ -1,12 +1,13 @@
 * ota open-loop dc gain
+.include common/bias_unit.sp
 
 * supply and common mode
 vdd vdd 0 {vdd}
 vcm cm 0 0.5
 
 * one bias unit each, as G3 has, scaled PTAT
-bib ib 0 i = 0.188n*(temper+273.15)/300.15
-bload ibl 0 i = 0.188n*(temper+273.15)/300.15
+bib ib 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bload ibl 0 i = unit_amps*(temper+273.15)/unit_kelvin
 
 * ota under test, its inn servoed to hold out at vcm
 vinp inp 0 0.5
