@@ -24,8 +24,25 @@ def measure_noise(folder, arguments):
 
 def measure_settle(folder, arguments):
     final = settle.read_final(folder / arguments.final)
-    table = read_wrdata(folder / arguments.file, 2, "time")
-    return {"settle_ms": 1e3 * settle.settle_time(table.scale, table.column(1), final, arguments.band)}
+    table = settle.read_record(folder / arguments.file)
+    time, output = table.scale, table.column(1)
+    figures = {}
+
+    # Settle over the whole record, or in each window and report the worst
+    if arguments.events is None:
+        figures["settle_ms"] = 1e3 * settle.settle_time(time, output, final, arguments.band)
+    else:
+        windows = settle.read_events(folder / arguments.events)
+        times = {name: settle.window_settle(time, output, final, arguments.band, start, stop)
+                 for name, (start, stop) in windows.items()}
+        for name, value in times.items():
+            figures[f"{name}_settle_ms"] = 1e3 * value
+        figures["settle_ms"] = 1e3 * settle.worst(times)[1]
+
+    # Add the hold excursion when the record carries it
+    if len(table.names) == 5:
+        figures["excursion_mv"] = 1e3 * settle.hold_excursion(table.column(2), table.column(3), table.column(4))
+    return figures
 
 
 def measure_selectivity(folder, arguments):
@@ -53,10 +70,11 @@ def parser():
     kind.add_argument("file")
     kind.set_defaults(measure=measure_noise)
 
-    kind = kinds.add_parser("settle", help="last exit from the band around the final level")
-    kind.add_argument("file")
+    kind = kinds.add_parser("settle", help="last exit from the band around the final level, and the hold excursion")
+    kind.add_argument("file", help="time and output, optionally followed by dv1, dv2 and held")
     kind.add_argument("--final", default="final.txt", help="file holding vfinal = NUMBER")
     kind.add_argument("--band", type=float, default=0.002, help="half-width of the band in volts")
+    kind.add_argument("--events", help="file of settling windows, NAME = START STOP in seconds")
     kind.set_defaults(measure=measure_settle)
 
     kind = kinds.add_parser("selectivity", help="low-tone gain less high-tone gain of a two-tone transient")

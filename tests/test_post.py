@@ -168,3 +168,56 @@ def test_wrong_vector_count_fails(tmp_path):
     code, stdout, stderr = post(tmp_path, "thd", "tran_selectivity.txt", "--fundamental", "20")
     assert code != 0 and stdout == ""
     assert "3 columns, 2 expected" in stderr
+
+
+def restart_folder(folder):
+    copy_fixtures(folder, "tran_restart.txt", "final_restart.txt", "events_restart.txt",
+                  rename={"final_restart.txt": "final.txt"})
+
+
+def test_settle_windows_and_excursion(tmp_path):
+    restart_folder(tmp_path)
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt")
+    assert code == 0, stderr
+    found = figures(stdout)
+    assert sorted(found) == ["excursion_mv", "iref_settle_ms", "settle_ms", "supply_settle_ms"]
+    assert found["supply_settle_ms"] == pytest.approx(7.824, rel=2e-3)
+    assert found["iref_settle_ms"] == pytest.approx(6.267, rel=2e-3)
+    assert found["settle_ms"] == found["supply_settle_ms"]
+    assert found["excursion_mv"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_settle_whole_record_with_excursion(tmp_path):
+    # Without windows the last exit counts from the start of the record
+    restart_folder(tmp_path)
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt")
+    assert code == 0, stderr
+    found = figures(stdout)
+    assert sorted(found) == ["excursion_mv", "settle_ms"]
+    assert found["settle_ms"] == pytest.approx(35 + 6.267, rel=1e-3)
+
+
+def test_missing_events_file_fails(tmp_path):
+    restart_folder(tmp_path)
+    (tmp_path / "events_restart.txt").unlink()
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt")
+    assert code != 0 and stdout == ""
+    assert "no such file" in stderr
+
+
+def test_window_past_the_record_fails(tmp_path):
+    restart_folder(tmp_path)
+    (tmp_path / "events_restart.txt").write_text("supply = 10e-3 30e-3\niref = 35e-3 80e-3\n")
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt")
+    assert code != 0 and stdout == ""
+    assert "must cover" in stderr
+
+
+def test_record_without_a_hold_fails(tmp_path):
+    restart_folder(tmp_path)
+    path = tmp_path / "tran_restart.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(lines[0] + "".join(line[:-len(line.split()[-1]) - 2] + " 0.00000000e+00 \n" for line in lines[1:]))
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt")
+    assert code != 0 and stdout == ""
+    assert "never held" in stderr

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis.settle import read_final, settle_time
+from analysis.settle import (hold_excursion, read_events, read_final, read_record, settle_time, window_settle,
+                             worst)
 from analysis.spiceio import MeasurementError, read_wrdata
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -86,3 +87,133 @@ def test_ngspice_fixture():
     expected = 2e-3 * np.log(0.45 * 2e-3 * (np.exp(0.5) - 1) / (1e-3 * 0.002))
     assert final == pytest.approx(0.45)
     assert settle_time(table.scale, table.column(1), final, 0.002) == pytest.approx(expected, rel=1e-3)
+
+
+# Settling windows and the hold excursion
+
+def decay_after(time, start, final, step, tau, before):
+    """final + step e^-(t - start)/tau from start on, and before ahead of it."""
+    return np.where(time < start, before, final + step * np.exp(-(time - start) / tau))
+
+
+def test_window_counts_from_its_start():
+    # The large error before 20 ms lies outside the window and must not count
+    time = np.linspace(0, 0.06, 60001)
+    value = decay_after(time, 0.02, 0.3, 0.05, 3e-3, 0.0)
+    expected = 3e-3 * np.log(0.05 / 0.002)
+    assert window_settle(time, value, 0.3, 0.002, 0.02, 0.06) == pytest.approx(expected, rel=1e-4)
+
+
+def test_window_stops_at_its_stop():
+    # A second disturbance after the stop belongs to the next window
+    time = np.linspace(0, 0.06, 60001)
+    value = decay_after(time, 0.01, 0.3, -0.04, 2e-3, 0.3)
+    value = np.where(time > 0.04, 0.3 + 0.01, value)
+    expected = 2e-3 * np.log(0.04 / 0.002)
+    assert window_settle(time, value, 0.3, 0.002, 0.01, 0.04) == pytest.approx(expected, rel=1e-4)
+
+
+def test_window_never_disturbed_settles_at_zero():
+    time = np.linspace(0, 0.02, 2001)
+    assert window_settle(time, np.full_like(time, 0.3005), 0.3, 0.002, 0.005, 0.02) == pytest.approx(0, abs=1e-5)
+
+
+def test_window_ending_outside_raises():
+    time = np.linspace(0, 0.03, 3001)
+    value = decay_after(time, 0.01, 0.3, 0.05, 5e-3, 0.3)
+    with pytest.raises(MeasurementError, match="outside"):
+        window_settle(time, value, 0.3, 0.002, 0.01, 0.015)
+
+
+@pytest.mark.parametrize("start, stop", [(0.01, 0.05), (-0.001, 0.02)])
+def test_window_beyond_the_record_raises(start, stop):
+    time = np.linspace(0, 0.03, 3001)
+    with pytest.raises(MeasurementError, match="must cover"):
+        window_settle(time, np.full_like(time, 0.3), 0.3, 0.002, start, stop)
+
+
+@pytest.mark.parametrize("times, name", [
+    ({"supply": 0.0135, "iref": 0.0082}, "supply"),
+    ({"supply": 0.0082, "iref": 0.0135}, "iref"),
+])
+def test_worst_picks_the_longer_either_way(times, name):
+    assert worst(times) == (name, 0.0135)
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(MeasurementError, match="no settling times"):
+        worst({})
+
+
+@pytest.mark.parametrize("scale_v1, scale_v2, expected", [(1, 1, 0.004), (2, 1, 0.006), (1, 2, 0.008)])
+def test_excursion_over_the_hold_only(scale_v1, scale_v2, expected):
+    # V1 peaks +3 mV and V2 -4 mV inside the hold, both far larger outside it
+    held = np.array([0, 0, 1, 1, 1, 1, 0, 0])
+    dv1 = scale_v1 * np.array([0.3, 0.1, 0.001, 0.003, -0.002, 0.0, 0.05, 0.2])
+    dv2 = scale_v2 * np.array([-0.3, 0.1, -0.002, 0.001, -0.004, 0.001, -0.05, 0.2])
+    assert hold_excursion(dv1, dv2, held) == pytest.approx(expected)
+
+
+def test_excursion_without_a_hold_raises():
+    with pytest.raises(MeasurementError, match="never held"):
+        hold_excursion(np.zeros(4), np.zeros(4), np.zeros(4))
+
+
+def test_excursion_with_a_garbled_flag_raises():
+    with pytest.raises(MeasurementError, match="only 0 and 1"):
+        hold_excursion(np.zeros(4), np.zeros(4), np.array([0, 1, 0.5, 1]))
+
+
+def test_events_file(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text("supply = 32.1e-3 62.1e-3\niref = 64.2e-3 95e-3\n")
+    assert read_events(path) == {"supply": (0.0321, 0.0621), "iref": (0.0642, 0.095)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no windows"),
+    ("supply = 32.1e-3\n", "not of the form"),
+    ("supply 32.1e-3 62.1e-3\n", "not of the form"),
+    ("supply = 32.1e-3 6x.1e-3\n", "not a number"),
+    ("supply = 62.1e-3 32.1e-3\n", "run forward"),
+    ("supply = -1e-3 32.1e-3\n", "run forward"),
+    ("supply = 1e-3 nan\n", "run forward"),
+    ("supply = 1e-3 2e-3\nsupply = 3e-3 4e-3\n", "given twice"),
+])
+def test_bad_events_file_raises(tmp_path, text, message):
+    path = tmp_path / "events.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_events(path)
+
+
+def test_missing_events_file_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_events(tmp_path / "events.txt")
+
+
+def test_record_with_and_without_hold_columns():
+    plain = read_record(FIXTURES / "tran_settle.txt")
+    assert plain.names == ["time", "v(out)"]
+    restart = read_record(FIXTURES / "tran_restart.txt")
+    assert restart.names == ["time", "v(out)", "dv1", "dv2", "held"]
+
+
+def test_record_with_other_columns_raises(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text("time v(out) dv1 dv3 held\n0 0 0 0 0\n1 0 0 0 0\n2 0 0 0 0\n")
+    with pytest.raises(MeasurementError, match="5 columns, 2 expected"):
+        read_record(path)
+
+
+def test_ngspice_restart_fixture():
+    # Windows after a step at 10 ms and after a 5 ms dip from 30 ms, both through 2 ms
+    final = read_final(FIXTURES / "final_restart.txt")
+    table = read_record(FIXTURES / "tran_restart.txt")
+    windows = read_events(FIXTURES / "events_restart.txt")
+    times = {name: window_settle(table.scale, table.column(1), final, 0.002, start, stop)
+             for name, (start, stop) in windows.items()}
+    dip = 0.05 * (1 - np.exp(-2.5))
+    assert times["supply"] == pytest.approx(2e-3 * np.log(0.1 / 0.002), rel=2e-3)
+    assert times["iref"] == pytest.approx(2e-3 * np.log(dip / 0.002), rel=2e-3)
+    assert hold_excursion(table.column(2), table.column(3), table.column(4)) == pytest.approx(0.005, rel=1e-3)
