@@ -18,10 +18,16 @@ set num_threads=1
 op
 let vfinal = v(out)
 echo "vfinal = $&vfinal" > final.txt
-save out
+save out vdd vcm xdut.v1 xdut.v2 xdut.xpre.hold
 tran 20u 60m 0 50u
+
+* Mark the hold: switches driven on, supply within 1 % of its final value
+let vsupply = @vdd[dc]
+let dv1 = v(xdut.v1) - v(vcm)
+let dv2 = v(xdut.v2) - v(vcm)
+let held = (v(xdut.xpre.hold) lt 0.5*v(vdd)) and (v(vdd) gt 0.99*vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt v(out)
+wrdata tran.txt v(out) dv1 dv2 held
 .endc
 .end
