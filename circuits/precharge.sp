@@ -1,16 +1,36 @@
 * integrator precharge
 .subckt precharge vdd vss vcm v1 v2 ipre
 
-* Mirror the timer current from the bias
-xdiode ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, so the supply ramp couples little charge
-xsource hold ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of the half-unit timer current
+* Replicate the fold node of the one-unit G3
+* The half-unit timer current from the bias discharges a diode at the fold's current density,
+* loaded so that it settles together with the G3 fold, which is the last OTA node to settle.
+* Its travel grows at slow and cold just as the fold's does. Resize xload when G3's bias or fold changes.
+xreplica ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as the G3 fold stack
+xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, sets the hold
 
-* Time the release, about 8 ms from bias to 0.25 V
-xtimer hold vss sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+* Copy the replica current into a 2:1 sink
+xcopy sinkgate ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkdiode sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink wait sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* Hold both integrators at vcm until the timer releases them
-* The switches conduct with the hold node near 0 V and are off once it passes vcm less one threshold.
-* In operation the gate sits at vdd, which keeps them off across the whole signal range.
-xhold1 v1 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outdrives the waking OTAs at ss 0 C
-xhold2 v2 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xhold1
+* Arm the hold on every supply ramp
+* The wait node is coupled to vdd, so it rises with the supply and stays up until the replica
+* conducts. A supply loss drives it below vss, where the sink's drain junction clamps it, and the
+* next ramp lifts it again. An iref loss alone does not arm it, because the bias gates hold their
+* voltage for milliseconds and the integrators keep their state meanwhile.
+xwait wait vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ about 0.5 pF
+
+* Square up the release
+xinv1p ready wait vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, to limit the crossover current
+xinv1n ready wait vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as xinv1p
+xinv2p held ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv2n held ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv3p hold held vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3n hold held vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold both integrators at vcm
+* The gate is driven to vss, so the switches see all of vcm as gate drive. W/L is 80 because that
+* drive is only just above threshold at ss 0 C. The drains, on V1 and V2, take the two inner diffusions.
+xhold1 v1 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uS or more at ss 0 C
+xhold2 v2 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ same as xhold1
 .ends precharge
