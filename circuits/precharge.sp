@@ -2,9 +2,10 @@
 .subckt precharge vdd vss vcm v1 v2 ipre
 
 * Replicate the fold node of the one-unit G3
-* The half-unit timer current from the bias discharges a diode at the fold's current density,
-* loaded so that it settles together with the G3 fold, which is the last OTA node to settle.
-* Its travel grows at slow and cold just as the fold's does. Resize xload when G3's bias or fold changes.
+* The half-unit timer current from the bias pulls this node down from vdd until the diode, at the
+* fold's current density, carries it all. xload makes it settle together with the G3 fold, which is
+* the last OTA node to settle, and its travel grows at slow and cold just as the fold's does.
+* Resize xload whenever G3's bias or fold mirror changes.
 xreplica ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as the G3 fold stack
 xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, sets the hold
 
@@ -30,7 +31,7 @@ xinv3n hold held vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0
 
 * Hold both integrators at vcm
 * The gate is driven to vss, so the switches see all of vcm as gate drive. W/L is 80 because that
-* drive is only just above threshold at ss 0 C. The drains, on V1 and V2, take the two inner diffusions.
-xhold1 v1 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 10 uS or more at ss 0 C
+* drive is near threshold at ss 0 C. The drains, on V1 and V2, take the two inner diffusions.
+xhold1 v1 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 10 uS at ss 0 C
 xhold2 v2 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ same as xhold1
 .ends precharge
