@@ -4,7 +4,7 @@
 * Take iref into a 6-finger diode
 * Each unit is two series steps of two 1 um fingers against these six 0.9 um ones. That gives
 * 0.2055 nA from 1 nA, because two devices in series pass 1/1.78 of the current of one, not 1/2.
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=20 nf=6 ad=0.783 as=1.044 pd=7.14 ps=9.52 $ 0.9 um fingers set the unit 9 % above 6 um
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=20 nf=5 ad=0.8178 as=0.8178 pd=7.38 ps=7.38 $ 0.94 um fingers trim the unit
 
 * Sink the G1 bias, 18 units
 xib1a ib1 iref ib1m vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02 $ 2 fingers a unit

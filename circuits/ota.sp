@@ -41,13 +41,13 @@ xmirb_outup fold db yb db sky130_fd_pr__nfet_01v8_lvt w=512 l=1 nf=64 ad=76.56 a
 
 * The fold mirror sets most of the offset and, in the one-unit G3, the lag that raises the
 * filter's Q. About 1,000 um2 a side balances the two, with G4's units taking up the lag.
-xfoldin1 foldin_1 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=1 ad=1.68 as=4.64 pd=16.21 ps=32.58 $ three in series for a long, quiet device
-xfoldin2 foldin_2 fold foldin_1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=1 ad=1.68 as=1.68 pd=16.21 ps=16.21 $ same as xfoldin1
-xfoldin3 fx fold foldin_2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=1 ad=1.68 as=1.68 pd=16.21 ps=16.21 $ same as xfoldin1
+xfoldin1 foldin_1 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 nf=1 ad=1.26 as=3.48 pd=12.21 ps=24.58 $ three in series for a long, quiet device
+xfoldin2 foldin_2 fold foldin_1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 nf=1 ad=1.26 as=1.26 pd=12.21 ps=12.21 $ same as xfoldin1
+xfoldin3 fx fold foldin_2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 nf=1 ad=1.26 as=1.26 pd=12.21 ps=12.21 $ same as xfoldin1
 xfoldin_up fold fold fx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=1.68 pd=16.58 ps=16.42 $ self-cascode top, S 30 times the stack
-xfoldout1 foldout_1 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=1 ad=1.68 as=4.64 pd=16.21 ps=32.58 $ matches xfoldin1, 1:1
-xfoldout2 foldout_2 fold foldout_1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=1 ad=1.68 as=1.68 pd=16.21 ps=16.21 $ matches xfoldin1
-xfoldout3 fy fold foldout_2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=1 ad=1.68 as=1.68 pd=16.21 ps=16.21 $ matches xfoldin1
+xfoldout1 foldout_1 fold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 nf=1 ad=1.26 as=3.48 pd=12.21 ps=24.58 $ matches xfoldin1, 1:1
+xfoldout2 foldout_2 fold foldout_1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 nf=1 ad=1.26 as=1.26 pd=12.21 ps=12.21 $ matches xfoldin1
+xfoldout3 fy fold foldout_2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=20 nf=1 ad=1.26 as=1.26 pd=12.21 ps=12.21 $ matches xfoldin1
 xfoldout_up out fold fy vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=1.68 pd=16.58 ps=16.42 $ matches xfoldin_up
 
 .ends ota

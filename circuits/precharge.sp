@@ -7,7 +7,7 @@
 * the last OTA node to settle, and its travel grows at slow and cold just as the fold's does.
 * Resize xload whenever G3's bias or fold mirror changes.
 xreplica ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as the G3 fold stack
-xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, sets the hold
+xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, sets the hold
 
 * Copy the replica current into a 2:1 sink
 xcopy sinkgate ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -21,7 +21,7 @@ set size {
     mirup   {512  1  64}
     mirin   {768  2  96}
     mirout  {384  2  48}
-    foldst  {16   20 1}
+    foldst  {12   20 1}
     foldup  {16   4  2}
 }
 # bias: xbias1, xbias2        tail: xtail
