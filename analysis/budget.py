@@ -42,13 +42,13 @@ WELL_CAPACITANCE = 1.92e-12           # one OTA input at one bias unit, also fro
 SOURCE_RESISTANCE = 100e3
 TARGET_HZ = 100.0
 
-# The OTA at the filter's bias units, from the ota_ac testbench on the schematic (signoff sim,
-# one unit of 0.2055 nA at 27 C): Gm at 18, 1 and 8.5 units at tt, the phase lag at 100 Hz of
+# The OTA at the filter's bias units, from the ota_ac testbench on the extracted OTA (signoff sim,
+# one unit of 0.2377 nA at 27 C): Gm at 18, 1 and 8.5 units at tt, the phase lag at 100 Hz of
 # the one-unit OTA at each corner, taken as a single pole, and the second-harmonic slope of its
 # output current under a single-ended input at ss_cold (a2/a1, 1/V).
-OTA_GM_NS = {18: 31.039, 1: 2.4288, 8.5: 15.809}
-UNIT_LAG_DEG = {"tt": 18.0, "ss_cold": 19.6, "ff_hot": 10.2}
-SINGLE_ENDED_HD2_PER_V = -0.218
+OTA_GM_NS = {18: 35.349, 1: 2.7438, 8.5: 17.992}
+UNIT_LAG_DEG = {"tt": 15.9, "ss_cold": 17.3, "ff_hot": 9.5}
+SINGLE_ENDED_HD2_PER_V = -0.219
 
 
 def thermal_voltage(celsius):
@@ -249,7 +249,7 @@ class OtaAreas:
     pair: float = 42.5 * 7 + 2 * 35 * 11
     nmos_input: float = 768 * 2
     nmos_output: float = 4 * 384 * 2
-    fold: float = 3 * 16 * 20 + 16 * 4
+    fold: float = 3 * 12 * 20 + 16 * 4
     fold_device: str = "pfet_01v8_lvt"
 
 
@@ -263,8 +263,29 @@ def ota_offset(linear_range, areas=OtaAreas()):
     return math.sqrt(pair ** 2 + 2 * (nmos * referred) ** 2 + (fold * referred) ** 2)
 
 
+@dataclass(frozen=True)
+class BufferAreas:
+    """Gate areas in um2 of the follower and of the mirrors that set its current, as built."""
+    follower: float = 120 * 2
+    sink_diode: float = 2 * 20
+    sink: float = 16 * 20
+    source_diode: float = 10 * 20
+    source: float = 40 * 20
+
+
+def follower_offset(areas=BufferAreas()):
+    """Offset sigma of the follower in V: its own threshold, and the current errors of its
+    sink and of the PMOS mirror that feeds the sink, each moving its gate-source voltage."""
+    direct = pelgrom("nfet_01v8_lvt", areas.follower)
+    sink = math.hypot(pelgrom("nfet_01v8", areas.sink_diode), pelgrom("nfet_01v8", areas.sink))
+    source = math.hypot(pelgrom("pfet_01v8_lvt", areas.source_diode), pelgrom("pfet_01v8_lvt", areas.source))
+    # a current error of d moves the weakly inverted follower by d over its gm/I
+    shift = math.hypot(sink, PAIR_GM_PER_AMP / MIRROR_GM_PER_AMP * source)
+    return math.hypot(direct, shift)
+
+
 def output_offset(placement, ota_sigma, follower_sigma):
-    g1, g2, g3, g4 = placement.units
+    g1, g2, g3, g4 = placement.weights()
     damping_weight = g4 / g2 if placement.damping_node == 1 else 0.0
     return math.sqrt((g1 / g2) ** 2 * ota_sigma ** 2 + ota_sigma ** 2
                      + damping_weight ** 2 * 2 * ota_sigma ** 2 + follower_sigma ** 2)
@@ -277,10 +298,10 @@ def sigma_bound(limit, samples=30, confidence=0.95):
 
 # ---- corner frequency spread ----
 
-# One-unit OTA transconductance at each corner over tt (ota_ac testbench, schematic): 2.429,
-# 2.297 and 2.482 nS. Its temperature and junction terms are in the ratio, so only process
+# One-unit OTA transconductance at each corner over tt (ota_ac testbench, extracted OTA): 2.744,
+# 2.589 and 2.820 nS. Its temperature and junction terms are in the ratio, so only process
 # within the corner (+-3 %) and the unit's own spread (+-2 %) are added.
-CORNER_GM = {"tt": 1.0, "ss_cold": 2.297 / 2.429, "ff_hot": 2.482 / 2.429}
+CORNER_GM = {"tt": 1.0, "ss_cold": 2.589 / 2.744, "ff_hot": 2.820 / 2.744}
 CORNER_FACTORS = {
     # capacitance factor, and Gm low and high factors
     "tt": (1.0, 0.97 * 0.98, 1.03 * 1.02),
@@ -352,8 +373,8 @@ def report(linear_range=LINEAR_RANGE):
         vn_in, _ = noise(chosen, attempt)
         print(f"  V_L {attempt * 1e3:.0f} mV: THD {total:.3f} % at 0 C, input noise {vn_in * 1e6:.1f} uVrms")
     sigma = ota_offset(linear_range)
-    out = output_offset(chosen, sigma, 1.5e-3)
-    print(f"  OTA offset sigma {sigma * 1e3:.2f} mV, output sigma {out * 1e3:.2f} mV against a target of "
+    out = output_offset(chosen, sigma, follower_offset())
+    print(f"  OTA offset sigma {sigma * 1e3:.2f} mV, follower {follower_offset() * 1e3:.2f} mV, output sigma {out * 1e3:.2f} mV against a target of "
           f"{OFFSET_TARGET * 1e3:.2f} mV ({sigma_bound(6e-3) * 1e3:.2f} mV keeps 30 samples under 6 mV at 95 %)")
     for corner, quality in q_spread(chosen).items():
         print(f"  Q {corner:8s} {quality:.3f} with the one-unit OTA {UNIT_LAG_DEG[corner]:.1f} deg late at 100 Hz "
