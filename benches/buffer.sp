@@ -1,4 +1,5 @@
 * buffer and bias testbench
+.include common/bias_unit.sp
 
 * Feed each block from its own supply
 vbias vddb 0 {vdd}
@@ -9,6 +10,10 @@ vota vddo 0 {vdd}
 * A behavioural source is used because ngspice does not evaluate temper in an independent source.
 bref vddb irefm i = 1n*(temper+273.15)/300.15
 vmref irefm iref 0
+
+* Give the design unit in nA as a voltage, for the ratio
+bdesign design 0 v = unit_amps*1e9*(temper+273.15)/unit_kelvin
+rdesign design 0 1meg
 
 * Place the bias and the buffer
 xbias vddb 0 iref sink1 sink2 sink3 sink4 feed sinkpre bias
@@ -49,6 +54,8 @@ let bias_nw = -i(vbias)*v(vddb)*1e9
 let buffer_nw = -i(vbuf)*v(vddf)*1e9
 echo "iref_na = $&iref_na"
 echo "unit_na = $&ib3_na"
+let unit_ratio = ib3_na/v(design)
+echo "unit_ratio = $&unit_ratio"
 echo "ib1_na = $&ib1_na"
 echo "ib2_na = $&ib2_na"
 echo "ib3_na = $&ib3_na"
