@@ -5,10 +5,10 @@ CONFIG := signoff/lpf.toml
 CONFIGS := signoff/ota.toml signoff/lpf.toml
 LIMITS := signoff/lpf.limits.toml signoff/lpf.toml
 CORNER ?= tt
-FILTER_BENCHES := filter_ac thd noise offset power startup function
+FILTER_BENCHES := filter_ac thd noise offset power startup startup_offset repower function
 BLOCK_BENCHES := ota_dc ota_ac junction fbb buffer
 
-.PHONY: all circuits test check signoff tt results blocks budget kit-numbers clean
+.PHONY: all circuits test check signoff tt results blocks crossings budget kit-numbers clean
 
 all: layout
 	$(PYTHON) circuits/make_ota_spm.py --check
@@ -55,6 +55,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/ota_merged.spice
+
+# block testbenches at the crossings of the corners, outside CI, then their table
+crossings: layout
+	@status=0; signoff run crossings/crossings.toml || status=$$?; \
+	$(PYTHON) -m analysis.crossings build/signoff/crossings/spec/values.csv crossings/crossings.toml > build/crossings.rst || exit 1; \
+	echo "wrote build/crossings.rst"; exit $$status
 
 budget:
 	$(PYTHON) -m analysis.budget

@@ -48,13 +48,43 @@ op
 let hold1 = v(inn1)
 let hold2 = v(inn2)
 let hold3 = v(inn3)
-alter vref1 dc = hold1
-alter vref2 dc = hold2
-alter vref3 dc = hold3
+set h1 = "$&hold1"
+set h2 = "$&hold2"
+set h3 = "$&hold3"
+alter vref1 dc = $h1
+alter vref2 dc = $h2
+alter vref3 dc = $h3
 alter eservo1 gain = 0
 alter eservo2 gain = 0
 alter eservo3 gain = 0
 op
+
+* Pull each output back to vcm with two Newton steps on its frozen inn
+* The open-loop operating point can settle a few hundred uV of input away from the servo's,
+* which at this gain moves the output by tens of mV where the forward-biased junctions leak most.
+* Vectors live in the plot of their analysis, so the levels are carried in variables.
+set steps = 0
+while $steps < 2
+  tf v(out1) vref1
+  set s1 = "$&transfer_function"
+  tf v(out2) vref2
+  set s2 = "$&transfer_function"
+  tf v(out3) vref3
+  set s3 = "$&transfer_function"
+  op
+  let hold1 = $h1 - (v(out1) - 0.5)/$s1
+  let hold2 = $h2 - (v(out2) - 0.5)/$s2
+  let hold3 = $h3 - (v(out3) - 0.5)/$s3
+  set h1 = "$&hold1"
+  set h2 = "$&hold2"
+  set h3 = "$&hold3"
+  alter vref1 dc = $h1
+  alter vref2 dc = $h2
+  alter vref3 dc = $h3
+  op
+  let count = $steps + 1
+  set steps = "$&count"
+end
 let drift = abs(v(out1) - 0.5) + abs(v(out2) - 0.5) + abs(v(out3) - 0.5)
 set drift = "$&drift"
 

@@ -15,6 +15,27 @@ Noise of the 8:8:1:4 loop
 OTA
 ---
 
+Simulations outside the sign-off environment
+   Scratch decks run with plain ngspice gave the one-unit OTA a Gm of 1.38 nS and a lag of 25.5° at 100 Hz, against 2.25 nS and 16.3° under ``signoff sim``, which sets ``ngbehavior=hsa`` in its own ``.spiceinit``. Every figure is now taken through ``signoff sim`` or a deck with that setting.
+
+Second harmonic from a single-ended input
+   At ss_cold the THD of 0.94 % was 0.84 % HD2 and 0.42 % HD3, while the budget's tanh OTAs gave no HD2. A single-ended input moves the pair's common mode by half its swing, and the bulk transconductance follows the well-to-source voltage, so Gm rises with the input. The ``ota_ac`` testbench now prints that slope (a2/a1 of about -0.22 /V) and the budget carries it.
+
+Offset over its budget
+   The output offset sigma is 5.15 mV by threshold sensitivity (schematic, fold mirror at 1.5 times its first area), against a budget of 4.5 mV. Three attempts were recorded. Twice the fold area gave 4.79 mV for the OTAs but start-up at ss_cold took 22.9 ms. Degeneration devices of 1.82 times the area gave 4.74 mV but lowered f0 by 11 % and raised the input noise from 125 to 135 µVrms through the larger wells. A wider top device in each fold stack gave 5.03 mV, no gain, because the stack's sensitivity moves with the area. The fold stays at 1.5 times, and the gap is listed in ``signoff/pending``.
+
+Thirty samples that disagree
+   With the same sizes the 30-sample offset read 5.48 mV on the schematic and 4.47 mV on the extracted OTA, because extraction renumbers the devices and the fixed seeds fall on other draws. The true sigma is taken from a threshold-sensitivity run instead, and the row is judged on the extracted draw.
+
+Forward-bias advantage at ff_hot
+   At ff_hot the mirror gate, and so each forward-biased well, sits only 19 mV above vss, so the top devices get almost no forward bias, and the advantage over the unbiased self-cascode is 0.40 to 0.50 dB. Eighteen resizings of the four top devices were recorded (schematic): taking nearly all junction area off them reached 0.87 dB, and every size that passed 1 dB either cut the OTA's own gain below the plain mirror's or moved the mirror ratio. A well held 50 mV above the gate gave 1.58 dB in a scratch run with an ideal source. The sizes stay, and the aim of 1 dB is listed in ``signoff/pending``.
+
+Wrong comparison cell
+   ``ota_spm`` kept each self-cascode top device with its body on vss, so ``isccm_gain`` compared against a self-cascode mirror, not a plain series-parallel one. The generator now removes the four top devices for ``ota_spm`` and writes the bodies-on-vss copy as ``ota_scm`` for the ``fbb_gain`` row.
+
+Open-loop drift in the gain testbench
+   At fs, 70 °C and 0.855 V the frozen open-loop operating point of ``ota_dc`` moved the outputs more than 50 mV from vcm, so the testbench printed no gain. Two Newton steps on each frozen inn now bring the outputs back before the gain is read.
+
 Lower self-cascode devices in the forward-biased well
    With every NMOS of each mirror in its p-well, the OTA's gain advantage over the plain mirror was 0.13 dB at tt and -1.23 dB at ff_hot. Forward biasing the lower device strengthens it as much as the upper one, so the self-cascode gains nothing. Only the upper device of each self-cascode is now in the well, tied to the mirror gate.
 
@@ -38,6 +59,30 @@ Larger forward-biased devices
 
 Filter
 ------
+
+Q read by a third-order fit
+   A fit of a pole pair and one real pole left a 6 % error on the transistor response at tt, because the lag of G3 is not one pole. A fourth-order fit from 1 to 400 Hz leaves 0.6 % and reads the same pair Q over any band from 1 to 200 Hz.
+
+Q trimmed by G4 alone
+   Moving G4 from 7 to 8 units brought Q from 0.89 to 0.77 at tt but left ff_hot at 0.67, and THD at ss_cold rose from 0.90 to 0.94 %, because G4's current into V1 distorts too. The unit was raised 15.6 % to 0.2377 nA, which moves f0 but not the lag at f0, and lowers the noise from 146.6 to 125.4 µVrms and THD at ss_cold to 0.83 %. G4 has 8.5 units.
+
+Unit current row after the unit moved
+   Raising the unit to 0.2377 nA put it at 0.291 nA at ff_hot, over the row's 0.25 nA. The row now holds the unit's ratio to its design value, scaled with absolute temperature, within 0.88 to 1.16, which is nowhere wider than the old band of 0.15 to 0.25 nA was at 0, 27 and 70 °C.
+
+Extracted netlist of 948 devices
+   Magic extracts every finger as a device, so the drawn OTA came out as 948 MOS and ``thd`` at tt took 4 min 21 s. ``layout/merge_fingers.py`` joins the fingers that share all four nets, model and size into one device with ``nf``, 35 in all, and the filter reads the same (f3db 97.95 Hz and Q 0.774 at tt either way).
+
+Release without a replica
+   With the timer node discharged straight by the ``ipre`` sink, the hold ended at 6.8 ms at ss_cold, before G3's fold had settled, so V1 swung 92 mV and ``startup_offset`` took 21.5 ms. The timer now copies G3's fold node (current density and load), so it releases when G3 is ready at every corner.
+
+Latch on the timer node
+   With positive feedback on the timer node, the inverter output rose with vdd at the re-ramp before the coupled node did, so it latched the released state and the supply part of ``repower`` took 24.6 ms at tt. The latch was removed and a chain of three inverters squares the release.
+
+Residual charge after a supply loss
+   The old ground-referenced timer kept 0.26 V after a 2 ms supply loss, so the switches never conducted at re-power and ``repower`` read 20.75 ms at ss_cold. The timer is now coupled to vdd, so every supply ramp re-arms it.
+
+Weak switches
+   The old switches (W/L = 4, gate drive equal to vcm) gave 0.22 µS at ss_cold, and V1 stood 438 mV off vcm when the supply reached 99 %. The new switches are W/L = 80 with their gate driven to vss, which gives about 10 µS and an excursion of 1.6 mV.
 
 Start-up slewed by G3
    The first filter took 27 ms to settle at tt and 28.5 ms at ss_cold, against 20 ms. The bias node took about 5 ms to charge, and then V2 slewed from 0 V on the 0.2 nA of the one-unit G3. A precharge cell now holds V1 and V2 at vcm through two PMOS switches until a timer, fed by the bias, releases them.
@@ -63,8 +108,26 @@ Buffer record one sample short
 Bench stand-ins of the OTA bias input
    Stand-in PMOS diodes of W/L 4/4 put the bias outputs only 0.25 V below vdd. W/L 2/4 brings them to 0.28 to 0.42 V, as in the OTA.
 
+Layout
+------
+
+Magic command shadowed
+   A helper procedure named ``snap`` replaced Magic's own ``snap`` command, which the kit's MOS generator calls, so the script stopped with "wrong # args". The procedure is now ``on_grid``.
+
+Stale GDS after a script error
+   Magic exits with 0 after an error in a script, so ``make layout`` succeeded and sign-off passed on the previous ``build/ota.gds``. The script now deletes that file first and runs itself inside a catch that exits with 1.
+
+Coupling between the input wells
+   The first cut ran parallel inp and inn tracks across all four islands of the input quad, which extracted as 0.10 pF between the inputs. Each well's taps are now strapped in metal 3, with only one tap row carrying each input, which brings the coupling to 19 fF.
+
 Measurement code
 ----------------
+
+Extracted netlists refused by the forward-bias bench
+   The ``fbb`` bench required area and perimeter on every forward-biased device, so it would refuse an extracted netlist that puts a shared diffusion on one finger. It now accepts a zero when another device in the same well on the same net carries that junction, and it is tested on a Magic-style flat case.
+
+Unit typed in several places
+   The unit bias current was typed in three places besides the bias circuit. It now comes from ``benches/common/bias_unit.sp``, which the decks include and the Python reads, with a test that reads it.
 
 Operating-point output of wrdata
    ``wrdata`` on an operating-point plot writes an arbitrary vector in the scale column. The ``fbb`` testbench prints its probed voltages with ``print`` and parses the ``name = value`` lines.

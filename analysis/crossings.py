@@ -1,0 +1,62 @@
+# Crossing table from sign-off values
+
+import argparse
+import sys
+import tomllib
+
+from analysis.results import limit_text, margin, read_values
+from analysis.spiceio import MeasurementError
+
+
+def read_config(path):
+    """Corner names and [[spec]] rows of a configuration, in file order."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    rows = {row["name"]: row for row in data.get("spec", [])}
+    if not corners or not rows:
+        raise MeasurementError(f"{path}: no [[corner]] or no [[spec]] entries")
+    return corners, rows
+
+
+def cell(row, entries, corner):
+    """The value of a row at a corner, marked when it misses its limit."""
+    found = [value for where, value, _ in entries if where.split()[0] == corner]
+    if len(found) != 1:
+        raise MeasurementError(f"row {row['name']} has {len(found)} values at {corner}, one expected")
+    text = f"{found[0]:.4g}"
+    return text + " (miss)" if margin(row, found[0]) < 0 else text
+
+
+def table(corners, rows, values):
+    """An RST list-table: a line for each row, a column for each corner."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit"]
+    lines += [f"     - {corner}" for corner in corners]
+    lines.append("     - netlist")
+    for name, row in rows.items():
+        entries = values.get(name)
+        if not entries:
+            raise MeasurementError(f"row {name} has no value")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        lines += [f"   * - {name}", f"     - {limit_text(row)}{unit}"]
+        lines += [f"     - {cell(row, entries, corner)}" for corner in corners]
+        lines.append(f"     - {', '.join(sorted({netlist for _, _, netlist in entries}))}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the crossing table of a sign-off run as RST")
+    parser.add_argument("values")
+    parser.add_argument("config")
+    arguments = parser.parse_args(argv)
+    try:
+        corners, rows = read_config(arguments.config)
+        print(table(corners, rows, read_values([arguments.values])))
+    except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+# Crossing table
+
+from pathlib import Path
+
+import pytest
+
+from analysis import crossings
+from analysis.results import read_values
+from analysis.spiceio import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def lines_of(text, row):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {row}")
+    return [line.strip()[2:] for line in lines[start + 1:start + 5]]
+
+
+def test_values_land_in_their_corner_columns():
+    print("placing each value under its own corner")
+    corners, rows = crossings.read_config(CASES / "crossing_config.toml")
+    text = crossings.table(corners, rows, read_values([CASES / "crossing_values.csv"]))
+    assert corners == ["cold", "hot"]
+    assert lines_of(text, "f3db") == ["≥ 70 and ≤ 140 Hz", "65.5 (miss)", "121.2", "extracted"]
+    assert lines_of(text, "startup") == ["≤ 20 ms", "21 (miss)", "12.5", "extracted"]
+
+
+@pytest.mark.parametrize("value, missed", [(69.9, True), (70.1, False), (139.9, False), (140.1, True)])
+def test_both_bounds_mark_a_miss(value, missed):
+    print(f"checking the mark at {value} Hz")
+    row = {"name": "f3db", "min": 70, "max": 140}
+    assert crossings.cell(row, [("hot", value, "extracted")], "hot").endswith("(miss)") == missed
+
+
+def test_missing_corner_fails():
+    print("refusing a row with no value at one corner")
+    corners, rows = crossings.read_config(CASES / "crossing_config.toml")
+    values = read_values([CASES / "crossing_values.csv"])
+    values["startup"] = [entry for entry in values["startup"] if entry[0] != "cold"]
+    with pytest.raises(MeasurementError, match="0 values at cold"):
+        crossings.table(corners, rows, values)
+
+
+def test_garbled_values_fail(tmp_path):
+    print("refusing a values file with a word for a number")
+    path = tmp_path / "values.csv"
+    path.write_text((CASES / "crossing_values.csv").read_text().replace("121.25", "12x.25"))
+    code = crossings.main([str(path), str(CASES / "crossing_config.toml")])
+    assert code == 1
