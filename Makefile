@@ -31,7 +31,7 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# filter testbenches at one corner, schematic, then their table
+# filter testbenches at one corner, on the drawn OTA, then their table
 tt:
 	@for bench in $(FILTER_BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \

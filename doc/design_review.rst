@@ -24,27 +24,27 @@ First review
      - A shared p-well for both NMOS mirrors ties two gates that sit about 28 mV apart at full signal.
      - high
      - Each mirror has its own isolated p-well in deep n-well, tied to its own gate.
-     - ``ota_dc`` bench (LVS of the drawn OTA once it exists)
+     - ``ota_dc`` bench, LVS of the drawn OTA in ``signoff/ota.toml``
    * - R3
      - A standard ``pfet_01v8`` pair puts its source above the tail's headroom at ss_cold and far above the input well at 70 °C. With an lvt pair the pair's saturation binds at ff_hot and sf at 0 °C.
      - high
      - ``pfet_01v8_lvt`` pair and bias diodes, and the margin is taken from the NMOS side.
-     - ``filter_ac`` and ``function`` at ff_hot (the sf and fs crossing runs are still open)
+     - ``filter_ac`` and ``function`` at ff_hot, and the sf and fs crossings in ``doc/crossings.rst``
    * - R4
      - THD was budgeted at 27 °C, but V_L follows Ut and is 9 % smaller at 0 °C.
      - high
      - Every THD share is stated at 0 °C.
      - ``thd`` at ss_cold, ``tests/test_budget.py``
    * - R5
-     - With the bodies on vss the OTA equals ``ota_spm`` and the advantage reads exactly 0 dB, which met a bound of 0.
+     - With the bodies on vss the OTA equals the unbiased self-cascode and the advantage reads exactly 0 dB, which met a bound of 0.
      - high
      - The row asks for at least 0.1 dB.
-     - ``[[fault]]`` on ``isccm_gain``
+     - ``[[fault]]`` on ``fbb_gain``
    * - R6
      - Kind models runs no DRC, LVS or extraction, so a layout fault would have nothing to fail.
      - high
      - The drawn OTA gets a configuration of kind analog.
-     - not built yet (listed in ``signoff/pending``)
+     - ``signoff/ota.toml`` and its ``[[fault]]`` on ``lvs``
    * - R7
      - The default gmin of 1 pS per junction floors the output conductance, and at 70 °C the forward-biased junctions take 10 to 20 % of the output branch.
      - medium
@@ -119,8 +119,64 @@ Second review
      - One bias unit is a sunk current of 0.188 nA at 27 °C, proportional to absolute temperature. The OTA's PMOS input mirror multiplies its ``ib`` about 21 times into the tail, and ``bias`` sources 3.78 nA into ``ibuf`` from its own PMOS mirror (``buffer`` testbench at tt, schematic, revision 48d1d76).
      - ``unit_current`` row of ``signoff/lpf.toml`` on the ``buffer`` bench, which also prints every bias current
 
-Changes after the reviews
+Review of the first build
 -------------------------
 
-The precharge cell, its timer output on the bias block (``ipre``) and the 18:18:1:7 units were added after both reviews, to meet the start-up and noise rows. They have not had a review of their own, so ``precharge_review`` stands in ``signoff/pending``.
+The first whole filter was reviewed from its netlists and waveforms, with the late additions (the precharge cell, the ``ipre`` output and the 18:18:1:7 units) read on their own. Each finding below names the run that covers it. "Extracted" means the drawn OTA in all four positions with schematic bias, precharge and buffer cells.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 34 18
+
+   * - id
+     - failing case
+     - severity
+     - fix and figure
+     - covered by
+   * - R14
+     - The filter was not Butterworth: Q near 0.93 at tt and 0.78 to 0.98 over the corners, because the one-unit G3 lags about 16 to 26° at f0.
+     - high
+     - ``filter_ac`` prints the pair Q from a fourth-order fit, held to 0.64 to 0.78. The budget carries the measured lag and Gm of each position. G4 has 8.5 units and the unit is 0.2377 nA, so Q reads 0.755, 0.736 and 0.663 at tt, ss_cold and ff_hot (extracted, ``signoff sim`` at revision 353c831). At three crossings it still misses (0.635 to 0.797).
+     - ``q_factor`` row, ``tests/test_response.py``, ``test_lag_of_g3_raises_q``, ``doc/crossings.rst``
+   * - R15
+     - Nothing reset the precharge timer, so a 2 ms supply drop gave 20.1 ms of settling at ss_cold, and an ``iref`` loss left the hold released.
+     - high
+     - The timer node is coupled to vdd, so every supply ramp re-arms it, and it copies G3's fold node, so it releases when G3 is ready. ``repower`` reads 9.2, 14.1 and 6.2 ms (extracted). An ``iref`` loss alone does not re-arm the hold, because the bias gates keep their charge for milliseconds. The filter then settles in 8.1 ms at ss_cold after a 2 ms loss (extracted), and in 18.3 ms after a 150 ms loss (schematic, a run outside sign-off).
+     - ``repower`` row at every corner
+   * - R16
+     - The start-up testbench measured the clamp level.
+     - high
+     - ``startup_offset`` starts with the input 20 mV above vcm. It reads 12.8, 18.6 and 8.3 ms (extracted).
+     - ``startup_offset`` row at every corner
+   * - R17
+     - The precharge switches conducted only in weak inversion, so V1 strayed 40 mV during the hold at ss_cold.
+     - medium
+     - W/L = 80 switches with their gate driven to vss (about 10 µS at ss_cold). The largest V1 or V2 excursion during the hold is 2.0 mV (extracted, ss_cold).
+     - ``excursion_mv`` of ``startup``, ``startup_offset`` and ``repower``
+   * - R18
+     - The offset budget of 5.01 mV exceeded the 4.95 mV ceiling, so a new draw read above 6 mV about one time in five.
+     - medium
+     - Not reached. The budget target is 4.5 mV. The fold mirror has 1.5 times its first area, which gives 5.15 mV by threshold sensitivity (schematic). The 30-sample row reads 4.47 mV on the extracted OTA. Three attempts are recorded in ``doc/failures.rst``, and the gap stands in ``signoff/pending``.
+     - ``offset`` at tt, ``budget`` report, ``offset_budget`` in ``signoff/pending``
+   * - R19
+     - ``ota_spm`` kept the self-cascode top devices, so ``isccm_gain`` compared against the wrong mirror.
+     - high
+     - ``ota_spm`` drops the four top devices, and ``ota_scm`` keeps them with bodies on vss. ``isccm_gain`` reads 11.4, 14.4 and 9.8 dB and ``fbb_gain`` reads 5.64, 9.90 and 0.40 dB (extracted). The planted fault ties the wells to vss in schematic and layout and fails ``fbb_gain``.
+     - ``isccm_gain``, ``fbb_gain`` and its ``[[fault]]``
+   * - R20
+     - The forward-bias advantage was 0.50 dB at ff_hot.
+     - medium
+     - Not raised. At ff_hot the wells sit only 19 mV above vss. Eighteen resizings of the top devices were recorded (``doc/failures.rst``), and none reached 1 dB without cutting the OTA's own gain. It reads 0.40 dB (extracted).
+     - ``fbb_gain`` at ff_hot, ``fbb_advantage_ff_hot`` in ``signoff/pending``
+   * - R21
+     - The unit current was typed in four places.
+     - low
+     - ``benches/common/bias_unit.sp`` holds it once. The decks include it and ``analysis/fbb.py`` reads it.
+     - ``tests/test_fbb.py``
+   * - R22
+     - No netlist stated which well junctions it carries.
+     - low
+     - The error budget lists them, with their leakage at 70 °C from the kit's diodes.
+     - ``doc/error_budget.rst``, ``make kit-numbers``
+
+The precharge cell was rebuilt after this review, with a replica timer, an inverter chain and wide switches. It has had no review of its own, so ``precharge_review`` stands in ``signoff/pending``.

@@ -66,6 +66,9 @@ Q read by a third-order fit
 Q trimmed by G4 alone
    Moving G4 from 7 to 8 units brought Q from 0.89 to 0.77 at tt but left ff_hot at 0.67, and THD at ss_cold rose from 0.90 to 0.94 %, because G4's current into V1 distorts too. The unit was raised 15.6 % to 0.2377 nA, which moves f0 but not the lag at f0, and lowers the noise from 146.6 to 125.4 µVrms and THD at ss_cold to 0.83 %. G4 has 8.5 units.
 
+Q over the crossings
+   At three crossings the pair Q leaves 0.64 to 0.78: 0.797 at sf, 0 °C and 0.855 V, 0.786 at ss with low R and C, and 0.635 at ff, 70 °C, 0.945 V with high R and C (``make crossings``). Three changes were tried against it. Moving G4 from 7 to 8.5 units and G1 and G2 between 17.5 and 18 units moved every corner's Q alike, and raising the unit moved f0 without changing the lag at f0, so none of them narrowed the spread. The lag of G3 at f0 grows with the fold mirror's gate area over the integrator capacitance, so narrowing it needs a smaller fold, which the offset cannot spare. The case stands in ``signoff/pending``.
+
 Unit current row after the unit moved
    Raising the unit to 0.2377 nA put it at 0.291 nA at ff_hot, over the row's 0.25 nA. The row now holds the unit's ratio to its design value, scaled with absolute temperature, within 0.88 to 1.16, which is nowhere wider than the old band of 0.15 to 0.25 nA was at 0, 27 and 70 °C.
 
