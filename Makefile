@@ -10,7 +10,7 @@ BLOCK_BENCHES := ota_dc ota_ac junction fbb buffer
 
 .PHONY: all circuits test check signoff tt results blocks crossings budget kit-numbers clean
 
-all: layout
+all: extraction
 	$(PYTHON) circuits/make_ota_spm.py --check
 
 # regenerate the testbench reference OTAs
@@ -50,14 +50,17 @@ blocks:
 	done
 
 # OTA layout, GDS for sign-off
-.PHONY: layout
+.PHONY: layout extraction
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
+
+# extract the drawn OTA and merge its fingers, for the filter's testbenches
+extraction: layout
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/ota_merged.spice
 
 # block testbenches at the crossings of the corners, outside CI, then their table
-crossings: layout
+crossings: extraction
 	@status=0; signoff run crossings/crossings.toml || status=$$?; \
 	$(PYTHON) -m analysis.crossings build/signoff/crossings/spec/values.csv crossings/crossings.toml > build/crossings.rst || exit 1; \
 	echo "wrote build/crossings.rst"; exit $$status

@@ -4,7 +4,7 @@ import argparse
 import sys
 import tomllib
 
-from analysis.results import limit_text, margin, read_values
+from analysis.results import drawn_benches, limit_text, margin, read_values
 from analysis.spiceio import MeasurementError
 
 
@@ -28,7 +28,7 @@ def cell(row, entries, corner):
     return text + " (miss)" if margin(row, found[0]) < 0 else text
 
 
-def table(corners, rows, values):
+def table(corners, rows, values, drawn=()):
     """An RST list-table: a line for each row, a column for each corner."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit"]
     lines += [f"     - {corner}" for corner in corners]
@@ -40,7 +40,10 @@ def table(corners, rows, values):
         unit = f" {row['unit']}" if row.get("unit") else ""
         lines += [f"   * - {name}", f"     - {limit_text(row)}{unit}"]
         lines += [f"     - {cell(row, entries, corner)}" for corner in corners]
-        lines.append(f"     - {', '.join(sorted({netlist for _, _, netlist in entries}))}")
+        if row["figure"].split(".")[0] in drawn:
+            lines.append("     - extracted")
+        else:
+            lines.append(f"     - {', '.join(sorted({netlist for _, _, netlist in entries}))}")
     return "\n".join(lines)
 
 
@@ -51,7 +54,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corners, rows = read_config(arguments.config)
-        print(table(corners, rows, read_values([arguments.values])))
+        drawn = drawn_benches([arguments.config])
+        print(table(corners, rows, read_values([arguments.values]), drawn))
     except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +21,45 @@ def read_limits(paths):
     if not rows:
         raise MeasurementError("no [[spec]] rows in " + ", ".join(map(str, paths)))
     return rows
+
+
+def deck_cells(path, seen=()):
+    """Names of the subcircuits that a deck and the files it includes instantiate."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such deck")
+    names = set()
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower().startswith(".inc") and len(words) > 1:
+            name = words[1].strip("'\"")
+            other = path.parent / name
+            # Skip the kit's files, which a deck names by absolute path
+            if not Path(name).is_absolute() and other.resolve() not in seen:
+                names |= deck_cells(other, seen + (path.resolve(),))
+        elif re.match(r"x", words[0], re.I):
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def drawn_benches(paths, root="."):
+    """Benches whose circuit holds a cell that the configuration simulates from its layout."""
+    benches, cells = [], []
+    for path in paths:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        benches += data.get("bench", [])
+        cells += data.get("cell", [])
+    drawn = {cell["name"] for cell in cells if cell.get("layout")}
+    found = set()
+    for bench in benches:
+        if bench.get("cell") in drawn or ("deck" in bench and drawn & deck_cells(Path(root) / bench["deck"])):
+            found.add(bench["name"])
+    return found
 
 
 def read_values(paths):
@@ -68,7 +108,7 @@ def limit_text(row):
     return " and ".join(parts) if parts else "reported"
 
 
-def table(limits, values):
+def table(limits, values, drawn=()):
     lines = ["| row | limit | unit | tt | worst | at | from |", "|---|---|---|---|---|---|---|"]
     for name, row in limits.items():
         entries = values.get(name, [])
@@ -80,6 +120,8 @@ def table(limits, values):
         typical = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == "tt"]
         typical_text = f"{typical[0][1]:.4g}" if typical else ""
         place, value, netlist = worst(row, entries)
+        if row["figure"].split(".")[0] in drawn:
+            netlist = "extracted"
         lines.append(f"| {label} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} | {place} | {netlist} |")
     return "\n".join(lines)
 
@@ -90,7 +132,8 @@ def main(argv=None):
     parser.add_argument("--values", nargs="+", required=True)
     arguments = parser.parse_args(argv)
     try:
-        print(table(read_limits(arguments.limits), read_values(arguments.values)))
+        drawn = drawn_benches(arguments.limits)
+        print(table(read_limits(arguments.limits), read_values(arguments.values), drawn))
     except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -55,7 +55,7 @@ The three sign-off corners pair slow with cold and low supply, and fast with hot
 Results
 -------
 
-The table comes from ``make crossings`` at revision ed04f54, which runs ``signoff run crossings/crossings.toml`` and prints the table with ``analysis/crossings.py``. The OTA is the extracted layout in every filter position, and the bias, precharge and buffer cells are schematics, which is why the sign-off values file names the netlist "schematic". A value outside its limit is marked "(miss)".
+The table comes from ``make crossings`` at revision ed04f54, which runs ``signoff run crossings/crossings.toml`` and prints the table with ``analysis/crossings.py``. Where the netlist column says "extracted", the OTA is the extracted layout in every position of the testbench, and the bias, precharge and buffer cells are schematics. The ``buffer`` testbench holds only the bias and the buffer. A value outside its limit is marked "(miss)".
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 95.57
      - 111.1
      - 99.89
-     - schematic
+     - extracted
    * - gain_2hz
      - ≥ -1 and ≤ 0.5 dB
      - -0.1193
@@ -98,7 +98,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - -0.6527
      - -0.1246
      - -0.148
-     - schematic
+     - extracted
    * - stability
      - ≤ 1 dB
      - 0.04279
@@ -111,7 +111,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 0.0003794
      - 0.1088
      - 0.0006398
-     - schematic
+     - extracted
    * - q_factor
      - ≥ 0.64 and ≤ 0.78
      - 0.7589
@@ -124,7 +124,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 0.6735
      - 0.7855 (miss)
      - 0.6348 (miss)
-     - schematic
+     - extracted
    * - isccm_gain
      - ≥ 0.1 dB
      - 14.8
@@ -137,7 +137,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 7.416
      - 14.41
      - 9.844
-     - schematic
+     - extracted
    * - fbb_gain
      - ≥ 0.1 dB
      - 10.24
@@ -150,7 +150,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 1.04
      - 9.901
      - 0.3969
-     - schematic
+     - extracted
    * - buffer_swing
      - ≤ 1 %
      - 0.041
@@ -189,7 +189,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 9.808
      - 13.88
      - 8.242
-     - schematic
+     - extracted
    * - startup_offset
      - ≤ 20 ms
      - 17.3
@@ -202,7 +202,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 9.576
      - 16.22
      - 9.174
-     - schematic
+     - extracted
    * - repower
      - ≤ 20 ms
      - 12.94
@@ -215,7 +215,7 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - 16.15
      - 11.81
      - 7.117
-     - schematic
+     - extracted
 
 Misses
 ------

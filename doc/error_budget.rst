@@ -213,7 +213,7 @@ The input-well leakage is a current out of V1 (two wells) and V2 (one well). At 
 Against the transistors
 -----------------------
 
-The table below sets the budget beside the whole-filter testbenches (extracted OTA, REVISION).
+The table below sets the budget beside the whole-filter testbenches (extracted OTA, ``signoff run signoff/lpf.toml`` in CI at revision 9c10d08).
 
 .. list-table::
    :header-rows: 1
@@ -223,19 +223,19 @@ The table below sets the budget beside the whole-filter testbenches (extracted O
      - extracted
    * - input noise, tt
      - 163 µVrms
-     - NOISE_TT µVrms
+     - 125.4 µVrms
    * - THD, ss_cold
      - 1.15 %
-     - THD_SS %
+     - 0.83 %
    * - Q
      - 0.656 to 0.738
-     - Q_RANGE
+     - 0.663 to 0.755
    * - -3 dB frequency
      - 86 to 122 Hz
-     - F3DB_RANGE Hz
+     - 90.8 to 123.1 Hz
    * - offset sigma, tt
      - 4.56 mV
-     - OFFSET_TT mV
+     - 4.47 mV
    * - power, tt
      - 284 nW
-     - POWER_NW nW
+     - 305 nW

@@ -26,6 +26,16 @@ def test_values_land_in_their_corner_columns():
     assert lines_of(text, "startup") == ["≤ 20 ms", "21 (miss)", "12.5", "extracted"]
 
 
+def test_drawn_bench_says_extracted():
+    print("labelling the rows of a drawn bench as extracted")
+    corners, rows = crossings.read_config(CASES / "crossing_config.toml")
+    values = read_values([CASES / "crossing_values.csv"])
+    values = {name: [(where, value, "schematic") for where, value, _ in entries] for name, entries in values.items()}
+    text = crossings.table(corners, rows, values, drawn={"startup"})
+    assert lines_of(text, "startup")[-1] == "extracted"
+    assert lines_of(text, "f3db")[-1] == "schematic"
+
+
 @pytest.mark.parametrize("value, missed", [(69.9, True), (70.1, False), (139.9, False), (140.1, True)])
 def test_both_bounds_mark_a_miss(value, missed):
     print(f"checking the mark at {value} Hz")

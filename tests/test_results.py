@@ -75,3 +75,32 @@ def test_command_fails_without_rows(tmp_path, capsys):
     capsys.readouterr()
     assert results.main(["--limits", str(empty), "--values", str(CASES / "values_example.csv")]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_benches_on_a_drawn_cell():
+    print("finding the benches whose circuit holds a drawn cell, through includes and command cells")
+    drawn = results.drawn_benches([CASES / "drawn" / "config.toml"])
+    assert drawn == {"loop", "replica"}
+
+
+def test_deck_cells_reads_includes_and_skips_parameters():
+    print("listing the subcircuits of a deck")
+    assert results.deck_cells(CASES / "drawn" / "loop.sp") == {"top", "amp", "follower"}
+    assert results.deck_cells(CASES / "drawn" / "alone.sp") == {"follower"}
+
+
+def test_drawn_rows_say_extracted():
+    print("labelling a row of a drawn bench as extracted and leaving the others")
+    limits = results.read_limits([CASES / "limits_example.toml"])
+    values = results.read_values([CASES / "values_example.csv"])
+    text = results.table(limits, values, drawn={"filter_ac"})
+    assert "| f3db | ≥ 70 and ≤ 140 | Hz | 100 | 80 | ss_cold | extracted |" in text
+    assert "| thd | ≤ 1 | % | 0.5 | 0.9 | ss_cold | schematic |" in text
+
+
+def test_missing_deck_fails(tmp_path):
+    print("refusing a bench whose deck is missing")
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "amp"\nlayout = "a.gds"\n\n[[bench]]\nname = "gone"\ndeck = "gone.sp"\n')
+    with pytest.raises(MeasurementError, match="no such deck"):
+        results.drawn_benches([config], root=tmp_path)

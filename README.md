@@ -1,6 +1,6 @@
 # lpf: 100 Hz Gm-C anti-alias low-pass filter on SKY130
 
-The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner. It sits ahead of the ADC in each channel of a wearable ECG and EEG patch chip, runs from 0.9 V ±5 % over 0 to 70 °C, and draws POWER_UW µW at tt (extracted OTA, the run named under Results). Its four transconductors are one symmetrical bulk-driven OTA cell whose NMOS mirrors are improved self-cascode mirrors, with the upper device of each self-cascode forward body biased in its own p-well in deep n-well. There is no trim, so every figure below is untrimmed.
+The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner. It sits ahead of the ADC in each channel of a wearable ECG and EEG patch chip, runs from 0.9 V ±5 % over 0 to 70 °C, and draws 0.31 µW at tt (extracted OTA, the run named under Results). Its four transconductors are one symmetrical bulk-driven OTA cell whose NMOS mirrors are improved self-cascode mirrors, with the upper device of each self-cascode forward body biased in its own p-well in deep n-well. There is no trim, so every figure below is untrimmed.
 
 ```
             100 kOhm           V1 (C1 = 10 pF)            V2 (C2 = 10 pF)
@@ -26,15 +26,45 @@ The OTA is drawn in Magic (`layout/ota.tcl`), with a common-centroid input quad 
 
 ## Results
 
-RESULTS_TEXT
+Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at revision 9c10d08, whose circuits are those of this revision. "extracted" means the drawn OTA, extracted by Magic with its fingers merged, in every OTA position of the testbench, with the bias, precharge and buffer cells as schematics (transistors with junction areas, kit MIM capacitors and estimated wire loads on V1, V2 and vout). "schematic" marks the two rows of the `buffer` testbench, which holds only the bias and the buffer. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
+
+| row | limit | unit | tt | worst | at | from |
+|---|---|---|---|---|---|---|
+| f3db | ≥ 70 and ≤ 140 | Hz | 110.6 | 123.1 | ff_hot | extracted |
+| gain_2hz | ≥ -1 and ≤ 0.5 | dB | -0.1247 | -0.1247 | tt | extracted |
+| thd | ≤ 1 | % | 0.5906 | 0.8335 | ss_cold | extracted |
+| noise | ≤ 150 | uVrms | 125.4 | 125.4 | tt | extracted |
+| offset_sigma | ≤ 6 | mV | 4.474 | 4.474 | tt, sigma of 30 samples | extracted |
+| power | ≤ 0.4 | uW | 0.3054 | 0.3054 | tt | extracted |
+| model_f3db | ≤ 5 | % | not measured | | | |
+| isccm_gain | ≥ 0.1 | dB | 11.38 | 9.844 | ff_hot | extracted |
+| fbb_junction (stretch) | reported | pA | 90.48 | 109 | ss_cold temp=70 | extracted |
+| input_junction | ≤ 1 | % | 0.288 | 0.3173 | ff_hot temp=70 | extracted |
+| buffer_swing | ≤ 1 | % | 0.01207 | 0.0407 | ss_cold | schematic |
+| startup | ≤ 20 | ms | 5.736 | 8.12 | ff_hot | extracted |
+| stability | ≤ 1 | dB | 0.03901 | 0.03901 | tt | extracted |
+| function_tt | ≥ 30 | dB | 45.97 | 45.97 | tt | extracted |
+| function | ≥ 30 | dB | 45.97 | 38.77 | ff_hot | extracted |
+| thd_300mvpp (stretch) | ≤ 1 | % | 1.006 | 1.407 | ss_cold | extracted |
+| noise_100uv (stretch) | ≤ 100 | uVrms | 125.4 | 125.4 | tt | extracted |
+| unit_current | ≥ 0.88 and ≤ 1.16 |  | 0.9998 | 0.932 | ss_cold | schematic |
+| thd_corner (stretch) | ≤ 1 | % | 2.265 | 2.603 | ss_cold | extracted |
+| v1_swing (stretch) | reported | mV | 505.4 | 505.4 | tt | extracted |
+| fbb_gain | ≥ 0.1 | dB | 5.638 | 0.3969 | ff_hot | extracted |
+| q_factor | ≥ 0.64 and ≤ 0.78 |  | 0.7547 | 0.6628 | ff_hot | extracted |
+| g3_lag (stretch) | reported | deg | 15.87 | 17.26 | ss_cold | extracted |
+| repower | ≤ 20 | ms | 9.228 | 14.12 | ss_cold | extracted |
+| startup_offset | ≤ 20 | ms | 12.77 | 18.56 | ss_cold | extracted |
+
+Every binding row is met at every corner, on the extracted OTA. The stretch rows are printed and gate nothing, and three of them are missed: THD at 300 mVpp reaches 1.41 % at ss_cold, the input noise is 125.4 µVrms against the 100 µVrms stretch limit, and a 200 mVpp tone at 100 Hz, where V1 swings about 2 times the input, gives up to 2.60 % THD. The rows `unit_current`, `thd_corner`, `v1_swing`, `fbb_gain`, `q_factor`, `g3_lag`, `repower` and `startup_offset` are the project's own, in `signoff/lpf.toml`. The model row is not measured, because the Verilog-A model does not exist yet. The drawn OTA passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ota.toml`, where its own row `ota_gain` reads 39.5 to 52.2 dB (extracted, the same CI run) against its 35 dB minimum. At the crossing corners (`doc/crossings.rst`) Q leaves its window at three crossings. `signoff/pending` lists these open items, and CI prints it.
 
 ## Getting started
 
 You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Magic, Netgen and KLayout, GNU make, Python 3.11 with numpy, scipy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
-Build the drawn OTA and its merged extraction into `build/`:
+Build the drawn OTA (`make layout`) and its merged extraction into `build/`:
 
-    make layout
+    make extraction
 
 On a fresh machine, run the filter's testbenches at tt and print their table:
 
