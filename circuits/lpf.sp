@@ -24,7 +24,7 @@ cwout vout vss 10f
 * bias units 18:18:1:8.5, buffer current and precharge timer
 xbias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre bias
 
-* hold the integrators at vcm while the bias starts
+* hold the integrators at vcm until G3 is ready
 xpre vdd vss vcm v1 v2 ipre precharge
 
 * ADC driver

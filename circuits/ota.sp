@@ -19,7 +19,7 @@ xpairb db vss sb inn sky130_fd_pr__pfet_01v8_lvt w=42.5 l=7 nf=5 ad=7.395 as=7.3
 * Only the upper device of each self-cascode sits in its mirror's own p-well, tied to the mirror gate.
 * With the lower devices in that well too the gain fell below the plain mirror at ff_hot.
 * The p-well to deep n-well junction is left out, because the kit's pw2dn model gives false
-* operating points at these currents. Its leakage is about 0.1 % of the mirror input at 70 C.
+* operating points at these currents. Its leakage is about 0.3 % of the mirror input at 70 C.
 
 * mirror a, 2 parallel in, 4 series out, to out
 xmira_inup da da xa da sky130_fd_pr__nfet_01v8_lvt w=512 l=1 nf=64 ad=76.56 as=74.24 pd=547.14 ps=530.56 $ S 1.3 times the input device before its forward body bias

@@ -2,12 +2,12 @@
 .subckt precharge vdd vss vcm v1 v2 ipre
 
 * Replicate the fold node of the one-unit G3
-* The half-unit timer current from the bias pulls this node down from vdd until the diode, at the
-* fold's current density, carries it all. xload makes it settle together with the G3 fold, which is
-* the last OTA node to settle, and its travel grows at slow and cold just as the fold's does.
-* Resize xload whenever G3's bias or fold mirror changes.
-xreplica ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same current density as the G3 fold stack
-xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, sets the hold
+* The half-unit timer current from the bias pulls this node down from vdd until the diode, a long
+* lvt device like the fold stack, carries it all. xload makes it settle a little after the G3 fold,
+* which is the last OTA node to settle, and its travel grows at slow and cold just as the fold's does.
+* Resize xload whenever G3's bias or fold mirror changes, and rerun the three start-up testbenches.
+xreplica ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrower than the fold, so it settles late rather than early
+xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, scaled with the fold's gate area
 
 * Copy the replica current into a 2:1 sink
 xcopy sinkgate ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
