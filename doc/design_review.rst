@@ -136,7 +136,7 @@ The first whole filter was reviewed from its netlists and waveforms, with the la
    * - R14
      - The filter was not Butterworth: Q near 0.93 at tt and 0.78 to 0.98 over the corners, because the one-unit G3 lags about 16 to 26° at f0.
      - high
-     - ``filter_ac`` prints the pair Q from a fourth-order fit, held to 0.64 to 0.78. The budget carries the measured lag and Gm of each position. G4 has 8.5 units and the unit is 0.2377 nA, so Q reads 0.755, 0.736 and 0.663 at tt, ss_cold and ff_hot (extracted, ``signoff run signoff/lpf.toml`` in CI at revision 9c10d08, as every figure below unless it says otherwise). At three crossings it still misses (0.635 to 0.797).
+     - ``filter_ac`` prints the pair Q from a fourth-order fit, held to 0.64 to 0.78. The budget carries the measured lag and Gm of each position. G4 has 8.5 units and the unit is 0.2377 nA, so Q reads 0.755, 0.736 and 0.663 at tt, ss_cold and ff_hot (extracted, ``signoff run signoff/lpf.toml`` in CI at revision 797deb5, as every figure below unless it says otherwise). At three crossings it still misses (0.635 to 0.797).
      - ``q_factor`` row, ``tests/test_response.py``, ``test_lag_of_g3_raises_q``, ``doc/crossings.rst``
    * - R15
      - Nothing reset the precharge timer, so a 2 ms supply drop gave 20.1 ms of settling at ss_cold, and an ``iref`` loss left the hold released.

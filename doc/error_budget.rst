@@ -213,7 +213,7 @@ The input-well leakage is a current out of V1 (two wells) and V2 (one well). At 
 Against the transistors
 -----------------------
 
-The table below sets the budget beside the whole-filter testbenches (extracted OTA, ``signoff run signoff/lpf.toml`` in CI at revision 9c10d08).
+The table below sets the budget beside the whole-filter testbenches (extracted OTA, ``signoff run signoff/lpf.toml`` in CI at revision 797deb5).
 
 .. list-table::
    :header-rows: 1

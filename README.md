@@ -26,7 +26,7 @@ The OTA is drawn in Magic (`layout/ota.tcl`), with a common-centroid input quad 
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at revision 9c10d08, whose circuits are those of this revision. "extracted" means the drawn OTA, extracted by Magic with its fingers merged, in every OTA position of the testbench, with the bias, precharge and buffer cells as schematics (transistors with junction areas, kit MIM capacitors and estimated wire loads on V1, V2 and vout). "schematic" marks the two rows of the `buffer` testbench, which holds only the bias and the buffer. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
+Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at revision 797deb5. "extracted" means the drawn OTA, extracted by Magic with its fingers merged, in every OTA position of the testbench, with the bias, precharge and buffer cells as schematics (transistors with junction areas, kit MIM capacitors and estimated wire loads on V1, V2 and vout). "schematic" marks the two rows of the `buffer` testbench, which holds only the bias and the buffer. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
 
 | row | limit | unit | tt | worst | at | from |
 |---|---|---|---|---|---|---|
