@@ -4,7 +4,7 @@ import argparse
 import sys
 import tomllib
 
-from analysis.results import drawn_benches, limit_text, margin, read_values
+from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_values
 from analysis.spiceio import MeasurementError
 
 
@@ -40,10 +40,7 @@ def table(corners, rows, values, drawn=()):
         unit = f" {row['unit']}" if row.get("unit") else ""
         lines += [f"   * - {name}", f"     - {limit_text(row)}{unit}"]
         lines += [f"     - {cell(row, entries, corner)}" for corner in corners]
-        if row["figure"].split(".")[0] in drawn:
-            lines.append("     - extracted")
-        else:
-            lines.append(f"     - {', '.join(sorted({netlist for _, _, netlist in entries}))}")
+        lines.append(f"     - {netlist_label(row, [netlist for _, _, netlist in entries], drawn)}")
     return "\n".join(lines)
 
 

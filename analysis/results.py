@@ -108,6 +108,13 @@ def limit_text(row):
     return " and ".join(parts) if parts else "reported"
 
 
+def netlist_label(row, netlists, drawn=()):
+    """'extracted' for a row whose bench holds a drawn cell, else the netlists signoff named."""
+    if row["figure"].split(".")[0] in drawn:
+        return "extracted"
+    return ", ".join(sorted(set(netlists)))
+
+
 def table(limits, values, drawn=()):
     lines = ["| row | limit | unit | tt | worst | at | from |", "|---|---|---|---|---|---|---|"]
     for name, row in limits.items():
@@ -120,8 +127,7 @@ def table(limits, values, drawn=()):
         typical = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == "tt"]
         typical_text = f"{typical[0][1]:.4g}" if typical else ""
         place, value, netlist = worst(row, entries)
-        if row["figure"].split(".")[0] in drawn:
-            netlist = "extracted"
+        netlist = netlist_label(row, [netlist], drawn)
         lines.append(f"| {label} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} | {place} | {netlist} |")
     return "\n".join(lines)
 
