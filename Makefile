@@ -10,6 +10,8 @@ BLOCK_BENCHES := ota_dc ota_ac junction fbb buffer
 
 .PHONY: all circuits test check signoff tt results blocks crossings budget kit-numbers clean
 
+MODEL := build/ota.osdi
+
 all: extraction
 	$(PYTHON) circuits/make_ota_spm.py --check
 
@@ -54,8 +56,14 @@ blocks:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
 
-# extract the drawn OTA and merge its fingers, for the filter's testbenches
-extraction: layout
+# compile the OTA model for ngspice
+$(MODEL): model/ota.va
+	mkdir -p build
+	openvaf model/ota.va -o $@
+
+# Extract the drawn OTA and merge its fingers, for the filter's testbenches.
+# The model is built here too, because every sign-off run loads it, planted faults included.
+extraction: layout $(MODEL)
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice build/ota_merged.spice
 

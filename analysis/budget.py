@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import stats
+from scipy import optimize, stats
 from scipy.integrate import solve_ivp
 
 from analysis.response import pole_pair
@@ -325,6 +325,26 @@ def q_spread(placement):
     return {corner: loop_q(placement, lag)[0] for corner, lag in UNIT_LAG_DEG.items()}
 
 
+def gm_window(placement, low_hz=70.0, high_hz=140.0):
+    """Lowest and highest Gm of the one-unit OTA, in S, that keep the budget's f3db in its window at every corner.
+
+    Every position moves with the one-unit Gm, in the measured ratios of the
+    placement, and each corner keeps its own capacitance and lag.
+    """
+    lows, highs = [], []
+    weights = placement.weights()
+    for corner, (capacitance, _, _) in CORNER_FACTORS.items():
+        unit = OTA_GM_NS[1] * 1e-9 * CORNER_GM[corner]
+        gms = [unit * weight / weights[2] for weight in weights]
+
+        def error(scale, target):
+            return f3db(placement, [g * scale for g in gms], capacitance, UNIT_LAG_DEG[corner]) - target
+
+        lows.append(unit * optimize.brentq(error, 0.2, 5.0, args=(low_hz,), xtol=1e-6))
+        highs.append(unit * optimize.brentq(error, 0.2, 5.0, args=(high_hz,), xtol=1e-6))
+    return max(lows), min(highs)
+
+
 # ---- power ----
 
 def power(placement, linear_range, attenuation=8, vdd=0.9, buffer_current=32e-9, bias_current=20e-9, reference=1e-9):
@@ -382,6 +402,9 @@ def report(linear_range=LINEAR_RANGE):
     for f0 in (TARGET_HZ, 110.0):
         for corner, (low, high) in f3db_spread(chosen, f0).items():
             print(f"  f3db {corner:8s} {low:6.1f} to {high:6.1f} Hz for f0 = {f0:.0f} Hz")
+    low, high = gm_window(chosen)
+    print(f"  one-unit Gm {low * 1e9:.2f} to {high * 1e9:.2f} nS keeps f3db within 70 to 140 Hz at every corner "
+          f"(tt {OTA_GM_NS[1]:.2f} nS)")
     print(f"  power {power(chosen, linear_range) * 1e9:.0f} nW against 400 nW")
     frequency = np.logspace(0, 3, 2000)
     print(f"  V1 peaks at {np.max(np.abs(v1_gain(chosen, frequency))):.2f} times the input near the corner")

@@ -3,12 +3,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from analysis.spiceio import MeasurementError, print_figures
+from analysis.spiceio import MeasurementError, print_figures, read_printed, run_deck
 
 CELL = "ota"
 PORTS = ("vdd", "vss", "inp", "inn", "out", "ib")
@@ -327,47 +326,10 @@ def replica_deck(header, netlist, devices, voltages):
     return "\n".join(lines) + "\n"
 
 
-LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
-                       r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
-                       r"unknown subckt|could not find", re.I | re.M)
-
-
 def run_ngspice(folder, stem, deck, wanted):
     """Run a deck in folder and return {vector: value} from its printed file."""
-    path = folder / f"{stem}.sp"
-    path.write_text(deck)
-    result_file = folder / f"{stem}.txt"
-    result_file.unlink(missing_ok=True)
-    log = folder / f"{stem}.log"
-    with open(log, "w") as stream:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL).returncode
-    text = log.read_text(errors="replace")
-    if code != 0:
-        raise MeasurementError(f"ngspice exited with {code} on {path.name}; see {log}")
-    fault = LOG_ERROR.search(text)
-    if fault:
-        line = text[fault.start():].splitlines()[0].strip()
-        raise MeasurementError(f"ngspice reported '{line[:160]}' on {path.name}; see {log}")
-    if "transient op" in text.lower():
-        print(f"fbb: note, the operating point of {path.name} converged only by the transient fallback", file=sys.stderr)
-    if not result_file.is_file():
-        raise MeasurementError(f"{path.name} wrote no {result_file.name}; see {log}")
-
-    values = {}
-    for line in result_file.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                values[match[1].lower()] = float(match[2])
-            except ValueError:
-                raise MeasurementError(f"{result_file.name}: not a number: {line.strip()[:80]}") from None
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise MeasurementError(f"{result_file.name} lacks {', '.join(missing[:5])}")
-    if not all(math.isfinite(values[name]) for name in wanted):
-        raise MeasurementError(f"{result_file.name} holds a NaN or infinite value")
-    return values
+    run_deck(folder, stem, deck, "fbb")
+    return read_printed(folder / f"{stem}.txt", wanted, f"{stem}.sp")
 
 
 def environment_value(name):

@@ -2,6 +2,9 @@
 
 import math
 import os
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -102,3 +105,57 @@ def print_figures(figures):
         raise MeasurementError("a figure is not a finite number")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+# ngspice runs
+
+LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                       r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
+                       r"unknown subckt|could not find", re.I | re.M)
+
+
+def run_deck(folder, stem, deck, label="ngspice"):
+    """Write stem.sp in folder, run it in batch mode there, and return its log text.
+
+    A non-zero exit or an error line in the log raises, so a run that broke
+    never hands its stale files on.
+    """
+    folder = Path(folder)
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    log = folder / f"{stem}.log"
+    with open(log, "w") as stream:
+        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL).returncode
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise MeasurementError(f"ngspice exited with {code} on {path.name}; see {log}")
+    fault = LOG_ERROR.search(text)
+    if fault:
+        line = text[fault.start():].splitlines()[0].strip()
+        raise MeasurementError(f"ngspice reported '{line[:160]}' on {path.name}; see {log}")
+    if "transient op" in text.lower():
+        print(f"{label}: note, the operating point of {path.name} converged only by the transient fallback", file=sys.stderr)
+    return text
+
+
+def read_printed(path, wanted, source=None):
+    """{vector: value} of a file of 'name = value' lines written by print, holding every wanted name."""
+    path = Path(path)
+    source = source or path.name
+    if not path.is_file():
+        raise MeasurementError(f"{source} wrote no {path.name}")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"{path.name}: not a number: {line.strip()[:80]}") from None
+    missing = [name for name in wanted if name.lower() not in values]
+    if missing:
+        raise MeasurementError(f"{path.name} lacks {', '.join(missing[:5])}")
+    if not all(math.isfinite(values[name.lower()]) for name in wanted):
+        raise MeasurementError(f"{path.name} holds a NaN or infinite value")
+    return values

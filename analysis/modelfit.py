@@ -1,0 +1,323 @@
+# OTA model fits
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import lstsq
+from scipy.optimize import least_squares
+
+from analysis.spiceio import MeasurementError
+
+COMMON_MODE = 0.5
+FIT_START_HZ = 1.0
+FIT_STOP_HZ = 400.0
+DRIVE_SPAN = 0.25
+TRANSFER_TOLERANCE = 0.03      # of the low-frequency Gm, over the fitted band
+DRIVE_TOLERANCE = 0.02         # of the current at full drive
+NOISE_TOLERANCE = 0.25         # relative, of each density point
+OUTPUT_TOLERANCE = 0.05        # of the largest output current in the sweep
+TREND_TOLERANCE = 0.05         # relative, at each position
+LOG_TRENDS = ("gm", "pole", "vl", "go", "knee_hi", "slope_hi", "knee_lo", "slope_lo", "co", "cinp", "cinn", "white", "flicker")
+PLAIN_TRENDS = ("h2p", "h4p", "h2n", "h4n", "vos", "comp1", "comp2", "ginp", "ginn")
+
+
+class FitError(MeasurementError):
+    """A fit that did not converge or does not describe its data."""
+
+
+@dataclass
+class Position:
+    """What the block runs measured on one OTA at one bias current."""
+    amps: float
+    diode_volts: float
+    gm: float
+    pole: float
+    vl: float
+    h2p: float
+    h4p: float
+    h2n: float
+    h4n: float
+    vos: float
+    go: float
+    knee_hi: float
+    slope_hi: float
+    knee_lo: float
+    slope_lo: float
+    comp1: float
+    comp2: float
+    co: float
+    cinp: float
+    cinn: float
+    ginp: float
+    ginn: float
+    white: float
+    flicker: float
+
+
+def check_finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise FitError(f"{name}: no data, or a NaN or infinite value")
+    return values
+
+
+def require(solution, name):
+    if not solution.success:
+        raise FitError(f"{name}: the fit did not converge ({solution.message})")
+    if not np.all(np.isfinite(solution.x)):
+        raise FitError(f"{name}: the fit ended on a NaN or infinite value")
+    return solution.x
+
+
+# Small-signal transfer
+
+def lag_response(frequency, pole):
+    """The lag of the two mirror poles, which sit at one frequency."""
+    return 1.0 / (1.0 + 1j * np.asarray(frequency) / pole) ** 2
+
+
+def fit_transfer(frequency, gm, start=FIT_START_HZ, stop=FIT_STOP_HZ, tolerance=TRANSFER_TOLERANCE):
+    """(Gm at DC, pole in Hz) of a short-circuit transconductance sweep."""
+    frequency = check_finite("transfer frequency", frequency)
+    gm = np.asarray(gm, dtype=complex)
+    check_finite("transfer", np.concatenate([gm.real, gm.imag]))
+    band = (frequency >= start) & (frequency <= stop)
+    if np.count_nonzero(band) < 8:
+        raise FitError(f"transfer: {np.count_nonzero(band)} points from {start:g} to {stop:g} Hz, too few to fit")
+    frequency, gm = frequency[band], gm[band]
+    scale = abs(gm[0])
+    if not scale > 0:
+        raise FitError("transfer: the transconductance is zero")
+
+    # Fit in log of the Gm and the pole, so both stay positive
+    def residual(parameters):
+        model = math.exp(parameters[0]) * lag_response(frequency, math.exp(parameters[1]))
+        error = (model - gm) / scale
+        return np.concatenate([error.real, error.imag])
+
+    start_pole = math.log(10 * frequency[-1])
+    solution = least_squares(residual, [math.log(scale), start_pole], method="lm", max_nfev=400)
+    parameters = require(solution, "transfer")
+    worst = float(np.max(np.abs(residual(parameters))))
+    if worst > tolerance:
+        raise FitError(f"transfer: two equal poles miss the sweep by {100 * worst:.2g} % of Gm")
+    return math.exp(parameters[0]), math.exp(parameters[1])
+
+
+# Large-signal drive
+
+def drive(xp, xn, vl, h2p, h4p, h2n, h4n, vos):
+    """Drive in volts: compressed difference less the offset, and each input's even order."""
+    xp, xn = np.asarray(xp), np.asarray(xn)
+    return (vl * np.tanh((xp - xn - vos) / vl) + h2p * xp ** 2 + h4p * xp ** 4
+            + h2n * xn ** 2 + h4n * xn ** 4)
+
+
+def fit_drive(x, current_p, current_n, gm, span=DRIVE_SPAN, tolerance=DRIVE_TOLERANCE):
+    """(vl, h2p, h4p, h2n, h4n, vos) of the output current for drive on inp alone and on inn alone.
+
+    x is each input's excursion from the common mode, the other input
+    sitting there; the currents are those sourced by the output.
+    """
+    x = check_finite("drive sweep", x)
+    current_p = check_finite("drive on inp", current_p)
+    current_n = check_finite("drive on inn", current_n)
+    if not (len(x) == len(current_p) == len(current_n)):
+        raise FitError("drive: the sweeps differ in length")
+    band = np.abs(x) <= span * (1 + 1e-9)
+    if x.min() > -span * 0.99 or x.max() < span * 0.99 or np.count_nonzero(band) < 11:
+        raise FitError(f"drive: the sweep must cover +-{1e3 * span:.0f} mV")
+    x, current_p, current_n = x[band], current_p[band], current_n[band]
+    zero = np.zeros_like(x)
+    full = gm * span
+
+    def residual(parameters):
+        vl = math.exp(parameters[0])
+        rest = parameters[1:]
+        model_p = gm * drive(x, zero, vl, *rest)
+        model_n = gm * drive(zero, x, vl, *rest)
+        return np.concatenate([model_p - current_p, model_n - current_n]) / full
+
+    solution = least_squares(residual, [math.log(span), 0, 0, 0, 0, 0], method="lm", max_nfev=2000)
+    parameters = require(solution, "drive")
+    worst = float(np.max(np.abs(residual(parameters))))
+    if worst > tolerance:
+        raise FitError(f"drive: the fit misses the sweeps by {100 * worst:.2g} % of full drive")
+    return (math.exp(parameters[0]), *map(float, parameters[1:]))
+
+
+# Output
+
+def output_knees(x, knee_hi, slope_hi, knee_lo, slope_lo):
+    """Current into the output where its upper and lower devices leave saturation, less its slope at the centre."""
+    x = np.asarray(x, dtype=float)
+    upper = knee_hi * (np.expm1(x / slope_hi) - x / slope_hi)
+    lower = knee_lo * (np.expm1(-x / slope_lo) + x / slope_lo)
+    return upper - lower
+
+
+def fit_output(x, current, span=DRIVE_SPAN, tolerance=OUTPUT_TOLERANCE):
+    """(upper knee A, its slope V, lower knee A, its slope V) of the output's own current.
+
+    current is the current into the output, with both inputs at the common
+    mode, against the output's excursion x. Each knee is an exponential in x,
+    as a device in weak inversion leaves saturation; a straight line takes
+    the rest.
+    """
+    x = check_finite("output sweep", x)
+    current = check_finite("output current", current)
+    band = np.abs(x) <= span * (1 + 1e-9)
+    if x.min() > -span * 0.99 or x.max() < span * 0.99 or np.count_nonzero(band) < 11:
+        raise FitError(f"output: the sweep must cover +-{1e3 * span:.0f} mV")
+    x, current = x[band], current[band] - np.interp(0.0, x[band], current[band])
+    scale = max(float(np.max(np.abs(current))), 1e-18)
+
+    def residual(parameters):
+        line, knee_hi, slope_hi, knee_lo, slope_lo = parameters[0], *np.exp(parameters[1:])
+        model = line * x + output_knees(x, knee_hi, slope_hi, knee_lo, slope_lo)
+        return (model - current) / scale
+
+    line = float(np.polyfit(x, current, 1)[0])
+    first = [line, math.log(scale / 100), math.log(0.03), math.log(scale / 100), math.log(0.03)]
+    lower = [-np.inf, math.log(scale * 1e-9), math.log(0.005), math.log(scale * 1e-9), math.log(0.005)]
+    upper = [np.inf, math.log(scale * 10), math.log(0.5), math.log(scale * 10), math.log(0.5)]
+    solution = least_squares(residual, first, bounds=(lower, upper), max_nfev=4000)
+    parameters = require(solution, "output")
+    worst = float(np.max(np.abs(residual(parameters))))
+    if worst > tolerance:
+        raise FitError(f"output: a line and two knees miss the sweep by {100 * worst:.2g} % of its largest current")
+    return tuple(float(value) for value in np.exp(parameters[1:]))
+
+
+def fit_compliance(levels, gms):
+    """(first, second) order of Gm against the output's excursion, over Gm at the common mode."""
+    levels = check_finite("compliance levels", levels)
+    gms = check_finite("compliance Gm", gms)
+    if len(levels) < 3 or len(levels) != len(gms):
+        raise FitError("compliance: three output levels or more are needed")
+    centre = np.argmin(np.abs(levels))
+    if abs(levels[centre]) > 1e-9 or not gms[centre] > 0:
+        raise FitError("compliance: no positive Gm at the common mode")
+    ratio = gms / gms[centre] - 1.0
+    matrix = np.vstack([levels, levels ** 2]).T
+    first, second = lstsq(matrix, ratio)[0]
+    return float(first), float(second)
+
+
+# Admittances
+
+def admittance(current, frequency):
+    """(conductance, capacitance) of the admittance I/V for a 1 V drive at frequency."""
+    current = complex(current)
+    if not (math.isfinite(current.real) and math.isfinite(current.imag)) or frequency <= 0:
+        raise FitError("admittance: not a finite current at a positive frequency")
+    return current.real, current.imag / (2 * math.pi * frequency)
+
+
+# Noise
+
+def fit_noise(frequency, density, start=0.5, stop=250.0, tolerance=NOISE_TOLERANCE):
+    """(white, flicker at 1 Hz) in A^2/Hz of an output current noise density given in A/rtHz."""
+    frequency = check_finite("noise frequency", frequency)
+    density = check_finite("noise density", density)
+    band = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    if np.count_nonzero(band) < 6 or np.any(density[band] <= 0):
+        raise FitError("noise: too few positive points in the band")
+    frequency, power = frequency[band], density[band] ** 2
+
+    def residual(parameters):
+        white, flicker = np.exp(parameters)
+        return np.log((white + flicker / frequency) / power)
+
+    first = [math.log(power[-1]), math.log(power[0] * frequency[0])]
+    solution = least_squares(residual, first, method="lm", max_nfev=400)
+    parameters = require(solution, "noise")
+    worst = float(np.max(np.abs(np.expm1(residual(parameters)))))
+    if worst > tolerance:
+        raise FitError(f"noise: white and 1/f noise miss the density by {100 * worst:.2g} %")
+    white, flicker = np.exp(parameters)
+    return float(white), float(flicker)
+
+
+# Bias diode and trends
+
+def fit_diode(volts, amps):
+    """(current scale, slope in V, curvature in 1/V^2) of ln I against the diode voltage."""
+    volts = check_finite("diode voltage", volts)
+    amps = check_finite("diode current", amps)
+    if np.any(amps <= 0):
+        raise FitError("diode: a current is not positive")
+    distinct = len(np.unique(np.round(volts, 6)))
+    if distinct < 2:
+        raise FitError("diode: two distinct voltages or more are needed")
+    order = min(2, distinct - 1)
+    coefficients = np.polyfit(volts, np.log(amps), order)[::-1]
+    if order == 1:
+        coefficients = np.append(coefficients, 0.0)
+    if not coefficients[1] > 0:
+        raise FitError("diode: the current does not rise with the voltage")
+    return float(math.exp(coefficients[0])), float(1.0 / coefficients[1]), float(coefficients[2])
+
+
+def fit_trend(levels, values, logarithmic, tolerance=TREND_TOLERANCE):
+    """(p0, p1, p2) of a quadratic in the log bias level, of the value or of its log."""
+    levels = check_finite("trend levels", levels)
+    values = check_finite("trend values", values)
+    if logarithmic:
+        if np.any(values <= 0):
+            raise FitError("trend: a value that must be positive is not")
+        target = np.log(values)
+    else:
+        target = values
+    distinct = len(np.unique(np.round(levels, 3)))
+    order = min(2, distinct - 1)
+    coefficients = np.zeros(3)
+    coefficients[:order + 1] = np.polyfit(levels, target, order)[::-1] if order > 0 else [np.mean(target)]
+    model = evaluate_trend(coefficients, levels, logarithmic)
+    scale = np.max(np.abs(values)) if not logarithmic else 1.0
+    error = np.abs(model - values) / (np.abs(values) if logarithmic else max(scale, 1e-30))
+    if np.max(error) > tolerance:
+        raise FitError(f"trend: a quadratic in log bias misses a position by {100 * np.max(error):.2g} %")
+    return tuple(float(value) for value in coefficients)
+
+
+def evaluate_trend(coefficients, level, logarithmic):
+    level = np.asarray(level, dtype=float)
+    value = coefficients[0] + coefficients[1] * level + coefficients[2] * level ** 2
+    return np.exp(value) if logarithmic else value
+
+
+def fit_card(positions, unit):
+    """Model card parameters from the positions measured at one corner."""
+    if len(positions) < 2:
+        raise FitError("card: two bias positions or more are needed")
+    levels = np.log([position.amps / unit for position in positions])
+    card = {"unit": unit, "vc": COMMON_MODE}
+    card["diode_i0"], card["diode_slope"], card["diode_curve"] = fit_diode(
+        [position.diode_volts for position in positions], [position.amps for position in positions])
+    for name in LOG_TRENDS + PLAIN_TRENDS:
+        values = [getattr(position, name) for position in positions]
+        coefficients = fit_trend(levels, values, name in LOG_TRENDS)
+        for order, value in enumerate(coefficients):
+            card[f"{name}_{order}"] = value
+    card["log_min"] = float(levels.min() - 1.0)
+    card["log_max"] = float(levels.max() + 1.0)
+    return card
+
+
+def card_value(card, name, amps):
+    """A trend of the card evaluated at a bias current."""
+    level = math.log(amps / card["unit"])
+    level = min(max(level, card["log_min"]), card["log_max"])
+    coefficients = [card[f"{name}_{order}"] for order in range(3)]
+    return float(evaluate_trend(coefficients, level, name in LOG_TRENDS))
+
+
+def write_card(card, path, model="ota_fit", module="lpf_ota", title="lpf_ota model card"):
+    """A SPICE file with the model card and an ota subcircuit that instances it."""
+    pairs = [f"+ {name}={value!r}" for name, value in card.items()]
+    lines = [f"* {title}", f".model {model} {module}", *pairs, "",
+             ".subckt ota vdd vss inp inn out ib", f"n1 vdd vss inp inn out ib {model}", ".ends ota", ""]
+    path.write_text("\n".join(lines))
+    return path

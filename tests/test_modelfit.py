@@ -1,0 +1,217 @@
+# Tests of the OTA model fits
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analysis import modelfit
+from analysis.modelfit import FitError
+
+VERILOG = Path(__file__).resolve().parent.parent / "model" / "ota.va"
+
+
+def sweep(span=0.26, step=0.01):
+    return np.round(np.arange(-span, span + step / 2, step), 9)
+
+
+# transfer
+
+def test_transfer_recovers_gm_and_pole():
+    frequency = np.logspace(0, 3, 61)
+    gm = 2.74e-9 * modelfit.lag_response(frequency, 720.0)
+    found_gm, found_pole = modelfit.fit_transfer(frequency, gm)
+    assert found_gm == pytest.approx(2.74e-9, rel=1e-4)
+    assert found_pole == pytest.approx(720.0, rel=1e-4)
+
+
+def test_transfer_tells_a_slow_pole_from_a_fast_one():
+    frequency = np.logspace(0, 3, 61)
+    slow = modelfit.fit_transfer(frequency, 1e-9 * modelfit.lag_response(frequency, 300.0))[1]
+    fast = modelfit.fit_transfer(frequency, 1e-9 * modelfit.lag_response(frequency, 3000.0))[1]
+    assert slow == pytest.approx(300.0, rel=1e-3)
+    assert fast == pytest.approx(3000.0, rel=1e-3)
+
+
+def test_transfer_refuses_a_response_of_another_shape():
+    frequency = np.logspace(0, 3, 61)
+    one_pole = 2e-9 / (1 + 1j * frequency / 150.0)
+    with pytest.raises(FitError, match="miss"):
+        modelfit.fit_transfer(frequency, one_pole)
+
+
+def test_transfer_refuses_garbled_and_short_input():
+    frequency = np.logspace(0, 3, 61)
+    gm = 1e-9 * modelfit.lag_response(frequency, 700.0)
+    gm[5] = np.nan
+    with pytest.raises(FitError):
+        modelfit.fit_transfer(frequency, gm)
+    with pytest.raises(FitError, match="too few"):
+        modelfit.fit_transfer(frequency[:5], gm[:5])
+
+
+# drive
+
+def test_drive_recovers_compression_offset_and_even_order():
+    x = sweep()
+    zero = np.zeros_like(x)
+    truth = (0.36, -0.18, 0.9, 0.21, -0.7, 1.5e-3)
+    gm = 2.7e-9
+    current_p = gm * modelfit.drive(x, zero, *truth)
+    current_n = gm * modelfit.drive(zero, x, *truth)
+    found = modelfit.fit_drive(x, current_p, current_n, gm)
+    assert found == pytest.approx(truth, rel=2e-3, abs=1e-6)
+
+
+def test_drive_keeps_each_input_its_own_even_order():
+    x = sweep()
+    zero = np.zeros_like(x)
+    gm = 1e-9
+    truth = (0.4, -0.3, 0.0, 0.1, 0.0, 0.0)
+    found = modelfit.fit_drive(x, gm * modelfit.drive(x, zero, *truth), gm * modelfit.drive(zero, x, *truth), gm)
+    assert found[1] == pytest.approx(-0.3, abs=1e-4)
+    assert found[3] == pytest.approx(0.1, abs=1e-4)
+
+    # swap the sweeps, and the terms swap with them
+    swapped = (0.4, 0.1, 0.0, -0.3, 0.0, 0.0)
+    found = modelfit.fit_drive(x, gm * modelfit.drive(x, zero, *swapped), gm * modelfit.drive(zero, x, *swapped), gm)
+    assert found[1] == pytest.approx(0.1, abs=1e-4)
+    assert found[3] == pytest.approx(-0.3, abs=1e-4)
+
+
+def test_drive_refuses_a_short_sweep_and_a_wrong_gm():
+    x = sweep(0.1)
+    zero = np.zeros_like(x)
+    with pytest.raises(FitError, match="cover"):
+        modelfit.fit_drive(x, modelfit.drive(x, zero, 0.4, 0, 0, 0, 0, 0), modelfit.drive(zero, x, 0.4, 0, 0, 0, 0, 0), 1.0)
+    x = sweep()
+    zero = np.zeros_like(x)
+    current_p = 2e-9 * modelfit.drive(x, zero, 0.4, 0, 0, 0, 0, 0)
+    current_n = 2e-9 * modelfit.drive(zero, x, 0.4, 0, 0, 0, 0, 0)
+    with pytest.raises(FitError, match="miss"):
+        modelfit.fit_drive(x, current_p, current_n, 1e-9)
+
+
+# output
+
+def test_output_recovers_both_knees():
+    x = sweep()
+    truth = (2e-12, 0.04, 0.5e-12, 0.06)
+    current = 20e-12 * x + modelfit.output_knees(x, *truth)
+    found = modelfit.fit_output(x, current)
+    assert found == pytest.approx(truth, rel=0.02)
+
+    # the upper and lower knees are told apart
+    current = 20e-12 * x + modelfit.output_knees(x, 0.5e-12, 0.06, 2e-12, 0.04)
+    found = modelfit.fit_output(x, current)
+    assert found == pytest.approx((0.5e-12, 0.06, 2e-12, 0.04), rel=0.02)
+
+
+def test_output_refuses_a_garbled_sweep():
+    x = sweep()
+    current = 20e-12 * x
+    current[3] = np.inf
+    with pytest.raises(FitError):
+        modelfit.fit_output(x, current)
+    with pytest.raises(FitError, match="cover"):
+        modelfit.fit_output(x[:10], 20e-12 * x[:10])
+
+
+def test_compliance_reads_first_and_second_order():
+    levels = np.array([-0.25, 0.0, 0.25])
+    gms = 1e-9 * (1 + 0.02 * levels - 0.3 * levels ** 2)
+    assert modelfit.fit_compliance(levels, gms) == pytest.approx((0.02, -0.3), rel=1e-6)
+    with pytest.raises(FitError):
+        modelfit.fit_compliance(np.array([-0.25, 0.25]), gms[:2])
+
+
+def test_admittance_splits_conductance_and_capacitance():
+    conductance, capacitance = modelfit.admittance(2e-12 + 1j * 2 * math.pi * 100 * 2.4e-12, 100.0)
+    assert conductance == pytest.approx(2e-12)
+    assert capacitance == pytest.approx(2.4e-12)
+    with pytest.raises(FitError):
+        modelfit.admittance(complex(np.nan, 0), 100.0)
+
+
+# noise
+
+def test_noise_recovers_white_and_flicker():
+    frequency = np.logspace(math.log10(0.5), 3, 36)
+    density = np.sqrt(4e-27 + 2e-25 / frequency)
+    white, flicker = modelfit.fit_noise(frequency, density)
+    assert white == pytest.approx(4e-27, rel=1e-3)
+    assert flicker == pytest.approx(2e-25, rel=1e-3)
+
+
+def test_noise_refuses_bad_densities():
+    frequency = np.logspace(math.log10(0.5), 3, 36)
+    density = np.sqrt(4e-27 + 2e-25 / frequency)
+    density[4] = -1.0
+    with pytest.raises(FitError):
+        modelfit.fit_noise(frequency, density)
+    steep = np.sqrt(1e-27 + 1e-24 / frequency ** 3)
+    with pytest.raises(FitError, match="miss"):
+        modelfit.fit_noise(frequency, steep)
+
+
+# diode and trends
+
+def test_diode_recovers_its_exponential():
+    volts = np.array([0.38, 0.45, 0.47])
+    amps = 1e-15 * np.exp(volts / 0.045)
+    scale, slope, curve = modelfit.fit_diode(volts, amps)
+    assert scale == pytest.approx(1e-15, rel=1e-6)
+    assert slope == pytest.approx(0.045, rel=1e-6)
+    assert curve == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(FitError):
+        modelfit.fit_diode(volts, -amps)
+
+
+def test_trend_follows_a_power_law_and_refuses_a_stray_position():
+    levels = np.log([1.0, 8.5, 18.0])
+    values = 2.74e-9 * np.exp(levels) ** 0.88
+    coefficients = modelfit.fit_trend(levels, values, logarithmic=True)
+    assert coefficients[1] == pytest.approx(0.88, rel=1e-6)
+    assert modelfit.evaluate_trend(coefficients, math.log(4.0), True) == pytest.approx(2.74e-9 * 4 ** 0.88, rel=1e-6)
+    with pytest.raises(FitError, match="misses"):
+        modelfit.fit_trend(np.log([1.0, 2.0, 8.5, 18.0]), [1e-9, 3e-9, 1e-9, 5e-9], logarithmic=True)
+
+
+# card
+
+def position(amps, unit=0.2377e-9):
+    units = amps / unit
+    return modelfit.Position(
+        amps=amps, diode_volts=0.3 + 0.045 * math.log(units), gm=2.74e-9 * units ** 0.88, pole=720 * units ** 0.85,
+        vl=0.36 * units ** 0.1, h2p=-0.18, h4p=0.9, h2n=0.18, h4n=-0.9, vos=1e-4, go=16e-12 * units ** 0.8,
+        knee_hi=2e-12 * units, slope_hi=0.04, knee_lo=1e-12 * units, slope_lo=0.05, comp1=0.0, comp2=-0.05,
+        co=0.1e-12, cinp=2.4e-12, cinn=2.4e-12, ginp=1e-13, ginn=1e-13, white=1e-27 * units, flicker=1e-25 * units)
+
+
+def module_parameters():
+    text = VERILOG.read_text()
+    names = set()
+    for line in re.findall(r"parameter real ([^;]+);", text):
+        names.update(part.split("=")[0].strip() for part in line.split(","))
+    return names
+
+
+def test_card_sets_every_model_parameter_and_no_other(tmp_path):
+    unit = 0.2377e-9
+    card = modelfit.fit_card([position(unit * k) for k in (18, 1, 8.5)], unit)
+    assert set(card) == module_parameters()
+    assert modelfit.card_value(card, "gm", 8.5 * unit) == pytest.approx(2.74e-9 * 8.5 ** 0.88, rel=1e-6)
+    assert modelfit.card_value(card, "pole", unit) == pytest.approx(720, rel=1e-6)
+
+    # the card file instances the model in an ota subcircuit
+    text = modelfit.write_card(card, tmp_path / "card.sp").read_text()
+    assert ".model ota_fit lpf_ota" in text
+    assert "n1 vdd vss inp inn out ib ota_fit" in text
+    assert f"+ gm_1={card['gm_1']!r}" in text
+
+
+def test_card_needs_two_positions():
+    with pytest.raises(FitError):
+        modelfit.fit_card([position(0.2377e-9)], 0.2377e-9)
