@@ -65,6 +65,19 @@ crossings: extraction
 	$(PYTHON) -m analysis.crossings build/signoff/crossings/spec/values.csv crossings/crossings.toml > build/crossings.rst || exit 1; \
 	echo "wrote build/crossings.rst"; exit $$status
 
+# start-up over supply ramps of 0.1, 1 and 10 ms at the extreme corners, outside CI, then its table
+RAMPS := 1e-4,1e-3,1e-2
+RAMP_CORNERS := ss_cold ff_hot
+
+.PHONY: sweep-ramp
+sweep-ramp: extraction
+	@status=0; for corner in $(RAMP_CORNERS); do \
+		echo "== startup_ramp at $$corner, ramps of $(RAMPS) s"; \
+		signoff sim $(CONFIG) startup_ramp -j 1 --corner $$corner --at ramp=$(RAMPS) --out build/signoff/sweep_ramp.$$corner || status=1; \
+	done; \
+	$(PYTHON) -m analysis.settle $(foreach corner,$(RAMP_CORNERS),$(corner)=build/signoff/sweep_ramp.$(corner)) \
+		--ramps $(RAMPS) --csv build/sweep_ramp.csv --rst build/sweep_ramp.rst || exit 1; exit $$status
+
 budget:
 	$(PYTHON) -m analysis.budget
 

@@ -40,7 +40,15 @@ def measure_settle(folder, arguments):
         figures["settle_ms"] = 1e3 * settle.worst(times)[1]
 
     # Add the hold excursion when the record carries it
-    if len(table.names) == 5:
+    # A ramp sweep reports a hold that never engaged, where every other bench refuses the run.
+    if arguments.report_hold:
+        if len(table.names) != 5:
+            raise MeasurementError(f"{table.path.name}: --report-hold needs the dv1, dv2 and held columns")
+        engaged = settle.hold_engaged(table.column(4))
+        figures["hold_engaged"] = float(engaged)
+        if engaged:
+            figures["excursion_mv"] = 1e3 * settle.hold_excursion(table.column(2), table.column(3), table.column(4))
+    elif len(table.names) == 5:
         figures["excursion_mv"] = 1e3 * settle.hold_excursion(table.column(2), table.column(3), table.column(4))
     return figures
 
@@ -75,6 +83,8 @@ def parser():
     kind.add_argument("--final", default="final.txt", help="file holding vfinal = NUMBER")
     kind.add_argument("--band", type=float, default=0.002, help="half-width of the band in volts")
     kind.add_argument("--events", help="file of settling windows, NAME = START STOP in seconds")
+    kind.add_argument("--report-hold", action="store_true",
+                      help="print hold_engaged as 0 or 1 instead of failing when nothing is marked held")
     kind.set_defaults(measure=measure_settle)
 
     kind = kinds.add_parser("selectivity", help="low-tone gain less high-tone gain of a two-tone transient")

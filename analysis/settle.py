@@ -1,7 +1,10 @@
 # Start-up settling time
 
+import argparse
+import csv
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -110,12 +113,134 @@ def worst(times):
     return name, times[name]
 
 
-def hold_excursion(dv1, dv2, held):
-    """The largest distance of V1 or V2 from vcm over the samples marked held."""
+def held_mask(held):
+    """The samples marked held, from a column of 0 and 1."""
     held = np.asarray(held, dtype=float)
     if not np.all((held == 0) | (held == 1)):
         raise MeasurementError("the held column must hold only 0 and 1")
-    mask = held == 1
+    return held == 1
+
+
+def hold_engaged(held):
+    """Whether any sample is marked held."""
+    return bool(held_mask(held).any())
+
+
+def hold_excursion(dv1, dv2, held):
+    """The largest distance of V1 or V2 from vcm over the samples marked held."""
+    mask = held_mask(held)
     if not mask.any():
         raise MeasurementError("no sample is marked held, so the precharge never held")
     return float(np.max(np.maximum(np.abs(np.asarray(dv1)[mask]), np.abs(np.asarray(dv2)[mask]))))
+
+
+# Supply ramp sweep
+
+FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
+FAILED_LINE = re.compile(r"post \w+ failed: (.*)")
+
+
+def read_post_log(path):
+    """The figures printed in a post's log, or a MeasurementError with the post's own complaint."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file, so the run did not finish")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        failed = FAILED_LINE.fullmatch(line.strip())
+        if failed:
+            raise MeasurementError(failed[1])
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"{path.name}: not a number: {line.strip()[:80]}") from None
+    if not figures:
+        raise MeasurementError(f"{path.name}: no figures")
+    return figures
+
+
+def ramp_length(folder):
+    """The ramp in seconds, from the ramp window that the testbench wrote."""
+    ramp = read_events(Path(folder) / "events.txt").get("ramp")
+    if ramp is None:
+        raise MeasurementError(f"{Path(folder) / 'events.txt'}: no ramp window")
+    return ramp[0]
+
+
+def ramp_result(folder):
+    """Whether the hold engaged, and the settling from the ramp's end in ms, of one run."""
+    path = Path(folder) / "post.log"
+    figures = read_post_log(path)
+    for name in ("hold_engaged", "ramp_settle_ms"):
+        if name not in figures:
+            raise MeasurementError(f"{path}: no {name}")
+    if figures["hold_engaged"] not in (0, 1):
+        raise MeasurementError(f"{path}: hold_engaged is {figures['hold_engaged']:g}, not 0 or 1")
+    return bool(figures["hold_engaged"]), figures["ramp_settle_ms"]
+
+
+def sweep_rows(runs, ramps, corners):
+    """One row a ramp and corner, from the run folders under runs[corner]; a missing or failed run is a row too."""
+    rows = []
+    for corner in corners:
+        found = {}
+        unread = []
+        for folder in sorted(Path(runs[corner]).glob("spec/*/*")):
+            try:
+                ramp = round(ramp_length(folder), 9)
+            except MeasurementError as error:
+                unread.append(f"{folder.name}: {error}")
+                continue
+            try:
+                engaged, settle_ms = ramp_result(folder)
+                found[ramp] = ("yes" if engaged else "no", f"{settle_ms:.2f}", True)
+            except MeasurementError as error:
+                found[ramp] = ("failed", str(error), False)
+        for ramp in ramps:
+            engaged, settle, passed = found.get(round(ramp, 9), ("failed", "; ".join(unread) or "no run", False))
+            rows.append((ramp, corner, engaged, settle, passed))
+    return rows
+
+
+def write_sweep(rows, csv_path, rst_path):
+    """Write the sweep as CSV and as an RST table."""
+    with open(csv_path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["ramp_ms", "corner", "hold_engaged", "settle_from_ramp_end_ms"])
+        for ramp, corner, engaged, settle, _ in rows:
+            writer.writerow([f"{1e3 * ramp:g}", corner, engaged, settle])
+    lines = [".. list-table:: Start-up over supply ramps (extracted OTA)", "   :header-rows: 1", "",
+             "   * - ramp (ms)", "     - corner", "     - hold engaged", "     - settling from the ramp's end (ms)"]
+    for ramp, corner, engaged, settle, _ in rows:
+        lines += [f"   * - {1e3 * ramp:g}", f"     - {corner}", f"     - {engaged}", f"     - {settle}"]
+    Path(rst_path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python3 -m analysis.settle",
+                                  description="Tabulate a supply ramp sweep of the startup_ramp testbench.")
+    top.add_argument("runs", nargs="+", help="CORNER=FOLDER, the --out folder of one signoff sim")
+    top.add_argument("--ramps", required=True, help="ramps in seconds, with commas between them")
+    top.add_argument("--csv", required=True)
+    top.add_argument("--rst", required=True)
+    arguments = top.parse_args(argv)
+
+    # Read every run, then write the table even when one failed
+    try:
+        ramps = [float(value) for value in arguments.ramps.split(",")]
+        runs = dict(item.split("=", 1) for item in arguments.runs)
+    except ValueError:
+        print("settle table: give --ramps as numbers and each run as CORNER=FOLDER", file=sys.stderr)
+        return 2
+    rows = sweep_rows(runs, ramps, list(runs))
+    write_sweep(rows, arguments.csv, arguments.rst)
+    for ramp, corner, engaged, settle, _ in rows:
+        print(f"settle table: {1e3 * ramp:g} ms at {corner}: hold engaged {engaged}, settled {settle}")
+    print(f"settle table: wrote {arguments.csv} and {arguments.rst}")
+    return 0 if all(row[4] for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

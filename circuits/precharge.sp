@@ -5,14 +5,21 @@
 * The half-unit timer current from the bias pulls this node down from vdd until the diode, a long
 * lvt device like the fold stack, carries it all. xload makes it settle a little after the G3 fold,
 * which is the last OTA node to settle, and its travel grows at slow and cold just as the fold's does.
-* Resize xload whenever G3's bias or fold mirror changes, and rerun the three start-up testbenches.
+* Resize xload whenever G3's bias or fold mirror changes, and rerun the four start-up testbenches.
 xreplica ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrower than the fold, so it settles late rather than early
 xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, scaled with the fold's gate area
 
 * Copy the replica current into a 2:1 sink
 xcopy sinkgate ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkdiode sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink wait sinkgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xsink wait sinkgate sinkfoot vss sky130_fd_pr__nfet_01v8 w=2 l=10 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* Stop the timer until vcm is up
+* The switches cannot conduct before vcm arrives, so vcm itself opens the sink. The device has a
+* standard threshold because an lvt one of W/L 4 leaks about 24 pA at ff 70 C, which ran the timer
+* out 9 ms after the supply with vcm absent. Below the sink, an off gate leaks only until the foot
+* node rises and throttles the sink.
+xvcmgate sinkfoot vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 pA off at ff 70 C, 8 nA at vcm = 0.5 V, ss 0 C
 
 * Arm the hold on every supply ramp
 * The wait node is coupled to vdd, so it rises with the supply and stays up until the replica

@@ -1,5 +1,6 @@
 # Post command line
 
+import math
 import os
 import re
 import shutil
@@ -176,6 +177,16 @@ def restart_folder(folder):
                   rename={"final_restart.txt": "final.txt"})
 
 
+def rewrite_held(path, flag):
+    """Replace the held column of data row number row with flag(row), where that is not None."""
+    lines = path.read_text().splitlines()
+    for row in range(1, len(lines)):
+        text = flag(row)
+        if text is not None:
+            lines[row] = " ".join(lines[row].split()[:-1] + [text])
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_settle_windows_and_excursion(tmp_path):
     restart_folder(tmp_path)
     code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt")
@@ -216,9 +227,83 @@ def test_window_past_the_record_fails(tmp_path):
 
 def test_record_without_a_hold_fails(tmp_path):
     restart_folder(tmp_path)
-    path = tmp_path / "tran_restart.txt"
-    lines = path.read_text().splitlines(keepends=True)
-    path.write_text(lines[0] + "".join(line[:-len(line.split()[-1]) - 2] + " 0.00000000e+00 \n" for line in lines[1:]))
+    rewrite_held(tmp_path / "tran_restart.txt", lambda row: "0.00000000e+00")
     code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt")
     assert code != 0 and stdout == ""
     assert "never held" in stderr
+
+
+# Hold reported rather than required, for the ramp sweep
+
+def test_report_hold_when_engaged(tmp_path):
+    restart_folder(tmp_path)
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt",
+                                "--report-hold")
+    assert code == 0, stderr
+    found = figures(stdout)
+    assert sorted(found) == ["excursion_mv", "hold_engaged", "iref_settle_ms", "settle_ms", "supply_settle_ms"]
+    assert found["hold_engaged"] == 1
+    assert found["excursion_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert found["supply_settle_ms"] == pytest.approx(7.824, rel=2e-3)
+
+
+def test_report_hold_when_never_held(tmp_path):
+    # The same record with every held flag cleared settles as before, and says so
+    restart_folder(tmp_path)
+    rewrite_held(tmp_path / "tran_restart.txt", lambda row: "0.00000000e+00")
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt",
+                                "--report-hold")
+    assert code == 0, stderr
+    found = figures(stdout)
+    assert sorted(found) == ["hold_engaged", "iref_settle_ms", "settle_ms", "supply_settle_ms"]
+    assert found["hold_engaged"] == 0
+    assert found["supply_settle_ms"] == pytest.approx(7.824, rel=2e-3)
+
+
+def test_report_hold_without_hold_columns_fails(tmp_path):
+    copy_fixtures(tmp_path, "tran_settle.txt", "final_settle.txt", rename={"final_settle.txt": "final.txt"})
+    code, stdout, stderr = post(tmp_path, "settle", "tran_settle.txt", "--report-hold")
+    assert code != 0 and stdout == ""
+    assert "needs the dv1, dv2 and held columns" in stderr
+
+
+def test_report_hold_with_a_garbled_flag_fails(tmp_path):
+    restart_folder(tmp_path)
+    rewrite_held(tmp_path / "tran_restart.txt", lambda row: "5.00000000e-01" if row == 4 else None)
+    code, stdout, stderr = post(tmp_path, "settle", "tran_restart.txt", "--events", "events_restart.txt",
+                                "--report-hold")
+    assert code != 0 and stdout == ""
+    assert "only 0 and 1" in stderr
+
+
+def write_record(folder, level, held, dv1=0.0, dv2=0.0, step=1e-4, count=601):
+    """A settle record of level(t) and held(t), with a 0.45 V final level."""
+    lines = ["time v(out) dv1 dv2 held"]
+    for index in range(count):
+        time = step * index
+        lines.append(f"{time:.6e} {level(time):.8e} {dv1} {dv2} {held(time)}")
+    (folder / "tran.txt").write_text("\n".join(lines) + "\n")
+    (folder / "final.txt").write_text("vfinal = 0.45\n")
+
+
+@pytest.mark.parametrize("extra", [[], ["--report-hold"]])
+def test_window_that_never_settles_fails(tmp_path, extra):
+    # A late-vcm window over a record that drifts 1 mV/ms from 20 ms, out of the band for good at 22 ms
+    write_record(tmp_path, lambda time: 0.45 + max(0.0, time - 0.02), lambda time: int(0.001 <= time < 0.01))
+    (tmp_path / "events.txt").write_text("vcm = 15e-3 60e-3\n")
+    code, stdout, stderr = post(tmp_path, "settle", "tran.txt", "--events", "events.txt", *extra)
+    assert code != 0 and stdout == ""
+    assert "outside the 2 mV band" in stderr
+
+
+def test_late_window_counts_from_its_start(tmp_path):
+    # Held at vcm until 15 ms, then 50 mV off and decaying with 2 ms, so 2 ms ln(25) from 15 ms
+    write_record(tmp_path, lambda time: 0.45 if time < 0.015 else 0.45 + 0.05 * math.exp(-(time - 0.015) / 2e-3),
+                 lambda time: int(0.001 <= time < 0.015), dv1=0.0003, dv2=-0.0002, step=1e-5, count=6001)
+    (tmp_path / "events.txt").write_text("vcm = 15e-3 60e-3\n")
+    code, stdout, stderr = post(tmp_path, "settle", "tran.txt", "--events", "events.txt")
+    assert code == 0, stderr
+    found = figures(stdout)
+    assert found["vcm_settle_ms"] == pytest.approx(2 * math.log(25), rel=1e-3)
+    assert found["settle_ms"] == found["vcm_settle_ms"]
+    assert found["excursion_mv"] == pytest.approx(0.3)

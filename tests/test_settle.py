@@ -1,15 +1,17 @@
 # Start-up settling
 
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from analysis.settle import (hold_excursion, read_events, read_final, read_record, settle_time, window_settle,
-                             worst)
+from analysis.settle import (hold_engaged, hold_excursion, main, ramp_length, ramp_result, read_events, read_final,
+                             read_post_log, read_record, settle_time, sweep_rows, window_settle, worst)
 from analysis.spiceio import MeasurementError, read_wrdata
 
 FIXTURES = Path(__file__).parent / "fixtures"
+CASES = Path(__file__).parent / "cases"
 
 
 def test_exponential_from_below():
@@ -217,3 +219,139 @@ def test_ngspice_restart_fixture():
     assert times["supply"] == pytest.approx(2e-3 * np.log(0.1 / 0.002), rel=2e-3)
     assert times["iref"] == pytest.approx(2e-3 * np.log(dip / 0.002), rel=2e-3)
     assert hold_excursion(table.column(2), table.column(3), table.column(4)) == pytest.approx(0.005, rel=1e-3)
+
+
+# Hold engaged or not, for the ramp sweep
+
+@pytest.mark.parametrize("held, expected", [([0, 0, 1, 1, 0], True), ([0, 0, 0, 0, 0], False), ([1, 0, 0, 0, 0], True)])
+def test_hold_engaged(held, expected):
+    assert hold_engaged(np.array(held)) is expected
+
+
+@pytest.mark.parametrize("held", [[0, 1, 2, 1], [0, -1, 0, 0], [0, np.nan, 1, 1]])
+def test_hold_engaged_with_a_garbled_flag_raises(held):
+    with pytest.raises(MeasurementError, match="only 0 and 1"):
+        hold_engaged(np.array(held, dtype=float))
+
+
+# Sweep table from the runs' folders
+
+SWEEP = CASES / "sweep_ramp"
+RAMP_FOLDER = SWEEP / "ff_hot" / "spec" / "startup_ramp"
+
+
+def copy_sweep(folder):
+    shutil.copytree(SWEEP, folder / "sweep_ramp")
+    return folder / "sweep_ramp"
+
+
+def test_post_log_figures():
+    figures = read_post_log(RAMP_FOLDER / "ff_hot_ramp_0.001" / "post.log")
+    assert figures == {"ramp_settle_ms": 7.1201, "settle_ms": 7.1201, "hold_engaged": 1, "excursion_mv": 0.038572}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("post settle: reading tran.txt\npost settle failed: no sample is marked held\n", "no sample is marked held"),
+    ("post settle: reading tran.txt\n", "no figures"),
+    ("", "no figures"),
+    ("ramp_settle_ms = 7.1x\n", "not a number"),
+])
+def test_bad_post_log_raises(tmp_path, text, message):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_post_log(path)
+
+
+def test_missing_post_log_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="did not finish"):
+        read_post_log(tmp_path / "post.log")
+
+
+@pytest.mark.parametrize("name, ramp, expected", [
+    ("ff_hot_ramp_0.0001", 1e-4, (True, 7.4947)),
+    ("ff_hot_ramp_0.01", 1e-2, (False, 8.0824)),
+])
+def test_ramp_result(name, ramp, expected):
+    assert ramp_length(RAMP_FOLDER / name) == ramp
+    assert ramp_result(RAMP_FOLDER / name) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ramp_settle_ms = 8.0\nsettle_ms = 8.0\n", "no hold_engaged"),
+    ("settle_ms = 8.0\nhold_engaged = 1\n", "no ramp_settle_ms"),
+    ("ramp_settle_ms = 8.0\nhold_engaged = 0.5\n", "not 0 or 1"),
+])
+def test_ramp_result_with_missing_figures_raises(tmp_path, text, message):
+    (tmp_path / "post.log").write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        ramp_result(tmp_path)
+
+
+def test_ramp_length_without_a_ramp_window_raises(tmp_path):
+    (tmp_path / "events.txt").write_text("vcm = 0.01 60e-3\n")
+    with pytest.raises(MeasurementError, match="no ramp window"):
+        ramp_length(tmp_path)
+
+
+def test_sweep_rows_in_order_of_corner_and_ramp():
+    runs = {"ss_cold": SWEEP / "ss_cold", "ff_hot": SWEEP / "ff_hot"}
+    rows = sweep_rows(runs, [1e-4, 1e-3, 1e-2], ["ss_cold", "ff_hot"])
+    assert [row[:4] for row in rows] == [
+        (1e-4, "ss_cold", "yes", "6.35"), (1e-3, "ss_cold", "yes", "5.92"), (1e-2, "ss_cold", "yes", "1.50"),
+        (1e-4, "ff_hot", "yes", "7.49"), (1e-3, "ff_hot", "yes", "7.12"), (1e-2, "ff_hot", "no", "8.08")]
+    assert all(row[4] for row in rows)
+
+
+def test_sweep_table_written(tmp_path, capsys):
+    sweep = copy_sweep(tmp_path)
+    code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+    assert code == 0
+    lines = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert lines[0] == "ramp_ms,corner,hold_engaged,settle_from_ramp_end_ms"
+    assert lines[1:] == ["0.1,ss_cold,yes,6.35", "1,ss_cold,yes,5.92", "10,ss_cold,yes,1.50",
+                         "0.1,ff_hot,yes,7.49", "1,ff_hot,yes,7.12", "10,ff_hot,no,8.08"]
+    table = (tmp_path / "sweep.rst").read_text()
+    assert table.startswith(".. list-table::")
+    assert table.count("   * - ") == 7
+    assert "wrote" in capsys.readouterr().out
+
+
+def test_sweep_with_a_failed_run_fails_and_lists_it(tmp_path):
+    sweep = copy_sweep(tmp_path)
+    log = sweep / "ss_cold" / "spec" / "startup_ramp" / "ss_cold_ramp_0.001" / "post.log"
+    log.write_text("post settle failed: the record ends +3.000 mV from the final level, outside the 2 mV band\n")
+    code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+    assert code == 1
+    lines = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert lines[2].startswith("1,ss_cold,failed,")
+    assert "outside the 2 mV band" in lines[2]
+    assert lines[3] == "10,ss_cold,yes,1.50"
+
+
+def test_sweep_with_a_missing_ramp_fails(tmp_path):
+    sweep = copy_sweep(tmp_path)
+    shutil.rmtree(sweep / "ff_hot" / "spec" / "startup_ramp" / "ff_hot_ramp_0.01")
+    code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+    assert code == 1
+    assert (tmp_path / "sweep.csv").read_text().splitlines()[-1] == "10,ff_hot,failed,no run"
+
+
+def test_sweep_with_an_unreadable_run_fails(tmp_path):
+    sweep = copy_sweep(tmp_path)
+    (sweep / "ff_hot" / "spec" / "startup_ramp" / "ff_hot_ramp_0.01" / "events.txt").write_text("ramp = 0.01\n")
+    code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+    assert code == 1
+    last = (tmp_path / "sweep.csv").read_text().splitlines()[-1]
+    assert last.startswith("10,ff_hot,failed,") and "not of the form" in last
+
+
+def test_sweep_with_a_garbled_ramp_list_fails(tmp_path):
+    sweep = copy_sweep(tmp_path)
+    code = main([f"ss_cold={sweep / 'ss_cold'}", "--ramps", "1e-4,1x-3",
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+    assert code == 2
