@@ -39,8 +39,11 @@ set num_threads=1
 op
 let vfinal = v(out)
 echo "vfinal = $&vfinal" > final.txt
+
+* Step at most 10 us, because with 50 us steps the glitch window at ff_hot read 2.7 or 4.3 ms
+* as unrelated nodes changed, against 4.16 ms at 10 and 2 us.
 save out vdd senselag vcm xdut.v1 xdut.v2 xdut.xpre.hold
-tran 20u 202m 0 50u
+tran 10u 202m 0 10u
 
 * Write the settling windows, each from the supply's or iref's return to the next event or the end
 echo "supply = 32.1e-3 62.1e-3" > events.txt

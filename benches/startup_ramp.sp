@@ -27,8 +27,10 @@ echo "vfinal = $&vfinal" > final.txt
 
 * Count the settling from the ramp's end
 echo "ramp = $&rampend 60e-3" > events.txt
+
+* Step at most 10 us, so the 0.1 ms ramp spans ten steps or more.
 save out vdd vcm xdut.v1 xdut.v2 xdut.xpre.hold
-tran 20u 60m 0 50u
+tran 10u 60m 0 10u
 
 * Mark the hold: switches driven on, supply within 1 % of its final value
 let vsupply = @vdd[dc]

@@ -18,8 +18,10 @@ set num_threads=1
 op
 let vfinal = v(out)
 echo "vfinal = $&vfinal" > final.txt
+
+* Step at most 10 us, because 50 us steps read the ff_hot settling 6 % long.
 save out vdd vcm xdut.v1 xdut.v2 xdut.xpre.hold
-tran 20u 60m 0 50u
+tran 10u 60m 0 10u
 
 * Count the settling from the start of the vcm ramp
 echo "vcm = 15e-3 60e-3" > events.txt
