@@ -7,8 +7,26 @@ LIMITS := signoff/lpf.limits.toml signoff/lpf.toml
 CORNER ?= tt
 FILTER_BENCHES := filter_ac thd noise offset power startup startup_offset repower function
 BLOCK_BENCHES := ota_dc ota_ac junction fbb buffer
+SWEEP_CORNERS := tt,ss_cold,ff_hot
+SWEEP_TEMPERATURES := -20,0,27,50,70,85
+JOBS ?= 3
 
-.PHONY: all circuits test check signoff tt results blocks crossings budget kit-numbers clean
+# inputs of the datasheet; an empty one leaves its section reading not run
+RUN := build/signoff/lpf
+OTA_RUN := build/signoff/ota
+DATASHEET ?= doc/datasheet.rst
+RUN_REVISION ?=
+CROSSINGS_REVISION ?=
+TEMPERATURE_SWEEP ?= build/sweep_temperature/temperature.csv
+RAMP_SWEEP ?=
+AMPLITUDE_SWEEP ?=
+FREQUENCY_SWEEP ?=
+DYNAMIC_RANGE ?=
+AC_CURVES ?=
+MODEL_SOURCE ?=
+MODEL_PARAMETERS ?=
+
+.PHONY: all circuits test check signoff tt results blocks crossings sweep-temperature datasheet budget kit-numbers clean
 
 all: extraction
 	$(PYTHON) circuits/make_ota_spm.py --check
@@ -32,7 +50,7 @@ signoff:
 	done; exit $$status
 
 # filter testbenches at one corner, on the drawn OTA, then their table
-tt:
+tt: extraction
 	@for bench in $(FILTER_BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -43,7 +61,7 @@ tt:
 results:
 	$(PYTHON) -m analysis.results --limits $(LIMITS) --values build/signoff/lpf/spec/values.csv
 
-blocks:
+blocks: extraction
 	@for bench in $(BLOCK_BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -64,6 +82,39 @@ crossings: extraction
 	@status=0; signoff run crossings/crossings.toml || status=$$?; \
 	$(PYTHON) -m analysis.crossings build/signoff/crossings/spec/values.csv crossings/crossings.toml > build/crossings.rst || exit 1; \
 	echo "wrote build/crossings.rst"; exit $$status
+
+# f3db, passband gain and power from -20 to 85 C at three corners, outside CI
+# A row that misses its limit at a swept point makes signoff sim exit non-zero. The target
+# still passes when every point was measured, because the sweep reaches past the specified range.
+sweep-temperature: extraction
+	@mkdir -p build/sweep_temperature
+	@status=0; signoff sim $(CONFIG) filter_ac power --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPERATURES) \
+		-j $(JOBS) --out build/sweep_temperature/signoff || status=$$?; \
+	$(PYTHON) -m analysis.sweep_temperature build/sweep_temperature/signoff/spec/values.csv --limits $(LIMITS) \
+		--corners $(SWEEP_CORNERS) --temperatures=$(SWEEP_TEMPERATURES) \
+		--revision "$$(git describe --always --dirty)" --out build/sweep_temperature || exit 1; \
+	if [ $$status -ne 0 ]; then \
+		echo "signoff sim exited with status $$status with every point measured: a row missed its limit at a swept point (lines marked missed above)"; \
+	fi
+
+# datasheet from a whole sign-off run of both configurations
+# Name the run with RUN_REVISION=..., or in build/signoff/revision, and the crossings run with CROSSINGS_REVISION=...
+datasheet:
+	$(PYTHON) -m analysis.datasheet --out $(DATASHEET) \
+		$(if $(RUN_REVISION),--revision $(RUN_REVISION),--revision-file build/signoff/revision) \
+		--values $(RUN)/spec/values.csv --limits $(LIMITS) \
+		--ota-values $(OTA_RUN)/spec/values.csv --ota-config signoff/ota.toml \
+		--pending signoff/pending --circuit circuits/lpf.sp \
+		--startup-wave $(RUN)/spec/startup/ss_cold/tran.txt --layout-picture doc/ota_layout.png \
+		$(if $(CROSSINGS_REVISION),--crossings build/signoff/crossings/spec/values.csv --crossings-revision $(CROSSINGS_REVISION)) \
+		$(if $(TEMPERATURE_SWEEP),--temperature $(TEMPERATURE_SWEEP)) \
+		$(if $(RAMP_SWEEP),--ramp $(RAMP_SWEEP)) \
+		$(if $(AMPLITUDE_SWEEP),--amplitude $(AMPLITUDE_SWEEP)) \
+		$(if $(FREQUENCY_SWEEP),--frequency $(FREQUENCY_SWEEP)) \
+		$(if $(DYNAMIC_RANGE),--dynamic-range $(DYNAMIC_RANGE)) \
+		$(if $(AC_CURVES),--ac-curves $(AC_CURVES)) \
+		$(if $(MODEL_SOURCE),--model $(MODEL_SOURCE)) \
+		$(if $(MODEL_PARAMETERS),--model-parameters $(MODEL_PARAMETERS))
 
 budget:
 	$(PYTHON) -m analysis.budget

@@ -1,0 +1,639 @@
+# Datasheet generator
+
+import argparse
+import csv
+import os
+import re
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_values, worst
+from analysis.rst import list_table
+from analysis.spiceio import MeasurementError, read_wrdata
+from analysis.sweep_temperature import plot_temperature, sweep_table
+
+NETLISTS = {"model", "schematic", "extracted"}
+TYPICAL = "tt"
+
+PORTS = {
+    "vdd": ("supply", "0.855 to 0.945 V"),
+    "vss": ("ground", "ground and substrate"),
+    "vin": ("input", "vcm ±150 mV, driven through 100 kΩ"),
+    "vcm": ("input", "0.5 V reference, high impedance"),
+    "iref": ("input", "1 nA at 27 °C, proportional to absolute temperature, sourced into the pin from vdd"),
+    "vout": ("output", "about 0.25 V, ±100 mV of signal, into 2 pF"),
+}
+
+DIAGRAM = """\
+            100 kOhm           V1 (C1 = 10 pF)            V2 (C2 = 10 pF)
+  source ---/\\/\\/--- vin --[G1 +]--+------------[G3 +]---+------[buffer]--- vout --> ADC (2 pF)
+                      vcm --[G1 -] |       vcm --[G3 -]  |
+                      vcm --[G2 +]-+                     |
+                       V2 --[G2 -] |                     |
+                      vcm --[G4 +]-+                     |
+                       V1 --[G4 -]                       |
+  iref (1 nA PTAT) --> [bias] --> ib1 ib2 ib3 ib4 (18 : 18 : 1 : 8.5 units), ibuf, ipre
+                       [precharge] holds V1 and V2 at vcm until a copy of G3's fold has settled"""
+
+INTRODUCTION = """\
+The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner, for the anti-alias
+stage ahead of the ADC in each channel of a wearable ECG and EEG patch chip on SKY130. It runs from
+0.9 V ±5 % over 0 to 70 °C and is specified for under 0.4 µW at the typical corner. There is no trim,
+so every figure in this datasheet is untrimmed.
+
+Its four transconductors are one symmetrical bulk-driven OTA cell. The input pair is a PMOS pair in
+separate n-wells, and the NMOS mirrors are improved self-cascode mirrors whose upper device is forward
+body biased in its own p-well in deep n-well. G1 drives the first integrator, G2 closes the loop onto
+it, G3 drives the second integrator, and G4 damps V1. A bias attenuator divides the reference current
+into the four positions' units, a precharge cell holds both integrators at vcm at power-up, and a
+source-follower buffer drives the ADC input."""
+
+POWER_EVENTS = """\
+At power-up the precharge cell holds V1 and V2 at vcm until a replica of G3's fold node has settled,
+and then releases the loop. A supply ramp arms the hold again. Whether a supply dip arms it depends on
+the dip's depth and edge rate rather than on whether the OTAs lost their state, and a loss of iref
+alone never arms it. Either way the output is intended to come within 2 mV of its final level within
+20 ms of the supply's or the reference's return. The rows below measure this from a 1 ms supply ramp,
+with the input 20 mV above vcm, and after a 2 ms loss of the supply and of iref."""
+
+POWER_ROWS = ("startup", "startup_offset", "repower")
+
+
+class Datasheet:
+    """Sections of RST text and the pictures they name, all written into one folder."""
+
+    def __init__(self, out):
+        self.out = Path(out)
+        self.lines = []
+
+    def heading(self, title, mark="-"):
+        self.lines += [title, mark * len(title), ""]
+
+    def paragraph(self, text):
+        self.lines += [text, ""]
+
+    def literal(self, text):
+        self.lines += ["::", ""] + ["    " + line for line in text.splitlines()] + [""]
+
+    def picture(self, name, caption):
+        path = self.out.parent / name
+        self.lines += [f".. figure:: {name}", "", "   " + caption, ""]
+        return path
+
+    def given(self, title, path, what, option, mark="~"):
+        """Head a section, and say it was not run when its input was not named."""
+        self.heading(title, mark)
+        if path is None:
+            self.paragraph(f"Not run. The generator was given no {what} ({option}).")
+        return path is not None
+
+    def text(self):
+        return "\n".join(self.lines).rstrip() + "\n"
+
+
+# inputs
+
+def read_revision(revision, path):
+    """The revision of the sign-off run, from the command line or a one-word file."""
+    if revision is not None:
+        if not revision.strip():
+            raise MeasurementError("the run's revision is empty")
+        return revision.strip()
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file; give the run's revision with --revision or --revision-file")
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise MeasurementError(f"{path}: one revision expected, found {words[:4]}")
+    return words[0]
+
+
+def read_rows(paths):
+    """[[spec]] rows of a configuration and its included limits, each marked binding, project or stretch."""
+    loaded = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            loaded[Path(path).resolve()] = tomllib.load(handle)
+    included = {(Path.cwd() / data["include"]).resolve() for data in loaded.values() if "include" in data}
+    rows = {}
+    for path, data in loaded.items():
+        for row in data.get("spec", []):
+            kind = "stretch" if row.get("stretch") else "binding" if path in included else "project"
+            rows[row["name"]] = {**row, "kind": kind}
+    if not rows:
+        raise MeasurementError("no [[spec]] rows in " + ", ".join(map(str, paths)))
+    return rows
+
+
+def read_corners(paths):
+    corners = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            corners += tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise MeasurementError("no [[corner]] entries in " + ", ".join(map(str, paths)))
+    return corners
+
+
+def read_records(path, numeric):
+    """Lines of a make target's CSV, each with its corner, netlist and revision, numbers checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    needed = ["corner", "netlist", "revision", *numeric]
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not set(needed) <= set(reader.fieldnames):
+            raise MeasurementError(f"{path}: columns {reader.fieldnames}, and {needed} are needed")
+        records = []
+        for number, record in enumerate(reader, start=2):
+            if None in record or None in record.values():
+                raise MeasurementError(f"{path}, line {number}: {len(record)} cells, {len(reader.fieldnames)} expected")
+            for column in numeric:
+                try:
+                    record[column] = float(record[column])
+                except ValueError:
+                    raise MeasurementError(f"{path}, line {number}: {column} is not a number: {record[column]!r}") from None
+            labels = {label.strip() for label in record["netlist"].split(",")}
+            if not labels <= NETLISTS:
+                raise MeasurementError(f"{path}, line {number}: netlist {record['netlist']!r} is not one of {sorted(NETLISTS)}")
+            if not record["revision"].strip() or not record["corner"].strip():
+                raise MeasurementError(f"{path}, line {number}: no corner or no revision")
+            records.append(record)
+    if not records:
+        raise MeasurementError(f"{path}: no data lines")
+    return records
+
+
+def read_pending(path):
+    """Items of a pending list: a key, then its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    items = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise MeasurementError(f"{path}, line {number}: a key with no reason: {line.strip()!r}")
+        items.append((parts[0], parts[1].strip()))
+    return items
+
+
+def subcircuit_ports(path, name):
+    """Port names of a .subckt line, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise MeasurementError(f"{path}: no .subckt {name}")
+
+
+def tag(records):
+    """Netlists and revisions of a set of records, for a caption."""
+    netlists = sorted({label.strip() for record in records for label in record["netlist"].split(",")})
+    revisions = sorted({record["revision"] for record in records})
+    return f"{' and '.join(netlists)}, revision {', '.join(revisions)}"
+
+
+# row figures
+
+def typical(entries):
+    found = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == TYPICAL]
+    return found[0] if found else None
+
+
+def extremes(entries):
+    return min(entries, key=lambda entry: entry[1]), max(entries, key=lambda entry: entry[1])
+
+
+def summary(row, entries):
+    """Least, typical and greatest entry of a row, and whether every entry meets its limit."""
+    low, high = extremes(entries)
+    if "min" not in row and "max" not in row:
+        status = "reported"
+    else:
+        status = "met" if all(margin(row, entry[1]) >= 0 for entry in entries) else "missed"
+    return low, typical(entries), high, status
+
+
+def figure_text(entry):
+    return f"{entry[1]:.4g} ({entry[0]})" if entry else "none at tt"
+
+
+def spread_text(entries):
+    if not entries:
+        return "not run"
+    low, high = extremes(entries)
+    return f"{figure_text(low)} to {figure_text(high)}"
+
+
+def unit_text(row):
+    unit = row.get("unit", "")
+    return f"{limit_text(row)} {unit}".strip() if "min" in row or "max" in row else f"reported, {unit}".rstrip(", ")
+
+
+def rows_table(rows, values, drawn, crossings=None):
+    lines = []
+    for name, row in rows.items():
+        entries = values.get(name, [])
+        spread = "not run" if crossings is None else spread_text(crossings.get(name, []))
+        if not entries:
+            lines.append([name, row["kind"], unit_text(row), "not run", "not run", "not run", spread, "not run", "not run"])
+            continue
+        low, middle, high, status = summary(row, entries)
+        label = netlist_label(row, [entry[2] for entry in entries], drawn)
+        lines.append([name, row["kind"], unit_text(row), figure_text(low), figure_text(middle),
+                      figure_text(high), spread, status, label])
+    header = ["row", "kind", "limit", "minimum", "typical", "maximum", "crossings", "status", "from"]
+    return list_table(header, lines, widths=[12, 8, 14, 14, 12, 14, 18, 7, 9])
+
+
+def about_table(rows):
+    return list_table(["row", "what it measures"], [[name, row.get("about", "no description")] for name, row in rows.items()],
+                      widths=[15, 85])
+
+
+def missed_rows(rows, values):
+    """Every measured row with an entry outside its limit, and its worst entry."""
+    missed = []
+    for name, row in rows.items():
+        entries = values.get(name, [])
+        if entries and ("min" in row or "max" in row) and summary(row, entries)[3] == "missed":
+            missed.append((name, row, worst(row, entries)))
+    return missed
+
+
+# pictures
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot().close(figure)
+    print(f"datasheet: wrote {path}")
+
+
+def plot_lines(path, groups, xlabel, ylabel, logx=False, limit=None):
+    """One line a group of (x, y, style) points; groups maps a label to its points."""
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for label, (xs, ys, style) in groups.items():
+        order = sorted(range(len(xs)), key=xs.__getitem__)
+        axes.plot([xs[i] for i in order], [ys[i] for i in order], style, label=label)
+    if limit is not None:
+        axes.axhline(limit, color="0.4", linestyle=":", linewidth=1)
+    if logx:
+        axes.set_xscale("log")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, color="0.85", linewidth=0.5)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def grouped(records, keys, x, y, style=lambda record: ".-"):
+    groups = {}
+    for record in records:
+        label = ", ".join(str(record[key]) for key in keys)
+        xs, ys, _ = groups.setdefault(label, ([], [], style(record)))
+        xs.append(record[x])
+        ys.append(record[y])
+    return groups
+
+
+# sections
+
+def ports_section(sheet, circuit):
+    ports = subcircuit_ports(circuit, "lpf")
+    if ports != list(PORTS):
+        raise MeasurementError(f"{circuit}: the lpf ports are {ports}, and this datasheet describes {list(PORTS)}")
+    sheet.heading("Ports")
+    sheet.paragraph("The ports are listed in the order of the ``lpf`` subcircuit.")
+    sheet.paragraph(list_table(["port", "direction", "level"], [[name, *PORTS[name]] for name in ports], widths=[10, 15, 75]))
+    return ports
+
+
+def conditions_section(sheet, corners):
+    sheet.heading("Operating conditions")
+    sheet.paragraph("The filter is specified from 0.855 to 0.945 V and from 0 to 70 °C. The input is driven "
+                    "through 100 kΩ, and the output drives the 2 pF input of the ADC. Every figure in this "
+                    "datasheet is taken at the sign-off corners below.")
+    lines = [[corner["name"], corner.get("process", ""), f"{corner.get('vdd', '')}", f"{corner.get('temp', '')}",
+              corner.get("res", "typical"), corner.get("cap", "typical")] for corner in corners]
+    sheet.paragraph(list_table(["corner", "process", "supply (V)", "temperature (°C)", "resistors", "capacitors"], lines))
+
+
+def instance_section(sheet, ports):
+    sheet.heading("Using the filter")
+    sheet.paragraph("Include the filter and its blocks after the kit's models, and connect it as below. The "
+                    "four OTA positions hold ``circuits/ota.sp``, or the extracted OTA ``build/ota_merged.spice`` "
+                    "that ``make extraction`` writes from the drawn layout.")
+    sheet.literal(".lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n"
+                  ".include circuits/ota.sp\n.include circuits/bias.sp\n.include circuits/precharge.sp\n"
+                  ".include circuits/buffer.sp\n.include circuits/lpf.sp\n\n"
+                  f"xfilter {' '.join(ports)} lpf")
+    sheet.paragraph("Drive vin through the 100 kΩ source, hold vcm at 0.5 V from a high-impedance reference, and "
+                    "source iref from vdd with a current proportional to absolute temperature. Every MOS of the "
+                    "blocks carries its junction areas and perimeters, and the integrators are the kit's "
+                    "``cap_mim_m3_1`` capacitors.")
+
+
+def characteristics_section(sheet, arguments, revision, rows, values, drawn, crossings, ota):
+    sheet.heading("Electrical characteristics")
+    crossing_text = ("The crossings column gives the spread over the crossing corners of ``make crossings`` "
+                     f"at revision {arguments.crossings_revision}, for the rows that run there."
+                     if crossings is not None else
+                     "The crossings column reads not run, because no crossing values were given (--crossings).")
+    sheet.paragraph(f"Every figure below comes from ``signoff run signoff/lpf.toml`` at revision {revision}. "
+                    "Minimum and maximum are taken over the three sign-off corners, and typical is the tt "
+                    "corner. The from column says whether the figure comes from the model, the schematic or "
+                    "the extracted layout, where extracted means the drawn OTA in every OTA position with the "
+                    "other blocks as schematics. " + crossing_text + " Binding rows are the specification's, "
+                    "project rows are the design's own, and stretch rows gate nothing.")
+    sheet.paragraph(rows_table(rows, values, drawn, crossings))
+    sheet.paragraph(about_table(rows))
+
+    if not sheet.given("Drawn OTA alone", ota, "values of the drawn OTA's own run", "--ota-values"):
+        return
+    ota_rows, ota_values, ota_drawn = ota
+    sheet.paragraph(f"These rows come from ``signoff run signoff/ota.toml`` at revision {revision}, which also "
+                    "requires zero DRC errors and an LVS match of the drawn OTA.")
+    sheet.paragraph(rows_table(ota_rows, ota_values, ota_drawn))
+    sheet.paragraph(about_table(ota_rows))
+
+
+def ac_section(sheet, path):
+    if not sheet.given("AC response", path, "AC curves of the transistors and the model", "--ac-curves"):
+        return
+    records = read_records(path, ["frequency_hz", "gain_db"])
+    corners = list(dict.fromkeys(record["corner"] for record in records))
+    groups = grouped(records, ["corner", "netlist"], "frequency_hz", "gain_db",
+                     lambda record: f"C{corners.index(record['corner'])}" + ("--" if record["netlist"] == "model" else "-"))
+    picture = sheet.picture("datasheet_ac.png", f"Gain from the source to vout at each corner, transistors solid "
+                                                f"and model dashed ({tag(records)}).")
+    plot_lines(picture, groups, "frequency (Hz)", "gain (dB)", logx=True, limit=-3)
+
+
+def thd_section(sheet, path, title, x, option, what):
+    if not sheet.given(title, path, what, option):
+        return
+    records = read_records(path, ["frequency_hz", "amplitude_mvpp", "thd_pct"])
+    other = "frequency_hz" if x == "amplitude_mvpp" else "amplitude_mvpp"
+    for record in records:
+        record["group"] = f"{record['corner']} {record[other]:g} {'Hz' if other == 'frequency_hz' else 'mVpp'}"
+    name = "datasheet_thd_" + ("amplitude" if x == "amplitude_mvpp" else "frequency") + ".png"
+    picture = sheet.picture(name, f"{title}, with the 1 % limit dotted ({tag(records)}).")
+    xlabel = "amplitude (mVpp)" if x == "amplitude_mvpp" else "frequency (Hz)"
+    plot_lines(picture, grouped(records, ["group"], x, "thd_pct"), xlabel, "THD (%)",
+               logx=x == "frequency_hz", limit=1.0)
+
+
+def dynamic_range_section(sheet, path):
+    if not sheet.given("Dynamic range", path, "dynamic-range curve", "--dynamic-range"):
+        return
+    records = read_records(path, ["amplitude_mvpp", "sndr_db"])
+    picture = sheet.picture("datasheet_dynamic_range.png",
+                            f"Signal to noise and distortion against input amplitude ({tag(records)}).")
+    plot_lines(picture, grouped(records, ["corner"], "amplitude_mvpp", "sndr_db"), "amplitude (mVpp)", "SNDR (dB)",
+               logx=True)
+
+
+def startup_section(sheet, path, revision, rows, values, drawn):
+    if not sheet.given("Start-up at ss_cold", path, "start-up waveform", "--startup-wave"):
+        return
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    names = path.read_text().split("\n", 1)[0].split()
+    table = read_wrdata(path, len(names), scale="time")
+    if "v(out)" not in table.names:
+        raise MeasurementError(f"{path}: no v(out) column in {table.names}")
+    if "startup" not in rows or "startup" not in values:
+        raise MeasurementError("the run has no startup row to name the waveform's netlist")
+    label = netlist_label(rows["startup"], [entry[2] for entry in values["startup"]], drawn)
+    picture = sheet.picture("datasheet_startup.png", f"Output and integrator nodes after a 1 ms supply ramp at "
+                                                     f"ss_cold ({label}, revision {revision}).")
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True)
+    milliseconds = table.scale * 1e3
+    top.plot(milliseconds, table.column(table.names.index("v(out)")), label="vout")
+    top.set_ylabel("vout (V)")
+    for name in ("dv1", "dv2"):
+        if name in table.names:
+            bottom.plot(milliseconds, table.column(table.names.index(name)) * 1e3, label=name)
+    bottom.set_ylabel("V1, V2 less vcm (mV)")
+    bottom.set_xlabel("time (ms)")
+    for axes in (top, bottom):
+        axes.grid(True, color="0.85", linewidth=0.5)
+        axes.legend(fontsize=7)
+    save(figure, picture)
+
+
+def temperature_section(sheet, path):
+    if not sheet.given("Temperature", path, "temperature sweep", "--temperature"):
+        return
+    records = read_records(path, ["temp_c", "f3db_hz", "gain_2hz_db", "power_uw"])
+    temperatures = [record["temp_c"] for record in records]
+    sheet.paragraph(f"``make sweep-temperature`` runs the filter's AC and power testbenches from {min(temperatures):g} "
+                    f"to {max(temperatures):g} °C. Each corner keeps its own process, supply, and resistor and "
+                    f"capacitor corner, and only the temperature is swept ({tag(records)}).")
+    picture = sheet.picture("datasheet_temperature.png",
+                            f"f3db and supply power against temperature, with 0 to 70 °C shaded ({tag(records)}).")
+    plot_temperature(records, picture, tag(records))
+    print(f"datasheet: wrote {picture}")
+    sheet.paragraph(sweep_table(records))
+
+
+def layout_section(sheet, path):
+    if not sheet.given("Layout of the OTA", path, "layout picture", "--layout-picture"):
+        return
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    name = os.path.relpath(path, sheet.out.parent)
+    sheet.picture(name, "The drawn OTA from layout/ota.tcl, with its common-centroid input quad in four n-well "
+                        "islands and each forward-biased mirror in its own p-well in deep n-well.")
+
+
+def generic_table(records, skip=("netlist", "revision")):
+    columns = [column for column in records[0] if column not in skip]
+    lines = [[f"{record[column]:.4g}" if isinstance(record[column], float) else str(record[column])
+              for column in columns] for record in records]
+    return list_table(columns, lines)
+
+
+def power_section(sheet, rows, values, drawn, crossings, revision, ramp):
+    sheet.heading("Power-up and power events")
+    sheet.paragraph(POWER_EVENTS)
+    chosen = {name: rows[name] for name in POWER_ROWS if name in rows}
+    sheet.paragraph(f"From ``signoff run signoff/lpf.toml`` at revision {revision}:")
+    sheet.paragraph(rows_table(chosen, values, drawn, crossings))
+    if not sheet.given("Supply ramp", ramp, "ramp sweep", "--ramp"):
+        return
+    records = read_records(ramp, [])
+    sheet.paragraph(f"Settling against the supply's ramp time ({tag(records)}):")
+    sheet.paragraph(generic_table(records))
+
+
+def model_section(sheet, source, parameters):
+    if sheet.given("Model", source, "Verilog-A model", "--model", mark="-"):
+        path = Path(source)
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+        text = path.read_text()
+        header = re.search(r"^\s*module\s+(\w+)\s*\(([^)]*)\)", text, re.M)
+        body = re.search(r"^\s*analog\b.*?^\s*endmodule", text, re.M | re.S)
+        if not header or not body:
+            raise MeasurementError(f"{path}: no module header or no analog block")
+        module, ports = header.group(1), [port.strip() for port in header.group(2).split(",")]
+        body_text = body.group(0).rsplit("endmodule", 1)[0].rstrip()
+        sheet.paragraph(f"The OTA model is the Verilog-A module ``{module}``. Its equations, as written in {source}:")
+        sheet.literal(body_text)
+        sheet.paragraph("Compile it with OpenVAF, load it before the netlist, and put it in an OTA position "
+                        "with a model card of the corner's fitted parameters:")
+        sheet.literal(f"openvaf {source} -o build/{path.stem}.osdi\n\n"
+                      f"pre_osdi build/{path.stem}.osdi\n"
+                      f"n1 {' '.join(ports)} ota_model\n"
+                      f".model ota_model {module} <parameters of the corner>")
+
+    if not sheet.given("Fitted parameters", parameters, "file of the model's fitted parameters", "--model-parameters"):
+        return
+    records = read_records(parameters, ["value"])
+    corners = list(dict.fromkeys(record["corner"] for record in records))
+    names = list(dict.fromkeys((record.get("parameter", ""), record.get("unit", "")) for record in records))
+    if not all(name for name, _ in names):
+        raise MeasurementError(f"{parameters}: a line has no parameter name")
+    found = {(record["parameter"], record["corner"]): record["value"] for record in records}
+    lines = [[name, unit] + [f"{found[(name, corner)]:.4g}" if (name, corner) in found else "not fitted"
+                             for corner in corners] for name, unit in names]
+    sheet.paragraph(f"Fitted from block testbenches at each corner ({tag(records)}):")
+    sheet.paragraph(list_table(["parameter", "unit", *corners], lines))
+
+
+def open_section(sheet, pending, missed, unmeasured, revision):
+    sheet.heading("Open items")
+    items = read_pending(pending)
+    sheet.paragraph("No release is cut while an item stands on the pending list:" if items else
+                    "The pending list is empty.")
+    if items:
+        sheet.paragraph(list_table(["item", "reason"], [[f"``{key}``", reason] for key, reason in items], widths=[30, 70]))
+    if unmeasured:
+        sheet.paragraph(f"These rows have no figure in the run at revision {revision}, so they are not run: "
+                        + ", ".join(unmeasured) + ".")
+    if not missed:
+        sheet.paragraph(f"Every measured row meets its limit at every corner of the run at revision {revision}.")
+        return
+    sheet.paragraph(f"These rows miss their limit in the run at revision {revision}, each at its worst corner:")
+    lines = [[name, row["kind"], unit_text(row), f"{entry[1]:.4g}", entry[0]] for name, row, entry in missed]
+    sheet.paragraph(list_table(["row", "kind", "limit", "worst", "at"], lines))
+
+
+# command
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description="write the filter's datasheet from a sign-off run and the sweeps")
+    parser.add_argument("--out", required=True, help="the RST file; its pictures go beside it")
+    run = parser.add_mutually_exclusive_group(required=True)
+    run.add_argument("--revision", help="the revision of the sign-off run")
+    run.add_argument("--revision-file", help="a file holding that revision alone")
+    parser.add_argument("--values", required=True, help="spec/values.csv of signoff run signoff/lpf.toml")
+    parser.add_argument("--limits", nargs="+", required=True, help="signoff/lpf.toml and its locked limits")
+    parser.add_argument("--ota-values", help="spec/values.csv of signoff run signoff/ota.toml")
+    parser.add_argument("--ota-config", help="signoff/ota.toml, with --ota-values")
+    parser.add_argument("--pending", required=True, help="the pending list")
+    parser.add_argument("--circuit", required=True, help="the SPICE file of the lpf subcircuit")
+    parser.add_argument("--crossings", help="spec/values.csv of make crossings")
+    parser.add_argument("--crossings-revision", help="the revision of that crossings run")
+    parser.add_argument("--startup-wave", help="tran.txt of the startup testbench at ss_cold in the same run")
+    parser.add_argument("--temperature", help="temperature.csv of make sweep-temperature")
+    parser.add_argument("--ramp", help="CSV of the supply-ramp sweep")
+    parser.add_argument("--amplitude", help="CSV of THD against amplitude")
+    parser.add_argument("--frequency", help="CSV of THD against frequency")
+    parser.add_argument("--dynamic-range", help="CSV of the dynamic-range curve")
+    parser.add_argument("--ac-curves", help="CSV of the AC curves of the transistors and the model")
+    parser.add_argument("--model", help="the Verilog-A source of the OTA model")
+    parser.add_argument("--model-parameters", help="CSV of the model's fitted parameters")
+    parser.add_argument("--layout-picture", help="the PNG of the drawn OTA")
+    arguments = parser.parse_args(argv)
+    if (arguments.ota_values is None) != (arguments.ota_config is None):
+        parser.error("--ota-values and --ota-config go together")
+    if (arguments.crossings is None) != (arguments.crossings_revision is None):
+        parser.error("--crossings and --crossings-revision go together")
+    return arguments
+
+
+def build(arguments, command):
+    revision = read_revision(arguments.revision, arguments.revision_file)
+    rows = read_rows(arguments.limits)
+    values = read_values([arguments.values])
+    drawn = drawn_benches(arguments.limits)
+    crossings = read_values([arguments.crossings]) if arguments.crossings else None
+    ota = None
+    if arguments.ota_values:
+        ota = (read_rows([arguments.ota_config]), read_values([arguments.ota_values]), drawn_benches([arguments.ota_config]))
+
+    sheet = Datasheet(arguments.out)
+    sheet.paragraph(f".. Generated by {command}")
+    sheet.heading("lpf datasheet", "=")
+    sheet.paragraph(INTRODUCTION)
+    sheet.paragraph(f"This datasheet is generated by ``make datasheet`` from the sign-off run at revision {revision} "
+                    "and the sweeps named in each section. Edit the generator, ``analysis/datasheet.py``, rather "
+                    "than this file.")
+    sheet.literal(DIAGRAM)
+    ports = ports_section(sheet, arguments.circuit)
+    conditions_section(sheet, read_corners(arguments.limits))
+    instance_section(sheet, ports)
+    characteristics_section(sheet, arguments, revision, rows, values, drawn, crossings, ota)
+
+    sheet.heading("Curves")
+    ac_section(sheet, arguments.ac_curves)
+    thd_section(sheet, arguments.amplitude, "THD against amplitude", "amplitude_mvpp", "--amplitude",
+                "sweep of THD against amplitude")
+    thd_section(sheet, arguments.frequency, "THD against frequency", "frequency_hz", "--frequency",
+                "sweep of THD against frequency")
+    dynamic_range_section(sheet, arguments.dynamic_range)
+    startup_section(sheet, arguments.startup_wave, revision, rows, values, drawn)
+    temperature_section(sheet, arguments.temperature)
+    layout_section(sheet, arguments.layout_picture)
+
+    power_section(sheet, rows, values, drawn, crossings, revision, arguments.ramp)
+    model_section(sheet, arguments.model, arguments.model_parameters)
+    missed = missed_rows(rows, values) + (missed_rows(ota[0], ota[1]) if ota else [])
+    unmeasured = [name for name in rows if name not in values]
+    if ota:
+        unmeasured += [name for name in ota[0] if name not in ota[1]]
+    open_section(sheet, arguments.pending, missed, unmeasured, revision)
+    return sheet
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    arguments = parse(argv)
+    command = "python3 -m analysis.datasheet " + shlex.join(argv)
+    try:
+        print(f"datasheet: reading the run's values from {arguments.values}")
+        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+        sheet = build(arguments, command)
+        Path(arguments.out).write_text(sheet.text())
+        print(f"datasheet: wrote {arguments.out}")
+    except (MeasurementError, OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
