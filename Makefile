@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lpf.toml
+SWEEPS := sweeps/sweeps.toml
 CONFIGS := signoff/ota.toml signoff/lpf.toml
 LIMITS := signoff/lpf.limits.toml signoff/lpf.toml
 CORNER ?= tt
@@ -99,7 +100,7 @@ RAMP_CORNERS := ss_cold ff_hot
 sweep-ramp: extraction
 	@status=0; for corner in $(RAMP_CORNERS); do \
 		echo "== startup_ramp at $$corner, ramps of $(RAMPS) s"; \
-		signoff sim $(CONFIG) startup_ramp -j 1 --corner $$corner --at ramp=$(RAMPS) --out build/signoff/sweep_ramp.$$corner || status=1; \
+		signoff sim $(SWEEPS) startup_ramp -j 1 --corner $$corner --at ramp=$(RAMPS) --out build/signoff/sweep_ramp.$$corner || status=1; \
 	done; \
 	$(PYTHON) -m analysis.settle $(foreach corner,$(RAMP_CORNERS),$(corner)=build/signoff/sweep_ramp.$(corner)) \
 		--ramps $(RAMPS) --csv build/sweep_ramp.csv --rst build/sweep_ramp.rst || exit 1; exit $$status

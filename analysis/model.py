@@ -22,6 +22,7 @@ POSITIONS = ("g1", "g2", "g3", "g4")
 PORTS = "vdd vss inp inn out ib"
 F0_HZ = 100.0
 OUTPUT_LEVELS = (-0.25, 0.0, 0.25)
+INPUT_LEVELS = (-0.25, 0.25)
 SWEEP_STEP = 0.01
 NOISE_GAIN = 1e9               # volts per ampere of the sensing sources
 
@@ -100,7 +101,17 @@ def block_deck(header, ota, currents):
     lines += ["ac dec 20 1 1k", f"wrdata model_ac_p.txt {outputs} {inputs_p}",
               "alter vp acmag=0", "alter vn acmag=1", "ac dec 20 1 1k", f"wrdata model_ac_n.txt {outputs} {inputs_n}",
               "alter vn acmag=0", "alter vo acmag=1", "ac dec 20 1 1k", f"wrdata model_ac_o.txt {outputs}",
-              "alter vo acmag=0",
+              "alter vo acmag=0"]
+
+    # input admittance at f0 with each input away from the common mode
+    for source, currents in (("p", inputs_p), ("n", inputs_n)):
+        lines.append(f"alter v{source} acmag=1")
+        for level_index, level in enumerate(INPUT_LEVELS):
+            lines += [f"alter v{source} dc={0.5 + level!r}", f"ac lin 3 {F0_HZ!r} {1.02 * F0_HZ!r}",
+                      f"wrdata model_in_{source}_{level_index}.txt {currents}"]
+        lines += [f"alter v{source} dc=0.5", f"alter v{source} acmag=0"]
+
+    lines += [
 
               # drive and output sweeps
               f"dc vp {0.5 - span - SWEEP_STEP!r} {0.5 + span + SWEEP_STEP!r} {SWEEP_STEP!r}", f"wrdata model_dc_p.txt {outputs}",
@@ -128,6 +139,18 @@ def filter_deck(bench, header, cells):
 
 # Reading the block runs
 
+def input_curve(folder, source, count, index, frequency, centre):
+    """(first, second) order of an input's capacitance against its level, over the capacitance at the common mode."""
+    capacitances = []
+    for level_index in range(len(INPUT_LEVELS)):
+        table = read_wrdata(folder / f"model_in_{source}_{level_index}.txt", 1 + 2 * count, "frequency")
+        if not np.isclose(table.scale[0], frequency, rtol=1e-6):
+            raise MeasurementError(f"model_in_{source}_{level_index}.txt is not at {frequency:g} Hz")
+        capacitances.append(modelfit.admittance(table.complex_column(1 + 2 * index)[0], frequency)[1])
+    levels = np.array([INPUT_LEVELS[0], 0.0, INPUT_LEVELS[1]])
+    return modelfit.fit_compliance(levels, np.array([capacitances[0], centre, capacitances[1]]))
+
+
 def read_positions(folder, currents):
     count = len(currents)
     diodes = read_printed(folder / "model_op.txt", [f"v(vdd)-v(b{index})" for index in range(1, count + 1)])
@@ -154,9 +177,12 @@ def read_positions(folder, currents):
         ginp, cinp = modelfit.admittance(drive_p.complex_column(1 + 2 * count + 2 * index)[at], frequency[at])
         ginn, cinn = modelfit.admittance(drive_n.complex_column(1 + 2 * count + 2 * index)[at], drive_n.scale[at])
 
+        # input capacitance against each input's level
+        cinp1, cinp2 = input_curve(folder, "p", count, index, frequency[at], cinp)
+        cinn1, cinn2 = input_curve(folder, "n", count, index, frequency[at], cinn)
+
         # output admittance at f0, current into the output
         go, co = modelfit.admittance(-drive_o.complex_column(column)[at], drive_o.scale[at])
-        knee_hi, slope_hi, knee_lo, slope_lo = modelfit.fit_output(sweep_o.scale - 0.5, -sweep_o.column(1 + index))
 
         # large-signal drive, sourced current
         if not np.allclose(sweep_p.scale, sweep_n.scale):
@@ -174,8 +200,8 @@ def read_positions(folder, currents):
 
         positions.append(modelfit.Position(
             amps=currents[index], diode_volts=diodes[f"v(vdd)-v(b{index + 1})"], gm=gm, pole=pole, vl=vl,
-            h2p=h2p, h4p=h4p, h2n=h2n, h4n=h4n, vos=vos, go=go, knee_hi=knee_hi, slope_hi=slope_hi, knee_lo=knee_lo, slope_lo=slope_lo, comp1=comp1, comp2=comp2,
-            co=co, cinp=cinp, cinn=cinn, ginp=ginp, ginn=ginn, white=white, flicker=flicker))
+            h2p=h2p, h4p=h4p, h2n=h2n, h4n=h4n, vos=vos, go=go, output_x=sweep_o.scale - 0.5, output_current=-sweep_o.column(1 + index), comp1=comp1, comp2=comp2,
+            co=co, cinp=cinp, cinp1=cinp1, cinp2=cinp2, cinn=cinn, cinn1=cinn1, cinn2=cinn2, ginp=ginp, ginn=ginn, white=white, flicker=flicker))
     return positions
 
 

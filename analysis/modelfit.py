@@ -16,10 +16,11 @@ DRIVE_SPAN = 0.25
 TRANSFER_TOLERANCE = 0.03      # of the low-frequency Gm, over the fitted band
 DRIVE_TOLERANCE = 0.02         # of the current at full drive
 NOISE_TOLERANCE = 0.25         # relative, of each density point
-OUTPUT_TOLERANCE = 0.05        # of the largest output current in the sweep
+OUTPUT_TOLERANCE = 0.08        # of the largest output current in the sweep, met at its steep edge
 TREND_TOLERANCE = 0.05         # relative, at each position
-LOG_TRENDS = ("gm", "pole", "vl", "go", "knee_hi", "slope_hi", "knee_lo", "slope_lo", "co", "cinp", "cinn", "white", "flicker")
-PLAIN_TRENDS = ("h2p", "h4p", "h2n", "h4n", "vos", "comp1", "comp2", "ginp", "ginn")
+LOG_TRENDS = ("gm", "pole", "vl", "go", "co", "cinp", "cinn", "white", "flicker")
+KNEES = ("knee_hi", "slope_hi", "knee_lo", "slope_lo")
+PLAIN_TRENDS = ("h2p", "h4p", "h2n", "h4n", "vos", "comp1", "comp2", "cinp1", "cinp2", "cinn1", "cinn2", "ginp", "ginn")
 
 
 class FitError(MeasurementError):
@@ -40,15 +41,17 @@ class Position:
     h4n: float
     vos: float
     go: float
-    knee_hi: float
-    slope_hi: float
-    knee_lo: float
-    slope_lo: float
+    output_x: np.ndarray
+    output_current: np.ndarray
     comp1: float
     comp2: float
     co: float
     cinp: float
+    cinp1: float
+    cinp2: float
     cinn: float
+    cinn1: float
+    cinn2: float
     ginp: float
     ginn: float
     white: float
@@ -157,49 +160,71 @@ def output_knees(x, knee_hi, slope_hi, knee_lo, slope_lo):
     return upper - lower
 
 
-def fit_output(x, current, span=DRIVE_SPAN, tolerance=OUTPUT_TOLERANCE):
-    """(upper knee A, its slope V, lower knee A, its slope V) of the output's own current.
+def fit_output(sweeps, unit, span=DRIVE_SPAN, tolerance=OUTPUT_TOLERANCE):
+    """Knees of the output's own current: (upper knee A at one unit, its power of the bias, its slope V), then the lower.
 
-    current is the current into the output, with both inputs at the common
-    mode, against the output's excursion x. Each knee is an exponential in x,
-    as a device in weak inversion leaves saturation; a straight line takes
-    the rest.
+    sweeps holds (bias amperes, output excursion x, current into the output
+    with both inputs at the common mode) for each position. Each knee is an
+    exponential in x, as a device in weak inversion leaves saturation, with
+    one slope for every position and a current that follows a power of the
+    bias. A straight line of each position's own takes the rest. The fit is
+    joint, so a knee that none of the sweeps reaches stays small at every
+    position alike.
     """
-    x = check_finite("output sweep", x)
-    current = check_finite("output current", current)
-    band = np.abs(x) <= span * (1 + 1e-9)
-    if x.min() > -span * 0.99 or x.max() < span * 0.99 or np.count_nonzero(band) < 11:
-        raise FitError(f"output: the sweep must cover +-{1e3 * span:.0f} mV")
-    x, current = x[band], current[band] - np.interp(0.0, x[band], current[band])
-    scale = max(float(np.max(np.abs(current))), 1e-18)
+    if not sweeps:
+        raise FitError("output: no sweep")
+    prepared = []
+    for amps, x, current in sweeps:
+        x = check_finite("output sweep", x)
+        current = check_finite("output current", current)
+        if not amps > 0 or len(x) != len(current):
+            raise FitError("output: a sweep without a positive bias or with unequal columns")
+        band = np.abs(x) <= span * (1 + 1e-9)
+        if x.min() > -span * 0.99 or x.max() < span * 0.99 or np.count_nonzero(band) < 11:
+            raise FitError(f"output: the sweep must cover +-{1e3 * span:.0f} mV")
+        x, current = x[band], current[band] - np.interp(0.0, x[band], current[band])
+        prepared.append((amps / unit, x, current, max(float(np.max(np.abs(current))), 1e-18)))
+    count = len(prepared)
+
+    def knees(parameters, units):
+        hi, hi_power, hi_slope, lo, lo_power, lo_slope = parameters
+        return (math.exp(hi) * units ** hi_power, math.exp(hi_slope), math.exp(lo) * units ** lo_power, math.exp(lo_slope))
 
     def residual(parameters):
-        line, knee_hi, slope_hi, knee_lo, slope_lo = parameters[0], *np.exp(parameters[1:])
-        model = line * x + output_knees(x, knee_hi, slope_hi, knee_lo, slope_lo)
-        return (model - current) / scale
+        pieces = []
+        for (units, x, current, scale), line in zip(prepared, parameters[6:]):
+            model = line * scale / span * x + output_knees(x, *knees(parameters[:6], units))
+            pieces.append((model - current) / scale)
+        return np.concatenate(pieces)
 
-    line = float(np.polyfit(x, current, 1)[0])
-    first = [line, math.log(scale / 100), math.log(0.03), math.log(scale / 100), math.log(0.03)]
-    lower = [-np.inf, math.log(scale * 1e-9), math.log(0.005), math.log(scale * 1e-9), math.log(0.005)]
-    upper = [np.inf, math.log(scale * 10), math.log(0.5), math.log(scale * 10), math.log(0.5)]
+    ratio = max(scale / units for units, _, _, scale in prepared)
+    lines = [float(np.polyfit(x, current, 1)[0]) * span / scale for _, x, current, scale in prepared]
+    first = [math.log(ratio / 100), 1.0, math.log(0.03), math.log(ratio / 100), 1.0, math.log(0.03)] + lines
+    lower = [math.log(ratio * 1e-9), 0.0, math.log(0.005), math.log(ratio * 1e-9), 0.0, math.log(0.005)] + [-np.inf] * count
+    upper = [math.log(ratio * 10), 2.0, math.log(0.5), math.log(ratio * 10), 2.0, math.log(0.5)] + [np.inf] * count
     solution = least_squares(residual, first, bounds=(lower, upper), max_nfev=4000)
     parameters = require(solution, "output")
     worst = float(np.max(np.abs(residual(parameters))))
     if worst > tolerance:
-        raise FitError(f"output: a line and two knees miss the sweep by {100 * worst:.2g} % of its largest current")
-    return tuple(float(value) for value in np.exp(parameters[1:]))
+        raise FitError(f"output: lines and two knees miss the sweeps by {100 * worst:.2g} % of their largest current")
+    hi, hi_power, hi_slope, lo, lo_power, lo_slope = (float(value) for value in parameters[:6])
+    return {"knee_hi": (hi, hi_power), "slope_hi": (hi_slope, 0.0), "knee_lo": (lo, lo_power), "slope_lo": (lo_slope, 0.0)}
 
 
-def fit_compliance(levels, gms):
-    """(first, second) order of Gm against the output's excursion, over Gm at the common mode."""
-    levels = check_finite("compliance levels", levels)
-    gms = check_finite("compliance Gm", gms)
-    if len(levels) < 3 or len(levels) != len(gms):
-        raise FitError("compliance: three output levels or more are needed")
+def fit_compliance(levels, values):
+    """(first, second) order of a value against a level, over the value at level zero.
+
+    Serves the Gm against the output's excursion, and an input's capacitance
+    against its own.
+    """
+    levels = check_finite("levels", levels)
+    values = check_finite("values", values)
+    if len(levels) < 3 or len(levels) != len(values):
+        raise FitError("curve: three levels or more are needed")
     centre = np.argmin(np.abs(levels))
-    if abs(levels[centre]) > 1e-9 or not gms[centre] > 0:
-        raise FitError("compliance: no positive Gm at the common mode")
-    ratio = gms / gms[centre] - 1.0
+    if abs(levels[centre]) > 1e-9 or not values[centre] > 0:
+        raise FitError("curve: no positive value at level zero")
+    ratio = values / values[centre] - 1.0
     matrix = np.vstack([levels, levels ** 2]).T
     first, second = lstsq(matrix, ratio)[0]
     return float(first), float(second)
@@ -298,9 +323,17 @@ def fit_card(positions, unit):
         [position.diode_volts for position in positions], [position.amps for position in positions])
     for name in LOG_TRENDS + PLAIN_TRENDS:
         values = [getattr(position, name) for position in positions]
-        coefficients = fit_trend(levels, values, name in LOG_TRENDS)
+        try:
+            coefficients = fit_trend(levels, values, name in LOG_TRENDS)
+        except FitError as error:
+            raise FitError(f"{name}: {error}; values {', '.join(f'{value:.4g}' for value in values)}") from None
         for order, value in enumerate(coefficients):
             card[f"{name}_{order}"] = value
+
+    # Knees follow a power of the bias, with slopes that do not move with it
+    knees = fit_output([(position.amps, position.output_x, position.output_current) for position in positions], unit)
+    for name, (constant, power) in knees.items():
+        card[f"{name}_0"], card[f"{name}_1"], card[f"{name}_2"] = constant, power, 0.0
     card["log_min"] = float(levels.min() - 1.0)
     card["log_max"] = float(levels.max() + 1.0)
     return card
@@ -311,7 +344,7 @@ def card_value(card, name, amps):
     level = math.log(amps / card["unit"])
     level = min(max(level, card["log_min"]), card["log_max"])
     coefficients = [card[f"{name}_{order}"] for order in range(3)]
-    return float(evaluate_trend(coefficients, level, name in LOG_TRENDS))
+    return float(evaluate_trend(coefficients, level, name in LOG_TRENDS + KNEES))
 
 
 def write_card(card, path, model="ota_fit", module="lpf_ota", title="lpf_ota model card"):

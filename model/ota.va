@@ -5,7 +5,7 @@
 module lpf_ota(vdd, vss, inp, inn, out, ib);
     inout vdd, vss, inp, inn, out, ib;
     electrical vdd, vss, inp, inn, out, ib;
-    electrical mirror, fold;
+    electrical side_a1, side_a2, side_b1, side_b2;
 
     // bias diode and reference
     parameter real unit = 0.2377e-9 from (0:inf);
@@ -33,6 +33,10 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
     parameter real co_0 = -30.0, co_1 = 0.0, co_2 = 0.0;
     parameter real cinp_0 = -30.0, cinp_1 = 0.0, cinp_2 = 0.0;
     parameter real cinn_0 = -30.0, cinn_1 = 0.0, cinn_2 = 0.0;
+    parameter real cinp1_0 = 0.0, cinp1_1 = 0.0, cinp1_2 = 0.0;
+    parameter real cinp2_0 = 0.0, cinp2_1 = 0.0, cinp2_2 = 0.0;
+    parameter real cinn1_0 = 0.0, cinn1_1 = 0.0, cinn1_2 = 0.0;
+    parameter real cinn2_0 = 0.0, cinn2_1 = 0.0, cinn2_2 = 0.0;
     parameter real ginp_0 = 0.0, ginp_1 = 0.0, ginp_2 = 0.0;
     parameter real ginn_0 = 0.0, ginn_1 = 0.0, ginn_2 = 0.0;
     parameter real white_0 = -140.0, white_1 = 1.0, white_2 = 0.0;
@@ -41,11 +45,12 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
 
     real vdiode, bias, level, gm, pole, tau, vl, h2p, h4p, h2n, h4n, vos, go, comp1, comp2;
     real knee_hi, slope_hi, knee_lo, slope_lo;
-    real co, cinp, cinn, ginp, ginn, white, flicker;
-    real xp, xn, xo, drive, compliance;
+    real co, cinp, cinp1, cinp2, cinn, cinn1, cinn2, ginp, ginn, white, flicker;
+    real xp, xn, xo, drive, share, compliance;
 
     // The internal nodes carry volts; gx scales their currents above abstol.
     localparam real gx = 1e-3;
+    localparam real share_min = 0.01;
 
     analog begin
         // bias current drawn like the two series lvt diodes
@@ -73,6 +78,10 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
         co = exp(co_0 + co_1 * level + co_2 * level * level);
         cinp = exp(cinp_0 + cinp_1 * level + cinp_2 * level * level);
         cinn = exp(cinn_0 + cinn_1 * level + cinn_2 * level * level);
+        cinp1 = cinp1_0 + cinp1_1 * level + cinp1_2 * level * level;
+        cinp2 = cinp2_0 + cinp2_1 * level + cinp2_2 * level * level;
+        cinn1 = cinn1_0 + cinn1_1 * level + cinn1_2 * level * level;
+        cinn2 = cinn2_0 + cinn2_1 * level + cinn2_2 * level * level;
         ginp = ginp_0 + ginp_1 * level + ginp_2 * level * level;
         ginn = ginn_0 + ginn_1 * level + ginn_2 * level * level;
         white = exp(white_0 + white_1 * level + white_2 * level * level);
@@ -85,24 +94,27 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
         drive = vl * tanh((xp - xn - vos) / vl) + h2p * xp * xp + h4p * xp * xp * xp * xp
               + h2n * xn * xn + h4n * xn * xn * xn * xn;
 
-        // lag: the NMOS mirror pole, then the fold mirror pole
-        I(mirror) <+ gx * (V(mirror) - drive);
-        I(mirror) <+ gx * tau * ddt(V(mirror));
-        I(fold) <+ gx * (V(fold) - V(mirror));
-        I(fold) <+ gx * tau * ddt(V(fold));
+        // Lag: each side's current passes two mirror poles, each proportional to its own
+        // current as in weak inversion. The nodes hold the log of the current over its bias
+        // share, so that a starved side slows down without a second operating point.
+        share = drive / vl;
+        I(side_a1) <+ gx * tau * ddt(V(side_a1)) - gx * (max(1.0 + share, share_min) - limexp(V(side_a1)));
+        I(side_a2) <+ gx * tau * ddt(V(side_a2)) - gx * (limexp(V(side_a1)) - limexp(V(side_a2)));
+        I(side_b1) <+ gx * tau * ddt(V(side_b1)) - gx * (max(1.0 - share, share_min) - limexp(V(side_b1)));
+        I(side_b2) <+ gx * tau * ddt(V(side_b2)) - gx * (limexp(V(side_b1)) - limexp(V(side_b2)));
 
         // output current, its compliance and conductance
         xo = V(out, vss) - vc;
         compliance = 1.0 + comp1 * xo + comp2 * xo * xo;
-        I(vss, out) <+ gm * compliance * V(fold);
+        I(vss, out) <+ gm * compliance * vl * 0.5 * (limexp(V(side_a2)) - limexp(V(side_b2)));
         I(out, vss) <+ go * xo;
         I(out, vss) <+ knee_hi * (limexp(xo / slope_hi) - 1.0 - xo / slope_hi);
         I(out, vss) <+ -knee_lo * (limexp(-xo / slope_lo) - 1.0 + xo / slope_lo);
         I(out, vss) <+ co * ddt(V(out, vss));
 
-        // input wells
-        I(inp, vss) <+ ginp * xp + cinp * ddt(V(inp, vss));
-        I(inn, vss) <+ ginn * xn + cinn * ddt(V(inn, vss));
+        // input wells, their junction capacitance falling with reverse bias
+        I(inp, vss) <+ ginp * xp + ddt(cinp * (xp + cinp1 * xp * xp / 2 + cinp2 * xp * xp * xp / 3));
+        I(inn, vss) <+ ginn * xn + ddt(cinn * (xn + cinn1 * xn * xn / 2 + cinn2 * xn * xn * xn / 3));
 
         // output current noise
         I(out, vss) <+ white_noise(white, "white");

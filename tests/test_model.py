@@ -16,7 +16,7 @@ def truth(amps):
     units = amps / UNIT
     return {"gm": 2.74e-9 * units ** 0.88, "pole": 720 * units ** 0.85, "vl": 0.36 * units ** 0.1,
             "even": (-0.18, 0.9, 0.19, -0.8), "vos": 4e-4, "go": 16e-12 * units ** 0.8, "co": 0.2e-12,
-            "cinp": 2.4e-12, "cinn": 2.3e-12, "ginp": 1e-13, "ginn": 2e-13, "knees": (2e-12 * units, 0.04, 1e-12 * units, 0.05),
+            "cinp": 2.4e-12, "cinn": 2.3e-12, "cinp_curve": (-0.27, 0.12), "cinn_curve": (-0.25, 0.1), "ginp": 1e-13, "ginn": 2e-13, "knees": (2e-12 * units, 0.04, 1e-12 * units, 0.05),
             "white": 1e-27 * units, "flicker": 1e-25 * units, "diode": 0.3 + 0.045 * math.log(units)}
 
 
@@ -52,6 +52,19 @@ def write_blocks(folder, currents=CURRENTS):
         columns += [value.real, value.imag]
         names += [f"i(vout{k + 1})"] * 2
     write_table(folder / "model_ac_o.txt", names, np.array(columns).T)
+
+    # input capacitance away from the common mode, at f0 and just above
+    near = model.F0_HZ * np.array([1.0, 1.01, 1.02])
+    for drive in ("p", "n"):
+        for index, level in enumerate(model.INPUT_LEVELS):
+            columns, names = [near], ["frequency"]
+            for k, part in enumerate(parts):
+                first, second = part[f"cin{drive}_curve"]
+                capacitance = part[f"cin{drive}"] * (1 + first * level + second * level ** 2)
+                value = part["g" + ("inp" if drive == "p" else "inn")] + 2j * math.pi * near * capacitance
+                columns += [value.real, value.imag]
+                names += [f"i(vi{drive}{k + 1})"] * 2
+            write_table(folder / f"model_in_{drive}_{index}.txt", names, np.array(columns).T)
 
     # dc sweeps
     level = np.round(np.arange(0.24, 0.7601, 0.01), 9)
@@ -92,15 +105,17 @@ def test_block_readings_recover_known_parameters(tmp_path):
         assert position.go == pytest.approx(part["go"], rel=1e-6)
         assert position.co == pytest.approx(part["co"], rel=1e-6)
         assert (position.cinp, position.cinn) == pytest.approx((part["cinp"], part["cinn"]), rel=1e-6)
-        assert (position.knee_hi, position.knee_lo) == pytest.approx((part["knees"][0], part["knees"][2]), rel=0.02)
+        assert (position.cinp1, position.cinp2) == pytest.approx(part["cinp_curve"], rel=1e-3)
+        assert (position.cinn1, position.cinn2) == pytest.approx(part["cinn_curve"], rel=1e-3)
         assert position.comp1 == pytest.approx(-0.02, rel=1e-3)
         assert position.white == pytest.approx(part["white"], rel=1e-3)
         assert position.flicker == pytest.approx(part["flicker"], rel=1e-3)
         assert position.diode_volts == pytest.approx(part["diode"])
 
-    # the card from these positions gives back G3's Gm
+    # the card from these positions gives back G3's Gm and G4's upper knee
     card = modelfit.fit_card(positions, UNIT)
     assert modelfit.card_value(card, "gm", CURRENTS[2]) == pytest.approx(truth(CURRENTS[2])["gm"], rel=1e-3)
+    assert modelfit.card_value(card, "knee_hi", CURRENTS[3]) == pytest.approx(truth(CURRENTS[3])["knees"][0], rel=0.02)
 
 
 def test_truncated_block_output_fails(tmp_path):

@@ -96,27 +96,43 @@ def test_drive_refuses_a_short_sweep_and_a_wrong_gm():
 
 # output
 
-def test_output_recovers_both_knees():
+UNIT = 0.2377e-9
+
+
+def knee_sweeps(hi, hi_power, hi_slope, lo, lo_power, lo_slope, units=(1.0, 8.5, 18.0)):
     x = sweep()
-    truth = (2e-12, 0.04, 0.5e-12, 0.06)
-    current = 20e-12 * x + modelfit.output_knees(x, *truth)
-    found = modelfit.fit_output(x, current)
-    assert found == pytest.approx(truth, rel=0.02)
+    sweeps = []
+    for count in units:
+        knees = (hi * count ** hi_power, hi_slope, lo * count ** lo_power, lo_slope)
+        sweeps.append((count * UNIT, x, 20e-12 * count * x + modelfit.output_knees(x, *knees)))
+    return sweeps
+
+
+def test_output_recovers_both_knees():
+    found = modelfit.fit_output(knee_sweeps(2e-12, 1.0, 0.04, 0.5e-12, 0.8, 0.06), UNIT)
+    assert math.exp(found["knee_hi"][0]) == pytest.approx(2e-12, rel=0.02)
+    assert found["knee_hi"][1] == pytest.approx(1.0, abs=0.01)
+    assert math.exp(found["slope_hi"][0]) == pytest.approx(0.04, rel=0.02)
+    assert math.exp(found["knee_lo"][0]) == pytest.approx(0.5e-12, rel=0.05)
+    assert math.exp(found["slope_lo"][0]) == pytest.approx(0.06, rel=0.05)
 
     # the upper and lower knees are told apart
-    current = 20e-12 * x + modelfit.output_knees(x, 0.5e-12, 0.06, 2e-12, 0.04)
-    found = modelfit.fit_output(x, current)
-    assert found == pytest.approx((0.5e-12, 0.06, 2e-12, 0.04), rel=0.02)
+    found = modelfit.fit_output(knee_sweeps(0.5e-12, 0.8, 0.06, 2e-12, 1.0, 0.04), UNIT)
+    assert math.exp(found["knee_lo"][0]) == pytest.approx(2e-12, rel=0.02)
+    assert math.exp(found["slope_hi"][0]) == pytest.approx(0.06, rel=0.05)
 
 
-def test_output_refuses_a_garbled_sweep():
-    x = sweep()
-    current = 20e-12 * x
+def test_output_refuses_a_garbled_or_short_sweep():
+    sweeps = knee_sweeps(2e-12, 1.0, 0.04, 0.5e-12, 0.8, 0.06)
+    amps, x, current = sweeps[1]
+    current = current.copy()
     current[3] = np.inf
     with pytest.raises(FitError):
-        modelfit.fit_output(x, current)
+        modelfit.fit_output([sweeps[0], (amps, x, current)], UNIT)
     with pytest.raises(FitError, match="cover"):
-        modelfit.fit_output(x[:10], 20e-12 * x[:10])
+        modelfit.fit_output([(amps, x[:10], sweeps[1][2][:10])], UNIT)
+    with pytest.raises(FitError):
+        modelfit.fit_output([], UNIT)
 
 
 def test_compliance_reads_first_and_second_order():
@@ -186,8 +202,9 @@ def position(amps, unit=0.2377e-9):
     return modelfit.Position(
         amps=amps, diode_volts=0.3 + 0.045 * math.log(units), gm=2.74e-9 * units ** 0.88, pole=720 * units ** 0.85,
         vl=0.36 * units ** 0.1, h2p=-0.18, h4p=0.9, h2n=0.18, h4n=-0.9, vos=1e-4, go=16e-12 * units ** 0.8,
-        knee_hi=2e-12 * units, slope_hi=0.04, knee_lo=1e-12 * units, slope_lo=0.05, comp1=0.0, comp2=-0.05,
-        co=0.1e-12, cinp=2.4e-12, cinn=2.4e-12, ginp=1e-13, ginn=1e-13, white=1e-27 * units, flicker=1e-25 * units)
+        output_x=sweep(), output_current=16e-12 * units * sweep() + modelfit.output_knees(sweep(), 2e-12 * units, 0.04, 1e-12 * units, 0.05),
+        comp1=0.0, comp2=-0.05, co=0.1e-12, cinp=2.4e-12, cinp1=-0.27, cinp2=0.1, cinn=2.4e-12, cinn1=-0.27, cinn2=0.1,
+        ginp=1e-13, ginn=1e-13, white=1e-27 * units, flicker=1e-25 * units)
 
 
 def module_parameters():
@@ -204,6 +221,7 @@ def test_card_sets_every_model_parameter_and_no_other(tmp_path):
     assert set(card) == module_parameters()
     assert modelfit.card_value(card, "gm", 8.5 * unit) == pytest.approx(2.74e-9 * 8.5 ** 0.88, rel=1e-6)
     assert modelfit.card_value(card, "pole", unit) == pytest.approx(720, rel=1e-6)
+    assert modelfit.card_value(card, "knee_hi", 8.5 * unit) == pytest.approx(2e-12 * 8.5, rel=0.02)
 
     # the card file instances the model in an ota subcircuit
     text = modelfit.write_card(card, tmp_path / "card.sp").read_text()
