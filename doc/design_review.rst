@@ -179,4 +179,69 @@ The first whole filter was reviewed from its netlists and waveforms, with the la
      - The error budget lists them, with their leakage at 70 °C from the kit's diodes.
      - ``doc/error_budget.rst``, ``make kit-numbers``
 
-The precharge cell was rebuilt after this review, with a replica timer, an inverter chain and wide switches. It has had no review of its own, so ``precharge_review`` stands in ``signoff/pending``.
+The precharge cell was rebuilt after this review, with a replica timer, an inverter chain and wide switches. The review of the drawn filter below read it on its own.
+
+Review of the drawn filter
+--------------------------
+
+The filter with the drawn OTA extracted in all four positions was read as netlists and waveforms, with bench variants for a brown-out, a short glitch and a slow ramp, and the rebuilt precharge cell and the plan of the Verilog-A model were read on their own. "Extracted" means the drawn OTA in all four positions with schematic bias, precharge and buffer cells, and "model" means the same filter with only the ``ota`` subcircuit replaced by the fitted model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - A late vcm defeated the precharge. The hold switches are PMOS with Vsg = vcm, so they cannot conduct before vcm is up, but the timer ran without it. With vcm rising 15 ms after the supply the hold ended at 8.5, 13.5 and 3.7 ms at tt, ss_cold and ff_hot, before vcm arrived.
+     - high
+     - The timer's sink runs through an ``nfet_01v8`` of W/L 1 gated by vcm, which loads vcm with a gate only. A standard threshold is used because an lvt gate of W/L 4 leaks about 24 pA at ff_hot and let the timer run out 8.7 ms after the supply. ``startup_vcm_late`` reads 1.00, 1.00 and 2.59 ms from the start of the vcm ramp (extracted, ``signoff sim`` at revision ec3f974).
+     - ``startup_vcm_late`` at every corner
+   * - R24
+     - Arming follows the depth and edge rate of a supply dip rather than whether the OTAs lost their state, and no testbench covered a glitch or a dip.
+     - medium
+     - ``repower`` adds a 20 µs glitch to 0 V, a 2 ms dip to 0.3 V and a 30 ms dip to 0.3 V, with vcm, the input and iref scaled with the supply. Every window settles within 20 ms, so the circuit was not changed for them. Each of these events re-arms the hold. The glitch reads 5.73, 8.59 and 4.16 ms, and the worst window, the 2 ms supply loss, reads 9.11, 13.52 and 6.19 ms (extracted, ``signoff sim`` at revision ec3f974).
+     - ``repower`` at every corner, with a figure for each window
+   * - R25
+     - With a 10 ms supply ramp at ff_hot the hold ends before the supply is within 1 % of its final value, and the settle post refused the run although the output settled.
+     - medium
+     - The ``startup_ramp`` testbench takes the ramp length as a parameter, and its post reports whether the hold engaged and the settling from the ramp's end instead of refusing. The 1 ms rows still refuse. Over 0.1, 1 and 10 ms at ss_cold and ff_hot the output settles 1.50 to 8.08 ms after the ramp's end, and the hold misses only the 10 ms ramp at ff_hot (extracted, ``make sweep-ramp`` at revision ec3f974).
+     - ``make sweep-ramp``, ``tests/test_settle.py``
+   * - R26
+     - A model without an internal pole reads f3db 16 to 19 % low, because the filter's Q rests on the lag of the one-unit G3.
+     - high
+     - Each side of the model passes two mirror poles whose frequency follows the ``ib`` current, fitted for each position from the short-circuit transconductance from 1 to 400 Hz. Two equal poles fit that response within 1.3 % of Gm, and one pole misses it by 15 %. The model's f3db is within 0.10 % of the transistors' at every corner (``model`` testbench, ``signoff sim`` at revision 60dfbf5).
+     - ``model``, ``model_f3db``
+   * - R27
+     - Gm is not proportional to the bias units, so a Gm scaled from one position misses the others by 4 to 27 %.
+     - high
+     - Gm is fitted at each position's own bias and follows a quadratic in the log of the ``ib`` current through those positions (2.74, 2.12 and 1.96 nS per unit at 1, 8.5 and 18 units at tt).
+     - ``model``, ``model_f3db``, ``tests/test_modelfit.py``
+   * - R28
+     - With ideal units the model misses the bias attenuator's real ratios, which alone move f3db by 5.7 % at ss_cold.
+     - high
+     - The model filter keeps the ``bias.sp`` transistors. The block runs use each position's current read in the filter (G3 at 0.993, 0.926 and 1.064 units at tt, ss_cold and ff_hot), and the model's ``ib`` pin draws current like the OTA's two series lvt diodes.
+     - ``model`` at ss_cold and ff_hot
+   * - R29
+     - A comparison with ideal capacitors, another deck or a model tuned on the filter would flatter the model.
+     - medium
+     - The model filter is ``lpf.sp`` with only the ``ota`` subcircuit swapped, run through the ``filter_ac`` and ``noise`` decks on both sides in the same run. Every parameter comes from block runs on the extracted OTA at that corner, including the output conductance and each input's admittance at 100 Hz. Nothing is fitted to the filter's response.
+     - ``model``, ``model_noise``
+   * - R30
+     - A tanh model has no even order, so it would under-read THD, which the single-ended HD2 of the OTAs dominates.
+     - medium
+     - The model carries second- and fourth-order terms for drive on inp and on inn separately, a tanh compression, the output's knees and compliance, all fitted over ±250 mV, and the junction capacitance of each input well against its level. With a static compression ahead of fixed poles the model read ``thd_corner`` 34 % low at tt, so each side's mirror poles now follow that side's own current, as in weak inversion. The model's THD is within 11 % of the transistors' for ``thd``, ``thd_wide`` and ``thd_corner`` at every corner (``make model-thd``).
+     - ``make model-thd``, before any sweep on the model is quoted
+   * - R31
+     - ``make tt`` failed on a fresh clone, because the merged extraction did not exist.
+     - low
+     - ``tt`` and ``blocks`` build the extraction first.
+     - a fresh clone of the revision with the change
+   * - R32
+     - The spread of f3db, passband gain and power beyond the three corners was not stated, and the one-unit G3 is the first to fail on a hotter die.
+     - low
+     - ``make sweep-temperature`` runs ``filter_ac`` and ``power`` from -20 to 85 °C at tt, ss_cold and ff_hot. f3db stays between 83.6 and 125.5 Hz, and power reaches 0.415 µW only at ff_hot and 85 °C (extracted, revision b765eed). The datasheet states each row's spread over the corners and the crossings.
+     - ``make sweep-temperature``, the datasheet

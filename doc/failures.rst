@@ -96,6 +96,36 @@ Precharge switches too weak
 Peaking from the input wells
    The larger pair raised the input capacitance to 1.92 pF. Two wells load V1 and one loads V2, so C1 exceeds C2 and Q rose, and the peaking at tt reached 0.83 dB. G4 was given a seventh unit, which brought it to 0.18 dB before the last changes and 0.56 dB in the final run.
 
+Timer that ran without vcm
+   With vcm rising 15 ms after the supply, the hold ended at 8.5, 13.5 and 3.7 ms at tt, ss_cold and ff_hot, before vcm arrived, so the switches never held V1 and V2. The timer's sink now runs through a device gated by vcm.
+
+Timer gate that leaked
+   The first gate, an lvt NMOS of W/L 4 below the sink, kept the hold at tt and ss_cold with vcm 15 ms late. At ff_hot it leaked about 24 pA and the timer ran out 8.7 ms after the supply. A standard-threshold gate of W/L 1 leaks about 0.6 pA there and still passes 8 nA at vcm = 0.5 V at ss 0 °C, so the hold now waits for vcm at every corner.
+
+Step too long for a supply glitch
+   With a 50 µs maximum step, the 20 µs glitch window of ``repower`` read 2.7 or 4.3 ms at ff_hot as testbench nodes outside the filter changed. At 10 µs and 2 µs it reads 4.16 ms, so the restart, late-vcm and ramp testbenches step at most 10 µs.
+
+Excursion read during pull-in
+   With the hold counted from the moment the supply was back within 1 %, the glitch put 209 mV into the excursion of ``repower``. That is V1 being pulled back to vcm, not drift during the hold. The hold marker now lags the supply by 10 µs, and the excursion reads 0.26, 2.03 and 0.05 mV.
+
+Model
+-----
+
+One pole for the lag
+   A single pole fitted to the one-unit OTA's transconductance from 1 to 400 Hz missed it by 15 % of Gm, because the response droops less than one pole allows for its phase. Two equal poles miss it by 1.3 %, and the model carries two.
+
+Static compression ahead of the poles
+   With the tanh compression ahead of two fixed poles the model read ``thd`` and ``thd_wide`` within 10 % at tt, but ``thd_corner`` read 1.50 % against 2.26 % on the transistors, with HD3 at 1.02 % against 1.75 %. At 100 Hz V1 swings ±250 mV and each side's current swings by more than half, and a mirror in weak inversion has its pole in proportion to its own current. Each side of the model now carries its own current through two such poles, and ``thd_corner`` reads 2.06 %. The junction capacitance of the input wells, which falls from 2.54 to 2.22 pF as an input rises from 0.25 to 0.75 V, was added with it, and brought ``thd`` at tt from 0.646 to 0.579 % against 0.591 %.
+
+Output conductance as a cubic
+   At ss_cold the fold's output device leaves saturation above 0.66 V, and the current into the output of an 18-unit OTA rose from 14 pA at 0.5 V to 189 pA at 0.75 V. A cubic over ±250 mV could not follow it and its slope came out negative. The output's own current is now a line of each position plus an exponential knee at each end.
+
+Knees fitted one position at a time
+   Fitted per position, the lower knee, which no sweep at ss_cold reaches, came out between 7e-20 and 1e-18 A, even for G1 and G2 at the same bias, and no trend in the bias could follow it. The knees are now fitted jointly over the positions, with one slope each and a current that follows a power of the bias.
+
+Noise runs that never ran
+   ngspice skipped every ``.noise`` analysis of the block deck without an error, first because the input source had no AC value, and then because the noise runs followed dc sweeps. The log then reported a missing plot. The noise runs now come first, after the AC value is set, and a missing plot fails the testbench.
+
 Bias and buffer
 ---------------
 
