@@ -108,9 +108,22 @@ def limit_text(row):
     return " and ".join(parts) if parts else "reported"
 
 
+# The model bench compares the filter on the model with the filter on the extracted OTA,
+# except for the model's own fitted parameters.
+MODEL_BENCH = "model"
+MODEL_OWN_FIGURES = {"gm_unit_ns"}
+
+
 def netlist_label(row, netlists, drawn=()):
-    """'extracted' for a row whose bench holds a drawn cell, else the netlists signoff named."""
-    if row["figure"].split(".")[0] in drawn:
+    """'extracted' for a row whose bench holds a drawn cell, else the netlists signoff named.
+
+    Rows of the model bench read 'model', or 'model against extracted' where
+    they compare the two filters.
+    """
+    bench, _, figure = row["figure"].partition(".")
+    if bench == MODEL_BENCH:
+        return "model" if figure in MODEL_OWN_FIGURES else "model against extracted"
+    if bench in drawn:
         return "extracted"
     return ", ".join(sorted(set(netlists)))
 

@@ -104,3 +104,9 @@ def test_missing_deck_fails(tmp_path):
     config.write_text('[[cell]]\nname = "amp"\nlayout = "a.gds"\n\n[[bench]]\nname = "gone"\ndeck = "gone.sp"\n')
     with pytest.raises(MeasurementError, match="no such deck"):
         results.drawn_benches([config], root=tmp_path)
+
+
+def test_model_rows_are_labelled_model():
+    assert results.netlist_label({"figure": "model.f3db_error_pct"}, ["configured"], {"model"}) == "model against extracted"
+    assert results.netlist_label({"figure": "model.gm_unit_ns"}, ["configured"], {"model"}) == "model"
+    assert results.netlist_label({"figure": "filter_ac.f3db_hz"}, ["configured"], {"filter_ac"}) == "extracted"

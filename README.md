@@ -58,9 +58,37 @@ Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at re
 
 Every binding row is met at every corner, on the extracted OTA. The stretch rows are printed and gate nothing, and three of them are missed: THD at 300 mVpp reaches 1.41 % at ss_cold, the input noise is 125.4 µVrms against the 100 µVrms stretch limit, and a 200 mVpp tone at 100 Hz, where V1 swings about 2 times the input, gives up to 2.60 % THD. The rows `unit_current`, `thd_corner`, `v1_swing`, `fbb_gain`, `q_factor`, `g3_lag`, `repower` and `startup_offset` are the project's own, in `signoff/lpf.toml`. The model row is not measured, because the Verilog-A model does not exist yet. The drawn OTA passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ota.toml`, where its own row `ota_gain` reads 39.5 to 52.2 dB (extracted, the same CI run) against its 35 dB minimum. At the crossing corners (`doc/crossings.rst`) Q leaves its window at three crossings. `signoff/pending` lists these open items, and CI prints it.
 
+## Model
+
+`model/ota.va` is a Verilog-A model of the OTA with the OTA's six ports, compiled by OpenVAF into `build/ota.osdi` (`make all`). Its lines follow the OTA's physics:
+
+- the `ib` pin draws current like the OTA's two series lvt diodes, and every other parameter follows that current as a quadratic in its log, fitted through the four positions' own bias;
+- the drive is a tanh of the input difference less the offset, with second- and fourth-order terms for each input;
+- each side's current passes two mirror poles whose frequency follows that side's own current, as in weak inversion, which gives the lag that sets the filter's Q and the distortion near the corner;
+- the output has a conductance, an exponential knee at each end of its range and a compliance of its Gm;
+- each input well has its conductance and a junction capacitance that falls with reverse bias;
+- the output carries white and flicker current noise.
+
+The `model` testbench of `signoff/lpf.toml` fits the model at each corner. It reads each position's bias current in the filter, runs the block decks on the extracted OTA at those currents, fits every parameter with scipy and writes the card `ota_model.sp` into its run folder. It then runs the `filter_ac` and `noise` decks on `lpf.sp` as it is and with only the `ota` subcircuit swapped for the model, and prints both f3db, both Q, both noise figures and their errors. Nothing is fitted to the filter's response. The rows `model_f3db` (specification, 5 %), `model_noise` (10 % at tt) and `model_gm` (the fitted Gm per unit at G3's bias, 1.85 to 3.0 nS, the range over which the error budget keeps f3db within its limits at every corner) hold the result.
+
+To use the model in your own deck, load it and instance it through the card of the corner you need:
+
+    .control
+    pre_osdi build/ota.osdi
+    .endc
+    .include build/signoff/lpf/spec/model/tt/ota_model.sp
+
+The card defines an `ota` subcircuit with the ports `vdd vss inp inn out ib`, so it replaces the transistor OTA by name. The model draws only its bias current from vdd, so take power from the transistors.
+
+The model's THD has been compared with the transistors' `thd`, `thd_wide` and `thd_corner` at every corner (`make model-thd`), before any sweep on it is quoted. The sweeps on the model are make targets outside CI: `make sweep-amplitude` (THD at 20 Hz from 50 to 500 mVpp), `make sweep-frequency` (THD at 200 mVpp from 5 to 100 Hz) and `make dynamic-range` (SNDR against amplitude, with the noise of the model's `.noise`). Their configuration is `sweeps/sweeps.toml`, and their results are in the datasheet, `doc/datasheet.rst`.
+
+## Logic
+
+The filter has no logic. Its bias comes from `iref` through a fixed current attenuator, and there is no trim, so nothing needs a register, a clock or a reset. The precharge cell holds the integrators at power-up with a continuous-time timer, and its inverters only square that timer and store no state. A programmable corner for EEG and EMG bands is later work, and would bring a band-select register in SystemVerilog with its own flow.
+
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Magic, Netgen and KLayout, GNU make, Python 3.11 with numpy, scipy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Magic, Netgen and KLayout, OpenVAF, GNU make, Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
 Build the drawn OTA (`make layout`) and its merged extraction into `build/`:
 
@@ -74,7 +102,7 @@ Run the tests of the budget and measurement code:
 
     make test
 
-The whole check that CI runs is `make check`, which runs the tests and then `signoff run` on `signoff/ota.toml` and `signoff/lpf.toml`. `make blocks` runs the block testbenches at one corner, `CORNER=ss_cold make tt` picks another corner, and `make crossings` runs the block testbenches at the crossing corners outside CI and writes their table to `build/crossings.rst`.
+The whole check that CI runs is `make check`, which runs the tests and then `signoff run` on `signoff/ota.toml` and `signoff/lpf.toml`. `make blocks` runs the block testbenches at one corner, `CORNER=ss_cold make tt` picks another corner, and `make crossings` runs the block testbenches at the crossing corners outside CI and writes their table to `build/crossings.rst`. Outside CI too, `make sweep-temperature` runs `filter_ac` and `power` from -20 to 85 °C, `make sweep-ramp` runs the power-up over supply ramps of 0.1, 1 and 10 ms, and `make model-thd`, `make sweep-amplitude`, `make sweep-frequency` and `make dynamic-range` run on the model. `make datasheet` writes `doc/datasheet.rst` from a whole sign-off run and those results.
 
 ## Ports
 
@@ -96,6 +124,8 @@ The whole check that CI runs is `make check`, which runs the tests and then `sig
 | `benches/` | the ngspice testbenches, one per row, and `common/bias_unit.sp`, the one value of the bias unit |
 | `analysis/` | the error budget, the kit decks and the measurement code of the testbenches |
 | `signoff/` | the sign-off configurations of the filter and the drawn OTA, the locked limits and the pending list |
+| `model/` | the Verilog-A model of the OTA |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
+| `sweeps/` | the configuration of the sweeps on the model and over supply ramps, which CI does not run |
 | `tests/` | pytest tests, the inputs they write (`cases/`), ngspice output they read (`fixtures/`) and the planted faults (`faults/`) |
-| `doc/` | the error budget, the design review table, the crossings, the design failures and the layout picture with its generator |
+| `doc/` | the datasheet, the error budget, the design review table, the crossings, the design failures, and the layout picture with its generator |
