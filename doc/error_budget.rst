@@ -174,6 +174,8 @@ Corner frequency
 
 The spread carries the MIM corners, the Gm of the one-unit OTA at each corner over tt (0.94 at ss_cold and 1.03 at ff_hot, from ``ota_ac``), ±3 % of process within a corner, ±2 % on the unit, and each corner's lag. For f0 = 110 Hz the budget's -3 dB frequency stays between 86 and 122 Hz at the three corners, inside 70 to 140 Hz.
 
+Read the other way, the budget keeps f3db inside 70 to 140 Hz at every corner while the one-unit OTA's Gm stays between 1.84 and 3.02 nS, with every position moving with it in the measured ratios (``make budget``). The project row ``model_gm`` holds the model's fitted Gm per unit at G3's bias to 1.85 to 3.0 nS, which the OTA meets at 2.61 to 2.80 nS (``model`` testbench, ``signoff sim`` at revision 60dfbf5). Halving the mirrors' attenuation doubles it, which is the planted fault of the model.
+
 Power
 -----
 

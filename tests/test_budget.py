@@ -169,3 +169,15 @@ def test_v2_slew_halves_with_twice_the_range():
     print("checking the start-up slew time of V2")
     assert budget.v2_slew_ms(BUILT, 0.2) == pytest.approx(2 * budget.v2_slew_ms(BUILT, 0.4))
     assert budget.v2_slew_ms(BUILT, 0.35) > 5.0
+
+
+def test_gm_window_brackets_every_corner_and_narrows_with_the_f3db_window():
+    built = budget.PLACEMENTS[budget.BUILT]
+    low, high = budget.gm_window(built)
+    for corner, ratio in budget.CORNER_GM.items():
+        assert low < budget.OTA_GM_NS[1] * 1e-9 * ratio < high
+    narrow = budget.gm_window(built, 85.0, 125.0)
+    assert low < narrow[0] < narrow[1] < high
+
+    # twice the Gm of the one-unit OTA leaves the window
+    assert 2 * budget.OTA_GM_NS[1] * 1e-9 > high
