@@ -119,6 +119,48 @@ sweep-temperature: extraction
 		echo "signoff sim exited with status $$status with every point measured: a row missed its limit at a swept point (lines marked missed above)"; \
 	fi
 
+# THD and dynamic-range sweeps on the OTA model, outside CI
+# Each bench fits the model at its corner, so the tables name the revision the run started at.
+# A sweep is refused until the model THD table exists, because its points are judged against it.
+MODEL_THD := build/model_thd/model_thd.csv
+MODEL_RUN ?= build/signoff/lpf
+MODEL_RUN_REVISION ?=
+
+define model_sweep
+	@mkdir -p build/$(1)
+	@revision=$$(git describe --always --dirty); status=0; \
+	signoff sim $(SWEEPS) $(1) --corner $(SWEEP_CORNERS) -j $(JOBS) --out build/$(1)/signoff || status=$$?; \
+	$(PYTHON) -m analysis.sweep_tables $(2) build/$(1)/signoff --corners $(SWEEP_CORNERS) --revision "$$revision" \
+		$(3) --out build/$(1) || exit 1; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited with status $$status"; fi; exit $$status
+endef
+
+define needs_model_thd
+	@test -f $(MODEL_THD) || { echo "$(MODEL_THD) is missing: run make model-thd first"; exit 1; }
+endef
+
+.PHONY: model-thd sweep-amplitude sweep-frequency dynamic-range model-curves
+model-thd: extraction
+	$(call model_sweep,model_thd,thd)
+
+sweep-amplitude: extraction
+	$(needs_model_thd)
+	$(call model_sweep,sweep_amplitude,amplitude,--reference $(MODEL_THD))
+
+sweep-frequency: extraction
+	$(needs_model_thd)
+	$(call model_sweep,sweep_frequency,frequency,--reference $(MODEL_THD))
+
+dynamic-range: extraction
+	$(needs_model_thd)
+	$(call model_sweep,dynamic_range,dynamic-range,--reference $(MODEL_THD))
+
+# AC curves and fitted cards of the model bench in a whole sign-off run
+# Name the run with MODEL_RUN_REVISION=..., or in the revision file beside the run's folder.
+model-curves:
+	$(PYTHON) -m analysis.sweep_tables curves $(MODEL_RUN) --corners $(SWEEP_CORNERS) --out build/model_curves \
+		$(if $(MODEL_RUN_REVISION),--revision $(MODEL_RUN_REVISION),--revision-file $(dir $(MODEL_RUN))revision)
+
 # datasheet from a whole sign-off run of both configurations
 # Name the run with RUN_REVISION=..., or in build/signoff/revision, and the crossings run with CROSSINGS_REVISION=...
 datasheet:
