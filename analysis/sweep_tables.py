@@ -153,7 +153,8 @@ def judged(corner, bench, frequency, amplitude, transistor, model):
     difference = 100 * (model / transistor - 1)
     return {"corner": corner, "bench": bench, "frequency_hz": frequency, "amplitude_mvpp": amplitude,
             "thd_extracted_pct": transistor, "thd_model_pct": model, "difference_pct": difference,
-            "match": "yes" if abs(difference) <= MATCH_PCT else "miss"}
+            "match": "yes" if abs(difference) <= MATCH_PCT else "miss",
+            "straddle": (model > sweeps.THD_LIMIT_PCT) != (transistor > sweeps.THD_LIMIT_PCT)}
 
 
 def against_reference(records, reference, corners):
@@ -191,14 +192,25 @@ def comparison_table(lines, model_column="model THD (%)"):
     return list_table(["corner", "testbench", "tone", "extracted THD (%)", model_column, "difference (%)", "match"], rows)
 
 
+def point_text(line):
+    return (f"{line['bench']} at {line['corner']}, {line['thd_model_pct']:.3f} % on the model against "
+            f"{line['thd_extracted_pct']:.3f} % on the extracted OTA ({line['difference_pct']:+.1f} %)")
+
+
 def misses_text(lines):
     misses = [line for line in lines if line["match"] == "miss"]
-    if not misses:
-        return f"Every point is within {MATCH_PCT:g} % of the transistors' THD, so there are no misses."
-    listed = "; ".join(f"{line['bench']} at {line['corner']}, {line['thd_model_pct']:.3f} % on the model against "
-                       f"{line['thd_extracted_pct']:.3f} % on the extracted OTA ({line['difference_pct']:+.1f} %)"
-                       for line in misses)
-    return f"Misses of the {MATCH_PCT:g} % criterion: {listed}."
+    if misses:
+        text = f"Misses of the {MATCH_PCT:g} % criterion: {'; '.join(map(point_text, misses))}."
+    else:
+        text = f"Every point is within {MATCH_PCT:g} % of the transistors' THD, so there are no misses."
+
+    # A close match can still put the two netlists on either side of the limit
+    straddles = [line for line in lines if line["straddle"]]
+    if straddles:
+        text += (f" The model and the extracted OTA fall on opposite sides of the {sweeps.THD_LIMIT_PCT:g} % limit "
+                 f"at {'; '.join(map(point_text, straddles))}. The model's figure cannot show the limit met or "
+                 f"missed there.")
+    return text
 
 
 def grid_table(records, corners, row_key, row_label, value_key, value_label, digits):
@@ -226,6 +238,11 @@ def pyplot():
     return plt
 
 
+def ticker():
+    import matplotlib.ticker
+    return matplotlib.ticker
+
+
 def finish(figure, axes, path, xlabel, ylabel, title):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
@@ -249,6 +266,8 @@ def plot_curves(path, records, corners, x, y, xlabel, ylabel, title, logx=False,
         axes.axhline(limit, color="0.4", linestyle=":", linewidth=1, label=f"{limit:g} %")
     if logx:
         axes.set_xscale("log")
+        axes.xaxis.set_major_formatter(ticker().ScalarFormatter())
+        axes.xaxis.set_minor_formatter(ticker().NullFormatter())
     finish(figure, axes, path, xlabel, ylabel, title)
 
 
@@ -373,7 +392,9 @@ def range_table(records, corners):
                      crossing_text(amplitude), span])
     header = ["corner", "output noise, 0.5 to 250 Hz (µVrms)", "peak SNDR (dB)",
               f"amplitude at {sweeps.THD_LIMIT_PCT:g} % THD", "dynamic range (dB)"]
-    return list_table(header, rows)
+    return (f"The dynamic range is the input amplitude at {sweeps.THD_LIMIT_PCT:g} % THD, as an rms level, over the "
+            f"output noise. SNDR is the output fundamental over the root sum of the output noise and the harmonics."
+            f"\n\n" + list_table(header, rows))
 
 
 # AC curves and the fitted card

@@ -49,10 +49,11 @@ def test_model_thd_table_of_known_figures(tmp_path):
     assert {line["revision"] for line in found} == {"abc1234"}
     assert {line["netlist"] for line in found} == {"extracted, model"}
 
-    print("listing the miss in the table's text")
+    print("listing the miss and the point astride the limit in the table's text")
     text = (tmp_path / "model_thd.rst").read_text()
     assert "revision abc1234" in text and "within 15 %" in text
     assert "thd at ss_cold, 0.600 % on the model against 0.800 % on the extracted OTA (-25.0 %)" in text
+    assert "opposite sides of the 1 % limit at thd_wide at tt, 0.970 % on the model against 1.040 %" in text
     assert (tmp_path / "model_thd.png").stat().st_size > 0
 
 
