@@ -98,12 +98,12 @@ RAMP_CORNERS := ss_cold ff_hot
 
 .PHONY: sweep-ramp
 sweep-ramp: extraction
-	@status=0; for corner in $(RAMP_CORNERS); do \
+	@status=0; revision="$$(git describe --always --dirty)"; for corner in $(RAMP_CORNERS); do \
 		echo "== startup_ramp at $$corner, ramps of $(RAMPS) s"; \
 		signoff sim $(SWEEPS) startup_ramp -j 1 --corner $$corner --at ramp=$(RAMPS) --out build/signoff/sweep_ramp.$$corner || status=1; \
 	done; \
 	$(PYTHON) -m analysis.settle $(foreach corner,$(RAMP_CORNERS),$(corner)=build/signoff/sweep_ramp.$(corner)) \
-		--ramps $(RAMPS) --csv build/sweep_ramp.csv --rst build/sweep_ramp.rst || exit 1; exit $$status
+		--ramps $(RAMPS) --csv build/sweep_ramp.csv --rst build/sweep_ramp.rst --revision $$revision || exit 1; exit $$status
 
 # f3db, passband gain and power from -20 to 85 C at three corners, outside CI
 # A row that misses its limit at a swept point makes signoff sim exit non-zero. The target

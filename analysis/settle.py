@@ -204,14 +204,14 @@ def sweep_rows(runs, ramps, corners):
     return rows
 
 
-def write_sweep(rows, csv_path, rst_path):
+def write_sweep(rows, csv_path, rst_path, revision):
     """Write the sweep as CSV and as an RST table."""
     with open(csv_path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["ramp_ms", "corner", "hold_engaged", "settle_from_ramp_end_ms"])
+        writer.writerow(["ramp_ms", "corner", "hold_engaged", "settle_from_ramp_end_ms", "netlist", "revision"])
         for ramp, corner, engaged, settle, _ in rows:
-            writer.writerow([f"{1e3 * ramp:g}", corner, engaged, settle])
-    lines = [".. list-table:: Start-up over supply ramps (extracted OTA)", "   :header-rows: 1", "",
+            writer.writerow([f"{1e3 * ramp:g}", corner, engaged, settle, "extracted", revision])
+    lines = [f".. list-table:: Start-up over supply ramps (extracted OTA, revision {revision})", "   :header-rows: 1", "",
              "   * - ramp (ms)", "     - corner", "     - hold engaged", "     - settling from the ramp's end (ms)"]
     for ramp, corner, engaged, settle, _ in rows:
         lines += [f"   * - {1e3 * ramp:g}", f"     - {corner}", f"     - {engaged}", f"     - {settle}"]
@@ -225,6 +225,7 @@ def main(argv=None):
     top.add_argument("--ramps", required=True, help="ramps in seconds, with commas between them")
     top.add_argument("--csv", required=True)
     top.add_argument("--rst", required=True)
+    top.add_argument("--revision", required=True, help="the revision that the runs were made at")
     arguments = top.parse_args(argv)
 
     # Read every run, then write the table even when one failed
@@ -235,7 +236,7 @@ def main(argv=None):
         print("settle table: give --ramps as numbers and each run as CORNER=FOLDER", file=sys.stderr)
         return 2
     rows = sweep_rows(runs, ramps, list(runs))
-    write_sweep(rows, arguments.csv, arguments.rst)
+    write_sweep(rows, arguments.csv, arguments.rst, arguments.revision)
     for ramp, corner, engaged, settle, _ in rows:
         print(f"settle table: {1e3 * ramp:g} ms at {corner}: hold engaged {engaged}, settled {settle}")
     print(f"settle table: wrote {arguments.csv} and {arguments.rst}")

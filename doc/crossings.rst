@@ -55,7 +55,7 @@ The three sign-off corners pair slow with cold and low supply, and fast with hot
 Results
 -------
 
-The table comes from ``make crossings`` at revision ed04f54, which runs ``signoff run crossings/crossings.toml`` and prints the table with ``analysis/crossings.py``. Where the netlist column says "extracted", the OTA is the extracted layout in every position of the testbench, and the bias, precharge and buffer cells are schematics. The ``buffer`` testbench holds only the bias and the buffer. A value outside its limit is marked "(miss)".
+The table comes from ``make crossings`` at revision 2c3d47f, which runs ``signoff run crossings/crossings.toml`` and prints the table with ``analysis/crossings.py``. Where the netlist column says "extracted", the OTA is the extracted layout in every position of the testbench, and the bias, precharge and buffer cells are schematics. The ``buffer`` testbench holds only the bias and the buffer. A value outside its limit is marked "(miss)".
 
 .. list-table::
    :header-rows: 1
@@ -181,40 +181,40 @@ The table comes from ``make crossings`` at revision ed04f54, which runs ``signof
      - ≤ 20 ms
      - 6.629
      - 5.493
-     - 8.357
+     - 8.358
      - 5.976
      - 7.324
-     - 7.755
+     - 7.758
      - 13.89
-     - 9.808
+     - 9.866
      - 13.88
-     - 8.242
+     - 8.234
      - extracted
    * - startup_offset
      - ≤ 20 ms
      - 17.3
      - 11.23
-     - 8.726
+     - 8.727
      - 13.57
      - 15.56
      - 10.63
      - 15.03
-     - 9.576
+     - 9.628
      - 16.22
-     - 9.174
+     - 9.176
      - extracted
    * - repower
      - ≤ 20 ms
-     - 12.94
-     - 8.433
-     - 6.601
-     - 9.559
-     - 11.9
-     - 8.332
-     - 10.12
-     - 16.15
-     - 11.81
-     - 7.117
+     - 12.45
+     - 8.385
+     - 6.585
+     - 9.434
+     - 11.48
+     - 8.273
+     - 19.13
+     - 15.24
+     - 11.32
+     - 7.097
      - extracted
 
 Misses
@@ -223,3 +223,5 @@ Misses
 Only ``q_factor`` misses, at three crossings: 0.797 at sf, 0 °C and 0.855 V, 0.786 at ss with low resistors and capacitors, and 0.635 at ff, 70 °C, 0.945 V with high resistors and capacitors. The Q of the pair rises with the phase lag of the one-unit G3 at f0, and that lag grows when the MIM capacitors are low (f0 moves up while G3's fold pole does not) and falls at 70 °C, where junction leakage speeds the fold. The spread over the crossings, 0.635 to 0.797, is wider than the 0.64 to 0.78 window, so no choice of G4 units brings every crossing inside. The case stands in ``signoff/pending`` with these figures.
 
 At fs, 70 °C and 0.855 V the first run of ``ota_dc`` printed no gain, because its open-loop operating point drifted more than 50 mV. The testbench was mended with two Newton steps on the frozen input, and the run above includes that change. The same crossing reads the lowest passband gain, -0.65 dB, against the -1 dB limit.
+
+The ``repower`` row comes nearest its limit at fs, 0 °C and 0.855 V, where the output takes 19.1 ms to settle after the 2 ms dip to 0.3 V, against 20 ms. Every other window at that crossing settles within 10.1 ms.

@@ -306,12 +306,13 @@ def test_sweep_rows_in_order_of_corner_and_ramp():
 def test_sweep_table_written(tmp_path, capsys):
     sweep = copy_sweep(tmp_path)
     code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
-                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst"), "--revision", "abc1234"])
     assert code == 0
     lines = (tmp_path / "sweep.csv").read_text().splitlines()
-    assert lines[0] == "ramp_ms,corner,hold_engaged,settle_from_ramp_end_ms"
-    assert lines[1:] == ["0.1,ss_cold,yes,6.35", "1,ss_cold,yes,5.92", "10,ss_cold,yes,1.50",
-                         "0.1,ff_hot,yes,7.49", "1,ff_hot,yes,7.12", "10,ff_hot,no,8.08"]
+    assert lines[0] == "ramp_ms,corner,hold_engaged,settle_from_ramp_end_ms,netlist,revision"
+    assert lines[1:] == [f"{line},extracted,abc1234" for line in (
+        "0.1,ss_cold,yes,6.35", "1,ss_cold,yes,5.92", "10,ss_cold,yes,1.50",
+        "0.1,ff_hot,yes,7.49", "1,ff_hot,yes,7.12", "10,ff_hot,no,8.08")]
     table = (tmp_path / "sweep.rst").read_text()
     assert table.startswith(".. list-table::")
     assert table.count("   * - ") == 7
@@ -323,28 +324,28 @@ def test_sweep_with_a_failed_run_fails_and_lists_it(tmp_path):
     log = sweep / "ss_cold" / "spec" / "startup_ramp" / "ss_cold_ramp_0.001" / "post.log"
     log.write_text("post settle failed: the record ends +3.000 mV from the final level, outside the 2 mV band\n")
     code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
-                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst"), "--revision", "abc1234"])
     assert code == 1
     lines = (tmp_path / "sweep.csv").read_text().splitlines()
     assert lines[2].startswith("1,ss_cold,failed,")
     assert "outside the 2 mV band" in lines[2]
-    assert lines[3] == "10,ss_cold,yes,1.50"
+    assert lines[3] == "10,ss_cold,yes,1.50,extracted,abc1234"
 
 
 def test_sweep_with_a_missing_ramp_fails(tmp_path):
     sweep = copy_sweep(tmp_path)
     shutil.rmtree(sweep / "ff_hot" / "spec" / "startup_ramp" / "ff_hot_ramp_0.01")
     code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
-                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst"), "--revision", "abc1234"])
     assert code == 1
-    assert (tmp_path / "sweep.csv").read_text().splitlines()[-1] == "10,ff_hot,failed,no run"
+    assert (tmp_path / "sweep.csv").read_text().splitlines()[-1] == "10,ff_hot,failed,no run,extracted,abc1234"
 
 
 def test_sweep_with_an_unreadable_run_fails(tmp_path):
     sweep = copy_sweep(tmp_path)
     (sweep / "ff_hot" / "spec" / "startup_ramp" / "ff_hot_ramp_0.01" / "events.txt").write_text("ramp = 0.01\n")
     code = main([f"ss_cold={sweep / 'ss_cold'}", f"ff_hot={sweep / 'ff_hot'}", "--ramps", "1e-4,1e-3,1e-2",
-                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst"), "--revision", "abc1234"])
     assert code == 1
     last = (tmp_path / "sweep.csv").read_text().splitlines()[-1]
     assert last.startswith("10,ff_hot,failed,") and "not of the form" in last
@@ -353,5 +354,5 @@ def test_sweep_with_an_unreadable_run_fails(tmp_path):
 def test_sweep_with_a_garbled_ramp_list_fails(tmp_path):
     sweep = copy_sweep(tmp_path)
     code = main([f"ss_cold={sweep / 'ss_cold'}", "--ramps", "1e-4,1x-3",
-                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst")])
+                 "--csv", str(tmp_path / "sweep.csv"), "--rst", str(tmp_path / "sweep.rst"), "--revision", "abc1234"])
     assert code == 2
