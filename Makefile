@@ -170,6 +170,7 @@ datasheet:
 		--ota-values $(OTA_RUN)/spec/values.csv --ota-config signoff/ota.toml \
 		--pending signoff/pending --circuit circuits/lpf.sp \
 		--startup-wave $(RUN)/spec/startup/ss_cold/tran.txt --layout-picture doc/ota_layout.png \
+		--repower $(RUN)/spec/repower \
 		$(if $(CROSSINGS_REVISION),--crossings build/signoff/crossings/spec/values.csv --crossings-revision $(CROSSINGS_REVISION)) \
 		$(if $(TEMPERATURE_SWEEP),--temperature $(TEMPERATURE_SWEEP)) \
 		$(if $(RAMP_SWEEP),--ramp $(RAMP_SWEEP)) \

@@ -51,14 +51,18 @@ into the four positions' units, a precharge cell holds both integrators at vcm a
 source-follower buffer drives the ADC input."""
 
 POWER_EVENTS = """\
-At power-up the precharge cell holds V1 and V2 at vcm until a replica of G3's fold node has settled,
-and then releases the loop. A supply ramp arms the hold again. Whether a supply dip arms it depends on
-the dip's depth and edge rate rather than on whether the OTAs lost their state, and a loss of iref
-alone never arms it. Either way the output is intended to come within 2 mV of its final level within
-20 ms of the supply's or the reference's return. The rows below measure this from a 1 ms supply ramp,
-with the input 20 mV above vcm, and after a 2 ms loss of the supply and of iref."""
+At power-up the precharge cell holds V1 and V2 at vcm until its timer, a replica of G3's fold node
+fed from the bias, has settled, and then releases the loop. The timer runs only while vcm is up,
+because the hold switches cannot conduct without it, so a late vcm extends the hold until vcm
+arrives. Every supply event re-arms the hold: a ramp, a 2 ms loss, a 20 us glitch to 0 V and dips
+to 0.3 V. A loss of iref alone does not re-arm it, because the bias gates keep their charge for
+milliseconds and the integrators keep their state meanwhile. In every case the output must come
+within 2 mV of its final level within 20 ms of the supply's, the reference's or vcm's return."""
 
-POWER_ROWS = ("startup", "startup_offset", "repower")
+REPOWER_WINDOWS = {"supply": "2 ms supply loss", "iref": "2 ms iref loss", "glitch": "20 us glitch to 0 V",
+                   "dip": "2 ms dip to 0.3 V", "brownout": "30 ms dip to 0.3 V"}
+
+POWER_ROWS = ("startup", "startup_offset", "startup_vcm_late", "repower")
 
 
 class Datasheet:
@@ -475,12 +479,38 @@ def generic_table(records, skip=("netlist", "revision")):
     return list_table(columns, lines)
 
 
-def power_section(sheet, rows, values, drawn, crossings, revision, ramp):
+def repower_table(folder, corners=("tt", "ss_cold", "ff_hot")):
+    """Settling of each repower window at each corner, from the post logs of a run's repower folder."""
+    found = {}
+    for corner in corners:
+        path = Path(folder) / corner / "post.log"
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+        figures = {}
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"(\w+)_settle_ms = (\S+)", line.strip())
+            if match:
+                try:
+                    figures[match[1]] = float(match[2])
+                except ValueError:
+                    raise MeasurementError(f"{path}: not a number: {line.strip()}") from None
+        missing = [name for name in REPOWER_WINDOWS if name not in figures]
+        if missing:
+            raise MeasurementError(f"{path} lacks the windows {', '.join(missing)}")
+        found[corner] = figures
+    lines = [[label, *(f"{found[corner][name]:.2f}" for corner in corners)] for name, label in REPOWER_WINDOWS.items()]
+    return list_table(["event", *corners], lines)
+
+
+def power_section(sheet, rows, values, drawn, crossings, revision, ramp, repower=None):
     sheet.heading("Power-up and power events")
     sheet.paragraph(POWER_EVENTS)
     chosen = {name: rows[name] for name in POWER_ROWS if name in rows}
     sheet.paragraph(f"From ``signoff run signoff/lpf.toml`` at revision {revision}:")
     sheet.paragraph(rows_table(chosen, values, drawn, crossings))
+    if repower:
+        sheet.paragraph(f"Settling after each event of the ``repower`` testbench, in ms (extracted, the same run):")
+        sheet.paragraph(repower_table(repower))
     if not sheet.given("Supply ramp", ramp, "ramp sweep", "--ramp"):
         return
     records = read_records(ramp, [])
@@ -560,6 +590,7 @@ def parse(argv):
     parser.add_argument("--startup-wave", help="tran.txt of the startup testbench at ss_cold in the same run")
     parser.add_argument("--temperature", help="temperature.csv of make sweep-temperature")
     parser.add_argument("--ramp", help="CSV of the supply-ramp sweep")
+    parser.add_argument("--repower", help="the repower folder of the same run (spec/repower), for each window's settling")
     parser.add_argument("--amplitude", help="CSV of THD against amplitude")
     parser.add_argument("--frequency", help="CSV of THD against frequency")
     parser.add_argument("--dynamic-range", help="CSV of the dynamic-range curve")
@@ -609,7 +640,7 @@ def build(arguments, command):
     temperature_section(sheet, arguments.temperature)
     layout_section(sheet, arguments.layout_picture)
 
-    power_section(sheet, rows, values, drawn, crossings, revision, arguments.ramp)
+    power_section(sheet, rows, values, drawn, crossings, revision, arguments.ramp, arguments.repower)
     model_section(sheet, arguments.model, arguments.model_parameters)
     missed = missed_rows(rows, values) + (missed_rows(ota[0], ota[1]) if ota else [])
     unmeasured = [name for name in rows if name not in values]

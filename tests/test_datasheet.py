@@ -166,3 +166,28 @@ def test_pending_and_ports_are_checked(tmp_path):
     circuit = tmp_path / "lpf.sp"
     circuit.write_text(".subckt lpf vdd vss vin vcm vout iref\n.ends\n")
     assert datasheet.main(arguments(tmp_path)[:-1] + [str(circuit)]) == 1
+
+
+def write_repower(folder, corner, figures):
+    place = folder / corner
+    place.mkdir(parents=True)
+    lines = ["post settle: reading tran.txt"] + [f"{name}_settle_ms = {value}" for name, value in figures.items()]
+    (place / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_repower_table_reads_each_window_at_each_corner(tmp_path):
+    windows = ("supply", "iref", "glitch", "dip", "brownout")
+    for offset, corner in enumerate(("tt", "ss_cold", "ff_hot")):
+        write_repower(tmp_path, corner, {name: 10 * offset + index for index, name in enumerate(windows, start=1)})
+    table = datasheet.repower_table(tmp_path)
+    assert "   * - 2 ms dip to 0.3 V\n     - 4.00\n     - 14.00\n     - 24.00" in table
+    assert "   * - 2 ms supply loss\n     - 1.00\n     - 11.00\n     - 21.00" in table
+
+
+def test_repower_table_refuses_a_missing_window_or_log(tmp_path):
+    write_repower(tmp_path, "tt", {"supply": 1.0, "iref": 2.0, "glitch": 3.0, "dip": 4.0, "brownout": 5.0})
+    write_repower(tmp_path, "ss_cold", {"supply": 1.0, "iref": 2.0, "glitch": 3.0, "dip": 4.0})
+    with pytest.raises(MeasurementError, match="brownout"):
+        datasheet.repower_table(tmp_path)
+    with pytest.raises(MeasurementError, match="no such file"):
+        datasheet.repower_table(tmp_path, corners=("tt", "ff_hot"))
