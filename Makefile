@@ -20,6 +20,7 @@ RUN_REVISION ?=
 CROSSINGS_REVISION ?=
 TEMPERATURE_SWEEP ?= build/sweep_temperature/temperature.csv
 RAMP_SWEEP ?=
+MODEL_THD_TABLE ?=
 AMPLITUDE_SWEEP ?=
 FREQUENCY_SWEEP ?=
 DYNAMIC_RANGE ?=
@@ -174,6 +175,7 @@ datasheet:
 		$(if $(CROSSINGS_REVISION),--crossings build/signoff/crossings/spec/values.csv --crossings-revision $(CROSSINGS_REVISION)) \
 		$(if $(TEMPERATURE_SWEEP),--temperature $(TEMPERATURE_SWEEP)) \
 		$(if $(RAMP_SWEEP),--ramp $(RAMP_SWEEP)) \
+		$(if $(MODEL_THD_TABLE),--model-thd $(MODEL_THD_TABLE)) \
 		$(if $(AMPLITUDE_SWEEP),--amplitude $(AMPLITUDE_SWEEP)) \
 		$(if $(FREQUENCY_SWEEP),--frequency $(FREQUENCY_SWEEP)) \
 		$(if $(DYNAMIC_RANGE),--dynamic-range $(DYNAMIC_RANGE)) \

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import os
 import re
 import shlex
@@ -11,6 +12,7 @@ from pathlib import Path
 
 from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_values, worst
 from analysis.rst import list_table
+from analysis.sweeps import amplitude_at
 from analysis.spiceio import MeasurementError, read_wrdata
 from analysis.sweep_temperature import plot_temperature, sweep_table
 
@@ -405,14 +407,52 @@ def thd_section(sheet, path, title, x, option, what):
                logx=x == "frequency_hz", limit=1.0)
 
 
+def model_thd_section(sheet, path):
+    if not sheet.given("Model against transistors", path, "comparison of the model's THD with the transistors'",
+                       "--model-thd"):
+        return
+    records = read_records(path, ["frequency_hz", "amplitude_mvpp", "thd_extracted_pct", "thd_model_pct",
+                                  "difference_pct"])
+    sheet.paragraph("Before any sweep on the model is quoted, its THD is compared with that of the filter on the "
+                    "extracted OTA, on the same three THD testbenches at every corner. The model matches where it "
+                    f"is within 15 % of the transistors' THD ({tag(records)}).")
+    lines = [[record["corner"], record.get("bench", ""), f"{record['amplitude_mvpp']:g} mVpp at {record['frequency_hz']:g} Hz",
+              f"{record['thd_extracted_pct']:.3f}", f"{record['thd_model_pct']:.3f}", f"{record['difference_pct']:+.1f}",
+              record.get("match", "")] for record in records]
+    sheet.paragraph(list_table(["corner", "testbench", "tone", "extracted THD (%)", "model THD (%)",
+                                "difference (%)", "match"], lines))
+    straddle = [record for record in records
+                if (record["thd_extracted_pct"] > 1.0) != (record["thd_model_pct"] > 1.0)]
+    if straddle:
+        cases = ", ".join(f"{record['corner']} at {record['amplitude_mvpp']:g} mVpp and {record['frequency_hz']:g} Hz "
+                          f"({record['thd_model_pct']:.3f} % against {record['thd_extracted_pct']:.3f} %)"
+                          for record in straddle)
+        sheet.paragraph(f"The model and the transistors fall on opposite sides of 1 % at {cases}, so the model's "
+                        "curves must not be read as meeting or missing the 1 % limit at those points.")
+
+
 def dynamic_range_section(sheet, path):
     if not sheet.given("Dynamic range", path, "dynamic-range curve", "--dynamic-range"):
         return
-    records = read_records(path, ["amplitude_mvpp", "sndr_db"])
+    records = read_records(path, ["amplitude_mvpp", "sndr_db", "thd_pct", "noise_uvrms"])
     picture = sheet.picture("datasheet_dynamic_range.png",
                             f"Signal to noise and distortion against input amplitude ({tag(records)}).")
     plot_lines(picture, grouped(records, ["corner"], "amplitude_mvpp", "sndr_db"), "amplitude (mVpp)", "SNDR (dB)",
                logx=True)
+
+    # Summarize each corner at the 1 % THD amplitude
+    lines = []
+    for corner in dict.fromkeys(record["corner"] for record in records):
+        points = sorted((record for record in records if record["corner"] == corner), key=lambda r: r["amplitude_mvpp"])
+        noise = points[0]["noise_uvrms"]
+        at_limit = amplitude_at([r["amplitude_mvpp"] for r in points], [r["thd_pct"] for r in points], 1.0)
+        reach = (f"{at_limit:.0f}", f"{20 * math.log10(at_limit * 1e-3 / (2 * math.sqrt(2)) / (noise * 1e-6)):.1f}") \
+            if math.isfinite(at_limit) else ("not reached", "not reached")
+        lines.append([corner, f"{noise:.1f}", f"{max(r['sndr_db'] for r in points):.1f}", *reach])
+    sheet.paragraph("The noise is the model filter's output noise from 0.5 to 250 Hz, and the dynamic range is the "
+                    "rms input at 1 % THD over it:")
+    sheet.paragraph(list_table(["corner", "output noise (µVrms)", "peak SNDR (dB)", "amplitude at 1 % THD (mVpp)",
+                                "dynamic range (dB)"], lines))
 
 
 def startup_section(sheet, path, revision, rows, values, drawn):
@@ -532,12 +572,17 @@ def model_section(sheet, source, parameters):
         body_text = body.group(0).rsplit("endmodule", 1)[0].rstrip()
         sheet.paragraph(f"The OTA model is the Verilog-A module ``{module}``. Its equations, as written in {source}:")
         sheet.literal(body_text)
-        sheet.paragraph("Compile it with OpenVAF, load it before the netlist, and put it in an OTA position "
-                        "with a model card of the corner's fitted parameters:")
+        sheet.paragraph("The ``model`` testbench fits the parameters at each corner and writes them into its run "
+                        "folder as ``ota_model.sp``, a model card with an ``ota`` subcircuit that instances it, so the "
+                        "card replaces the transistor OTA by name. Compile the model with OpenVAF, load it before the "
+                        "netlist, and include the card of the corner you need:")
         sheet.literal(f"openvaf {source} -o build/{path.stem}.osdi\n\n"
-                      f"pre_osdi build/{path.stem}.osdi\n"
-                      f"n1 {' '.join(ports)} ota_model\n"
-                      f".model ota_model {module} <parameters of the corner>")
+                      f".control\npre_osdi build/{path.stem}.osdi\n.endc\n"
+                      ".include build/signoff/lpf/spec/model/tt/ota_model.sp\n"
+                      f"x1 {' '.join(ports)} ota")
+        sheet.paragraph("The model draws only its bias current from vdd, so take the supply power from the "
+                        "transistors. Its parameters hold at the corner they were fitted at, and between the "
+                        "positions' bias currents.")
 
     if not sheet.given("Fitted parameters", parameters, "file of the model's fitted parameters", "--model-parameters"):
         return
@@ -591,6 +636,7 @@ def parse(argv):
     parser.add_argument("--temperature", help="temperature.csv of make sweep-temperature")
     parser.add_argument("--ramp", help="CSV of the supply-ramp sweep")
     parser.add_argument("--repower", help="the repower folder of the same run (spec/repower), for each window's settling")
+    parser.add_argument("--model-thd", help="CSV of the model's THD against the transistors'")
     parser.add_argument("--amplitude", help="CSV of THD against amplitude")
     parser.add_argument("--frequency", help="CSV of THD against frequency")
     parser.add_argument("--dynamic-range", help="CSV of the dynamic-range curve")
@@ -631,6 +677,7 @@ def build(arguments, command):
 
     sheet.heading("Curves")
     ac_section(sheet, arguments.ac_curves)
+    model_thd_section(sheet, arguments.model_thd)
     thd_section(sheet, arguments.amplitude, "THD against amplitude", "amplitude_mvpp", "--amplitude",
                 "sweep of THD against amplitude")
     thd_section(sheet, arguments.frequency, "THD against frequency", "frequency_hz", "--frequency",

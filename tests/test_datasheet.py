@@ -1,5 +1,6 @@
 # Datasheet generator
 
+import csv
 import re
 from pathlib import Path
 
@@ -70,7 +71,7 @@ def test_datasheet_from_a_run(tmp_path):
     assert "   * - thd_wide\n     - stretch\n     - ≤ 1 %\n     - 1.375\n     - ss_cold" in text
     assert "   * - ``datasheet``\n     - the datasheet waits for the model" in text
     assert "so they are not run: repower." in text
-    options = ("--ota-values", "--ac-curves", "--amplitude", "--frequency", "--dynamic-range", "--startup-wave",
+    options = ("--ota-values", "--ac-curves", "--model-thd", "--amplitude", "--frequency", "--dynamic-range", "--startup-wave",
                "--temperature", "--layout-picture", "--ramp", "--model", "--model-parameters")
     found = re.findall(r"Not run\. The generator was given no [^(]*\((--[\w-]+)\)\.", text)
     assert tuple(found) == options
@@ -86,6 +87,7 @@ def test_datasheet_with_every_input(tmp_path):
                     "--model", str(CASES / "datasheet_model.va"),
                     "--model-parameters", str(CASES / "datasheet_parameters.csv"),
                     "--ac-curves", str(CASES / "datasheet_ac.csv"), "--amplitude", str(CASES / "datasheet_thd.csv"),
+                    "--model-thd", str(CASES / "datasheet_model_thd.csv"),
                     "--frequency", str(CASES / "datasheet_thd.csv"),
                     "--dynamic-range", str(CASES / "datasheet_dynamic_range.csv"),
                     "--ramp", str(CASES / "datasheet_ramp.csv"), "--layout-picture", str(layout),
@@ -95,10 +97,11 @@ def test_datasheet_with_every_input(tmp_path):
     assert "76.5 (fs_0c_lv) to 118 (ff_0c_hv)" in text
     assert "(extracted, revision abc1234)" in text
     assert "I(out, vss) <+ -gm * vl * tanh(V(inp, inn) / vl);" in text
-    assert "n1 vdd vss inp inn out ib ota_model" in text
+    assert "x1 vdd vss inp inn out ib ota" in text
     assert "   * - vl\n     - V\n     - 0.105\n     - not fitted" in text
     assert "   * - ff_hot\n     - 10\n     - no\n     - 8.75" in text
     assert ".. figure:: ../ota_layout.png" in text
+    assert "   * - ss_cold\n     - thd_wide\n     - 300 mVpp at 20 Hz\n     - 1.410\n     - 1.350" in text
     assert "   * - amp_gain\n     - project\n     - ≥ 35 dB\n     - 34.25\n     - ss_cold" in text
     pictures = ("temperature", "startup", "ac", "thd_amplitude", "thd_frequency", "dynamic_range")
     for picture in (f"datasheet_{name}.png" for name in pictures):
@@ -191,3 +194,39 @@ def test_repower_table_refuses_a_missing_window_or_log(tmp_path):
         datasheet.repower_table(tmp_path)
     with pytest.raises(MeasurementError, match="no such file"):
         datasheet.repower_table(tmp_path, corners=("tt", "ff_hot"))
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+    return path
+
+
+def test_model_thd_names_the_points_on_opposite_sides_of_the_limit(tmp_path):
+    header = ["corner", "bench", "frequency_hz", "amplitude_mvpp", "thd_extracted_pct", "thd_model_pct",
+              "difference_pct", "match", "netlist", "revision"]
+    path = write_csv(tmp_path / "thd.csv", header, [
+        ["tt", "thd", 20, 200, 0.59, 0.58, -1.7, "yes", "extracted, model", "abc1234"],
+        ["tt", "thd_wide", 20, 300, 1.006, 0.991, -1.5, "yes", "extracted, model", "abc1234"],
+        ["ff_hot", "thd_corner", 100, 200, 0.947, 1.046, 10.4, "yes", "extracted, model", "abc1234"]])
+    sheet = datasheet.Datasheet(tmp_path)
+    datasheet.model_thd_section(sheet, str(path))
+    text = "\n".join(sheet.lines)
+    assert "tt at 300 mVpp and 20 Hz (0.991 % against 1.006 %)" in text
+    assert "ff_hot at 200 mVpp and 100 Hz (1.046 % against 0.947 %)" in text
+    assert "tt at 200 mVpp" not in text
+
+
+def test_dynamic_range_at_one_percent(tmp_path):
+    header = ["corner", "amplitude_mvpp", "thd_pct", "noise_uvrms", "sndr_db", "netlist", "revision"]
+    # 1 % THD at 200 * sqrt(2) mVpp, 100 mVrms; over 100 uVrms of noise that is 60 dB
+    rows = [["tt", 100, 0.25, 100.0, 50.0], ["tt", 200, 0.5, 100.0, 52.0], ["tt", 400, 2.0, 100.0, 40.0],
+            ["ss_cold", 100, 0.1, 50.0, 55.0], ["ss_cold", 200, 0.2, 50.0, 56.0], ["ss_cold", 400, 0.4, 50.0, 57.0]]
+    path = write_csv(tmp_path / "dr.csv", header, [row + ["model", "abc1234"] for row in rows])
+    sheet = datasheet.Datasheet(tmp_path)
+    datasheet.dynamic_range_section(sheet, str(path))
+    text = "\n".join(sheet.lines)
+    assert "   * - tt\n     - 100.0\n     - 52.0\n     - 283\n     - 60.0" in text
+    assert "   * - ss_cold\n     - 50.0\n     - 57.0\n     - not reached\n     - not reached" in text
