@@ -233,7 +233,7 @@ The filter with the drawn OTA extracted in all four positions was read as netlis
    * - R30
      - A tanh model has no even order, so it would under-read THD, which the single-ended HD2 of the OTAs dominates.
      - medium
-     - The model carries second- and fourth-order terms for drive on inp and on inn separately, a tanh compression, the output's knees and compliance, all fitted over ±250 mV, and the junction capacitance of each input well against its level. With a static compression ahead of fixed poles the model read ``thd_corner`` 34 % low at tt, so each side's mirror poles now follow that side's own current, as in weak inversion. The model's THD is within 11 % of the transistors' for ``thd``, ``thd_wide`` and ``thd_corner`` at every corner (``make model-thd``).
+     - The model carries second- and fourth-order terms for drive on inp and on inn separately, a tanh compression, the output's knees and compliance, all fitted over ±250 mV, and the junction capacitance of each input well against its level. With a static compression ahead of fixed poles the model read ``thd_corner`` 34 % low at tt, so each side's mirror poles now follow that side's own current, as in weak inversion. The model's THD is within 10.4 % of the transistors' for ``thd``, ``thd_wide`` and ``thd_corner`` at every corner (model against extracted, ``make model-thd`` at revision ef9cb49).
      - ``make model-thd``, before any sweep on the model is quoted
    * - R31
      - ``make tt`` failed on a fresh clone, because the merged extraction did not exist.
