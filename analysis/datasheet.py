@@ -64,6 +64,8 @@ within 2 mV of its final level within 20 ms of the supply's, the reference's or 
 REPOWER_WINDOWS = {"supply": "2 ms supply loss", "iref": "2 ms iref loss", "glitch": "20 us glitch to 0 V",
                    "dip": "2 ms dip to 0.3 V", "brownout": "30 ms dip to 0.3 V"}
 
+AGREEMENT_BANDS_HZ = (500.0, 1000.0, 5000.0)
+
 POWER_ROWS = ("startup", "startup_offset", "startup_vcm_late", "repower")
 
 
@@ -391,6 +393,33 @@ def ac_section(sheet, path):
     picture = sheet.picture("datasheet_ac.png", f"Gain from the source to vout at each corner, transistors solid "
                                                 f"and model dashed ({tag(records)}).")
     plot_lines(picture, groups, "frequency (Hz)", "gain (dB)", logx=True, limit=-3)
+    sheet.paragraph(ac_agreement(records))
+
+
+def ac_agreement(records, bands=AGREEMENT_BANDS_HZ):
+    """A sentence on how far the model's gain departs from the transistors' up to each band edge."""
+    gains = {}
+    for record in records:
+        if record["netlist"] in ("model", "extracted"):
+            gains.setdefault((record["corner"], record["netlist"]), {})[record["frequency_hz"]] = record["gain_db"]
+    corners = sorted({corner for corner, _ in gains})
+    if not corners or any((corner, netlist) not in gains for corner in corners for netlist in ("model", "extracted")):
+        raise MeasurementError("the AC curves need a model and an extracted curve at every corner")
+    parts = []
+    for stop in bands:
+        worst = 0.0
+        for corner in corners:
+            model, transistor = gains[(corner, "model")], gains[(corner, "extracted")]
+            # A sweep's points fall near, not on, the band edge
+            shared = [f for f in transistor if f in model and f <= stop * 1.05]
+            if not shared or max(shared) < stop / 1.05:
+                raise MeasurementError(f"the AC curves at {corner} do not reach {stop:g} Hz")
+            worst = max(worst, max(abs(model[f] - transistor[f]) for f in shared))
+        parts.append(f"{worst:.1f} dB up to {stop:g} Hz")
+    return ("The model's gain departs from the transistors' by at most " + ", ".join(parts[:-1]) + " and " + parts[-1]
+            + " over the three corners. Above the corner the model falls faster, because it carries no "
+            "capacitive feedthrough from input to output, so take stop-band attenuation above about 1 kHz from "
+            "the transistors.")
 
 
 def thd_section(sheet, path, title, x, option, what):

@@ -165,9 +165,9 @@ Thirty fixed-seed samples must read under 6 mV. For the estimate to stay under 6
    * - threshold sensitivity of every OTA device, with the same matching constants (schematic)
      - 5.15 mV
    * - 30 fixed-seed samples (extracted)
-     - 4.47 mV
+     - 4.23 mV
 
-The sensitivity run splits the OTA share into the fold mirror (3.45 mV), the degeneration (2.57 mV), the lower NMOS mirror devices (2.16 mV), the pair (1.20 mV) and the forward-biased input devices (0.82 mV). The target is missed. Larger fold or degeneration devices lower it but cost start-up time, noise and f0 (``doc/failures.rst``), and the gap stands in ``signoff/pending``. Note that the extracted netlist draws other samples than the schematic for the same seeds, because extraction renumbers the devices: the schematic draw reads 5.48 mV.
+The sensitivity run splits the OTA share into the fold mirror (3.45 mV), the degeneration (2.57 mV), the lower NMOS mirror devices (2.16 mV), the pair (1.20 mV) and the forward-biased input devices (0.82 mV). The target is missed. Larger fold or degeneration devices lower it but cost start-up time, noise and f0 (``doc/failures.rst``), and the gap stands in ``signoff/pending``. Note that the extracted netlist draws other samples than the schematic for the same seeds, because extraction renumbers the devices: the schematic draw reads 5.48 mV. A device added anywhere in the filter moves the draws as well, so the vcm gate of the precharge timer moved the extracted estimate from 4.47 mV (CI at revision 797deb5) to 4.23 mV (CI at revision ef42c70).
 
 Corner frequency
 ----------------
@@ -215,7 +215,7 @@ The input-well leakage is a current out of V1 (two wells) and V2 (one well). At 
 Against the transistors
 -----------------------
 
-The table below sets the budget beside the whole-filter testbenches (extracted OTA, ``signoff run signoff/lpf.toml`` in CI at revision 797deb5).
+The table below sets the budget beside the whole-filter testbenches (extracted OTA, ``signoff run signoff/lpf.toml`` in CI at revision ef42c70).
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +237,7 @@ The table below sets the budget beside the whole-filter testbenches (extracted O
      - 90.8 to 123.1 Hz
    * - offset sigma, tt
      - 4.56 mV
-     - 4.47 mV
+     - 4.23 mV
    * - power, tt
      - 284 nW
      - 305 nW

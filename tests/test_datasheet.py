@@ -101,6 +101,7 @@ def test_datasheet_with_every_input(tmp_path):
     assert "   * - vl\n     - V\n     - 0.105\n     - not fitted" in text
     assert "   * - ff_hot\n     - 10\n     - no\n     - 8.75" in text
     assert ".. figure:: ../ota_layout.png" in text
+    assert "by at most 0.2 dB up to 500 Hz, 0.5 dB up to 1000 Hz and 15.0 dB up to 5000 Hz" in text
     assert "   * - ss_cold\n     - thd_wide\n     - 300 mVpp at 20 Hz\n     - 1.410\n     - 1.350" in text
     assert "   * - amp_gain\n     - project\n     - ≥ 35 dB\n     - 34.25\n     - ss_cold" in text
     pictures = ("temperature", "startup", "ac", "thd_amplitude", "thd_frequency", "dynamic_range")
@@ -230,3 +231,16 @@ def test_dynamic_range_at_one_percent(tmp_path):
     text = "\n".join(sheet.lines)
     assert "   * - tt\n     - 100.0\n     - 52.0\n     - 283\n     - 60.0" in text
     assert "   * - ss_cold\n     - 50.0\n     - 57.0\n     - not reached\n     - not reached" in text
+
+
+def test_ac_agreement_reads_the_worst_corner_in_each_band():
+    records = []
+    for corner, error in (("tt", 0.2), ("ff_hot", 0.6)):
+        for frequency in (100.0, 500.0, 1000.0, 5000.0):
+            records.append({"corner": corner, "netlist": "extracted", "frequency_hz": frequency, "gain_db": -10.0})
+            extra = error if frequency <= 500 else 10 * error
+            records.append({"corner": corner, "netlist": "model", "frequency_hz": frequency, "gain_db": -10.0 - extra})
+    text = datasheet.ac_agreement(records)
+    assert "at most 0.6 dB up to 500 Hz, 6.0 dB up to 1000 Hz and 6.0 dB up to 5000 Hz" in text
+    with pytest.raises(MeasurementError):
+        datasheet.ac_agreement([record for record in records if record["netlist"] == "model"])

@@ -26,7 +26,7 @@ The OTA is drawn in Magic (`layout/ota.tcl`), with a common-centroid input quad 
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at revision 797deb5. "extracted" means the drawn OTA, extracted by Magic with its fingers merged, in every OTA position of the testbench, with the bias, precharge and buffer cells as schematics (transistors with junction areas, kit MIM capacitors and estimated wire loads on V1, V2 and vout). "schematic" marks the two rows of the `buffer` testbench, which holds only the bias and the buffer. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
+Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at revision ef42c70. "extracted" means the drawn OTA, extracted by Magic with its fingers merged, in every OTA position of the testbench, with the bias, precharge and buffer cells as schematics (transistors with junction areas and kit MIM capacitors). Once the OTA is drawn, signoff leaves out the estimated wire loads of `lpf.sp` in these testbenches. The `model` testbench builds its own decks from `lpf.sp` as it is, so both of its filters carry the 20 fF wire estimates on V1 and V2, and its transistor f3db agrees with `filter_ac` to four digits. "schematic" marks the two rows of the `buffer` testbench, which holds only the bias and the buffer, and "model" marks the rows of the `model` testbench. The worst column is the corner nearest a limit. The table was printed by `make results` from that run.
 
 | row | limit | unit | tt | worst | at | from |
 |---|---|---|---|---|---|---|
@@ -34,14 +34,14 @@ Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at re
 | gain_2hz | ≥ -1 and ≤ 0.5 | dB | -0.1247 | -0.1247 | tt | extracted |
 | thd | ≤ 1 | % | 0.5906 | 0.8335 | ss_cold | extracted |
 | noise | ≤ 150 | uVrms | 125.4 | 125.4 | tt | extracted |
-| offset_sigma | ≤ 6 | mV | 4.474 | 4.474 | tt, sigma of 30 samples | extracted |
+| offset_sigma | ≤ 6 | mV | 4.23 | 4.23 | tt, sigma of 30 samples | extracted |
 | power | ≤ 0.4 | uW | 0.3054 | 0.3054 | tt | extracted |
-| model_f3db | ≤ 5 | % | not measured | | | |
+| model_f3db | ≤ 5 | % | 0.0198 | 0.1039 | ss_cold | model against extracted |
 | isccm_gain | ≥ 0.1 | dB | 11.38 | 9.844 | ff_hot | extracted |
 | fbb_junction (stretch) | reported | pA | 90.48 | 109 | ss_cold temp=70 | extracted |
 | input_junction | ≤ 1 | % | 0.288 | 0.3173 | ff_hot temp=70 | extracted |
 | buffer_swing | ≤ 1 | % | 0.01207 | 0.0407 | ss_cold | schematic |
-| startup | ≤ 20 | ms | 5.736 | 8.12 | ff_hot | extracted |
+| startup | ≤ 20 | ms | 5.736 | 8.103 | ff_hot | extracted |
 | stability | ≤ 1 | dB | 0.03901 | 0.03901 | tt | extracted |
 | function_tt | ≥ 30 | dB | 45.97 | 45.97 | tt | extracted |
 | function | ≥ 30 | dB | 45.97 | 38.77 | ff_hot | extracted |
@@ -53,10 +53,13 @@ Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at re
 | fbb_gain | ≥ 0.1 | dB | 5.638 | 0.3969 | ff_hot | extracted |
 | q_factor | ≥ 0.64 and ≤ 0.78 |  | 0.7547 | 0.6628 | ff_hot | extracted |
 | g3_lag (stretch) | reported | deg | 15.87 | 17.26 | ss_cold | extracted |
-| repower | ≤ 20 | ms | 9.228 | 14.12 | ss_cold | extracted |
+| model_gm | ≥ 1.85 and ≤ 3 | nS | 2.743 | 2.801 | ff_hot | model |
+| model_noise | ≤ 10 | % | 2.913 | 2.913 | tt | model against extracted |
+| repower | ≤ 20 | ms | 9.107 | 13.52 | ss_cold | extracted |
+| startup_vcm_late | ≤ 20 | ms | 1.002 | 2.59 | ff_hot | extracted |
 | startup_offset | ≤ 20 | ms | 12.77 | 18.56 | ss_cold | extracted |
 
-Every binding row is met at every corner, on the extracted OTA. The stretch rows are printed and gate nothing, and three of them are missed: THD at 300 mVpp reaches 1.41 % at ss_cold, the input noise is 125.4 µVrms against the 100 µVrms stretch limit, and a 200 mVpp tone at 100 Hz, where V1 swings about 2 times the input, gives up to 2.60 % THD. The rows `unit_current`, `thd_corner`, `v1_swing`, `fbb_gain`, `q_factor`, `g3_lag`, `repower` and `startup_offset` are the project's own, in `signoff/lpf.toml`. The model row is not measured, because the Verilog-A model does not exist yet. The drawn OTA passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ota.toml`, where its own row `ota_gain` reads 39.5 to 52.2 dB (extracted, the same CI run) against its 35 dB minimum. At the crossing corners (`doc/crossings.rst`) Q leaves its window at three crossings. `signoff/pending` lists these open items, and CI prints it.
+Every binding row is met at every corner, on the extracted OTA, and `signoff run signoff/lpf.toml` ends SIGNOFF PASS with both planted faults caught. The model row compares the filter with the fitted Verilog-A OTA in all four positions ("model against extracted") with the filter on the extracted OTA, and `model_gm` is the model's own fitted Gm per unit ("model"). The stretch rows are printed and gate nothing, and three of them are missed: THD at 300 mVpp reaches 1.41 % at ss_cold, the input noise is 125.4 µVrms against the 100 µVrms stretch limit, and a 200 mVpp tone at 100 Hz, where V1 swings about 2 times the input, gives up to 2.60 % THD. The rows `unit_current`, `thd_corner`, `v1_swing`, `fbb_gain`, `q_factor`, `g3_lag`, `model_gm`, `model_noise`, `repower`, `startup_vcm_late` and `startup_offset` are the project's own, in `signoff/lpf.toml`. The drawn OTA passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ota.toml`, which ends SIGNOFF PASS, and its own row `ota_gain` reads 39.5 to 52.2 dB (extracted, the same CI run) against its 35 dB minimum. At the crossing corners (`doc/crossings.rst`) Q leaves its window at three crossings. `signoff/pending` lists these open items, and CI prints it. The datasheet, `doc/datasheet.rst`, gives every row's minimum, typical and maximum, the curves and the model's parameters.
 
 ## Model
 
