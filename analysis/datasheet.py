@@ -1,7 +1,6 @@
 # Datasheet generator
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -10,10 +9,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_values, worst
+from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_revision, read_values, worst
 from analysis.rst import list_table
 from analysis.sweeps import amplitude_at
 from analysis.spiceio import MeasurementError, read_wrdata
+from analysis.sweep_tables import read_csv
 from analysis.sweep_temperature import plot_temperature, sweep_table
 
 NETLISTS = {"model", "schematic", "extracted"}
@@ -103,21 +103,6 @@ class Datasheet:
 
 # inputs
 
-def read_revision(revision, path):
-    """The revision of the sign-off run, from the command line or a one-word file."""
-    if revision is not None:
-        if not revision.strip():
-            raise MeasurementError("the run's revision is empty")
-        return revision.strip()
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file; give the run's revision with --revision or --revision-file")
-    words = path.read_text().split()
-    if len(words) != 1:
-        raise MeasurementError(f"{path}: one revision expected, found {words[:4]}")
-    return words[0]
-
-
 def read_rows(paths):
     """[[spec]] rows of a configuration and its included limits, each marked binding, project or stretch."""
     loaded = {}
@@ -147,31 +132,11 @@ def read_corners(paths):
 
 def read_records(path, numeric):
     """Lines of a make target's CSV, each with its corner, netlist and revision, numbers checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    needed = ["corner", "netlist", "revision", *numeric]
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not set(needed) <= set(reader.fieldnames):
-            raise MeasurementError(f"{path}: columns {reader.fieldnames}, and {needed} are needed")
-        records = []
-        for number, record in enumerate(reader, start=2):
-            if None in record or None in record.values():
-                raise MeasurementError(f"{path}, line {number}: {len(record)} cells, {len(reader.fieldnames)} expected")
-            for column in numeric:
-                try:
-                    record[column] = float(record[column])
-                except ValueError:
-                    raise MeasurementError(f"{path}, line {number}: {column} is not a number: {record[column]!r}") from None
-            labels = {label.strip() for label in record["netlist"].split(",")}
-            if not labels <= NETLISTS:
-                raise MeasurementError(f"{path}, line {number}: netlist {record['netlist']!r} is not one of {sorted(NETLISTS)}")
-            if not record["revision"].strip() or not record["corner"].strip():
-                raise MeasurementError(f"{path}, line {number}: no corner or no revision")
-            records.append(record)
-    if not records:
-        raise MeasurementError(f"{path}: no data lines")
+    records = read_csv(path, numeric, text=("corner", "netlist", "revision"))
+    for number, record in enumerate(records, start=2):
+        labels = {label.strip() for label in record["netlist"].split(",")}
+        if not labels <= NETLISTS:
+            raise MeasurementError(f"{path}, line {number}: netlist {record['netlist']!r} is not one of {sorted(NETLISTS)}")
     return records
 
 

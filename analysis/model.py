@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import modelfit, noise, response
-from analysis.fbb import bias_unit, split_card, split_words
+from analysis.fbb import bias_unit, environment_value, split_card, split_words
 from analysis.spiceio import MeasurementError, print_figures, read_printed, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +18,6 @@ BENCHES = ROOT / "benches"
 FILTER = CIRCUITS / "lpf.sp"
 OTHER_CELLS = ("bias.sp", "precharge.sp", "buffer.sp")
 POSITIONS = ("g1", "g2", "g3", "g4")
-PORTS = "vdd vss inp inn out ib"
 F0_HZ = 100.0
 OUTPUT_LEVELS = (-0.25, 0.0, 0.25)
 INPUT_LEVELS = (-0.25, 0.25)
@@ -60,7 +58,6 @@ def probed_filter(text):
 
 def bias_deck(header, ota, filter_path, probes):
     wanted = [f"i(v.xdut.{probe})" for probe in probes]
-    diodes = [f"v(vdd)-v(xdut.{net})" for net in ("ib1", "ib2", "ib3", "ib4")]
     lines = ["model bias currents of the filter", include(header), include(ota),
              *(include(CIRCUITS / name) for name in OTHER_CELLS), include(filter_path),
              include(BENCHES / "common" / "fixture.sp"), "vsrc src 0 dc 0.5",
@@ -207,13 +204,6 @@ def read_positions(folder, currents):
 
 # Bench
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
-
-
 def check_card_read(log, path):
     """ngspice only warns of a model parameter that it does not know, and runs on with the default."""
     match = re.search(r"unrecognized parameter \((\w+)\)", log)
@@ -245,10 +235,10 @@ def report_card(positions, card, names):
 
 
 def measure(compare_filter=True):
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    celsius = float(environment("SIGNOFF_TEMP"))
+    header = Path(environment_value("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment_value("SIGNOFF_NETLIST")).resolve()
+    folder = Path(environment_value("SIGNOFF_DIR")).resolve()
+    celsius = float(environment_value("SIGNOFF_TEMP"))
     for path in (header, netlist, folder, FILTER):
         if not path.exists():
             raise MeasurementError(f"{path} does not exist")
@@ -277,7 +267,7 @@ def measure(compare_filter=True):
     positions = read_positions(folder, currents)
     card = modelfit.fit_card(positions, unit)
     card_file = modelfit.write_card(card, folder / "ota_model.sp",
-                                    title=f"lpf_ota model card, fitted at {environment('SIGNOFF_CORNER')}")
+                                    title=f"lpf_ota model card, fitted at {environment_value('SIGNOFF_CORNER')}")
     report_card(positions, card, POSITIONS)
     g3 = currents[POSITIONS.index("g3")]
     figures = {"g3_units": g3 / unit, "gm_unit_ns": 1e9 * modelfit.card_value(card, "gm", g3) / (g3 / unit)}

@@ -62,6 +62,23 @@ def drawn_benches(paths, root="."):
     return found
 
 
+def read_revision(revision, path):
+    """The revision of the sign-off run, from the command line or a one-word file."""
+    if revision is not None:
+        if not revision.strip():
+            raise MeasurementError("the run's revision is empty")
+        return revision.strip()
+    if path is None:
+        raise MeasurementError("give the run's revision with --revision or --revision-file")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file; give the run's revision with --revision or --revision-file")
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise MeasurementError(f"{path}: one revision expected, found {words[:4]}")
+    return words[0]
+
+
 def read_values(paths):
     """Values of every row and place, from signoff's values.csv files."""
     values = {}

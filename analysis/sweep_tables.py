@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from analysis import modelfit, response, sweeps
+from analysis.results import read_revision
 from analysis.rst import list_table
 from analysis.spiceio import MeasurementError, read_wrdata
 
@@ -435,7 +436,7 @@ def read_card(path):
 
 
 def collect_curves(arguments, corners, out):
-    revision = arguments.revision or read_revision(arguments.revision_file)
+    revision = read_revision(arguments.revision, arguments.revision_file)
     folders = corner_folders(arguments.run, "model", corners)
     curves, parameters, figures = [], [], []
     for corner, folder in folders.items():
@@ -484,18 +485,6 @@ def plot_ac(path, curves, corners, title):
     axes.set_xscale("log")
     axes.set_ylim(-60, 5)
     finish(figure, axes, path, "frequency (Hz)", "gain (dB)", title)
-
-
-def read_revision(path):
-    if path is None:
-        raise MeasurementError("give the run's revision with --revision or --revision-file")
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file; give the run's revision with --revision")
-    words = path.read_text().split()
-    if len(words) != 1:
-        raise MeasurementError(f"{path}: one revision expected, found {words[:4]}")
-    return words[0]
 
 
 # Command

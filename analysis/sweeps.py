@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import model, noise, thd
+from analysis.fbb import environment_value
 from analysis.spiceio import MeasurementError, print_figures, read_wrdata, run_deck
 
 THD_BENCHES = {"thd": 20.0, "thd_wide": 20.0, "thd_corner": 100.0}
@@ -100,18 +101,18 @@ def write_rows(path, rows):
 
 # Benches
 
-def fitted_cells(folder):
+def fitted_cells():
     """Fit the model at this corner and return (header, transistor cells, model cells, corner)."""
-    figures, card = model.measure(compare_filter=False)
-    header = Path(model.environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(model.environment("SIGNOFF_NETLIST")).resolve()
+    _, card = model.measure(compare_filter=False)
+    header = Path(environment_value("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment_value("SIGNOFF_NETLIST")).resolve()
     others = [model.CIRCUITS / name for name in model.OTHER_CELLS]
-    return header, [netlist, *others], [card, *others], model.environment("SIGNOFF_CORNER")
+    return header, [netlist, *others], [card, *others], environment_value("SIGNOFF_CORNER")
 
 
 def bench_thd(folder):
     """The three THD benches on transistors and on the model."""
-    header, transistors, models, corner = fitted_cells(folder)
+    header, transistors, models, corner = fitted_cells()
     figures, rows = {}, []
     for bench, frequency in THD_BENCHES.items():
         amplitude = bench_amplitude(bench)
@@ -139,7 +140,7 @@ def bench_amplitude(bench):
 
 def sweep(folder, points):
     """THD of the model filter at each (amplitude in mVpp, frequency in Hz)."""
-    header, _, models, corner = fitted_cells(folder)
+    header, _, models, corner = fitted_cells()
     rows = []
     for amplitude_mvpp, frequency in points:
         print(f"sweeps: {amplitude_mvpp} mVpp at {frequency} Hz on the model", file=sys.stderr)
@@ -193,7 +194,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(model.environment("SIGNOFF_DIR")).resolve()
+        folder = Path(environment_value("SIGNOFF_DIR")).resolve()
         print_figures(BENCHES[arguments.kind](folder))
     except MeasurementError as error:
         print(f"sweeps {arguments.kind} failed: {error}", file=sys.stderr)
