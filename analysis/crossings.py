@@ -38,7 +38,8 @@ def table(corners, rows, values, drawn=()):
         if not entries:
             raise MeasurementError(f"row {name} has no value")
         unit = f" {row['unit']}" if row.get("unit") else ""
-        lines += [f"   * - {name}", f"     - {limit_text(row)}{unit}"]
+        label = name + (" (stretch)" if row.get("stretch") else "")
+        lines += [f"   * - {label}", f"     - {limit_text(row)}{unit}"]
         lines += [f"     - {cell(row, entries, corner)}" for corner in corners]
         lines.append(f"     - {netlist_label(row, [netlist for _, _, netlist in entries], drawn)}")
     return "\n".join(lines)

@@ -58,3 +58,31 @@ def test_garbled_values_fail(tmp_path):
     path.write_text((CASES / "crossing_values.csv").read_text().replace("121.25", "12x.25"))
     code = crossings.main([str(path), str(CASES / "crossing_config.toml")])
     assert code == 1
+
+
+
+def test_binding_benches_in_the_crossing_table():
+    print("tabulating the thd, noise and model rows of the crossing configuration")
+    root = Path(__file__).parent.parent
+    config = root / "crossings" / "crossings.toml"
+    corners, rows = crossings.read_config(config)
+    values = {name: [(corner, 1.0, "schematic") for corner in corners] for name in rows}
+    values["thd"] = [(corner, 6.02 if corner == "fs_70c_lv" else 0.75, "schematic") for corner in corners]
+    values["noise"] = [(corner, 171.0 if corner == "fs_0c_lv" else 125.4, "schematic") for corner in corners]
+    values["model_f3db"] = [(corner, 0.25, "schematic") for corner in corners]
+    text = crossings.table(corners, rows, values, crossings.drawn_benches([config], root=root))
+
+    # Take a row's limit, corner cells and netlist
+    lines = text.splitlines()
+
+    def cells(label):
+        start = lines.index(f"   * - {label}")
+        return [line.strip()[2:] for line in lines[start + 1:start + len(corners) + 3]]
+
+    thd = cells("thd")
+    assert thd[0] == "≤ 1 %" and thd[-1] == "extracted"
+    assert thd[1 + corners.index("fs_70c_lv")] == "6.02 (miss)" and thd[1 + corners.index("fs_0c_lv")] == "0.75"
+    noise = cells("noise (stretch)")
+    assert noise[0] == "≤ 150 uVrms" and noise[1 + corners.index("fs_0c_lv")] == "171 (miss)"
+    model = cells("model_f3db")
+    assert model[0] == "≤ 5 %" and model[1] == "0.25" and model[-1] == "model against extracted"
