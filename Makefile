@@ -93,6 +93,23 @@ crossings: extraction
 	$(PYTHON) -m analysis.crossings build/signoff/crossings/spec/values.csv crossings/crossings.toml > build/crossings.rst || exit 1; \
 	echo "wrote build/crossings.rst"; exit $$status
 
+# filter_ac and thd over every process, R and C, supply end and temperature end, outside CI, then their table
+# A measured miss makes signoff sim exit 1, and the target still passes, because the table marks and
+# prints every miss. A point with no value, or a failure that no miss explains, fails the target.
+GRID := crossings/grid.toml
+GRID_SUPPLIES := 0.855,0.945
+GRID_TEMPERATURES := 0,70
+GRID_JOBS ?= 2
+
+.PHONY: grid
+grid: extraction
+	@revision="$$(git describe --always --dirty)"; status=0; \
+	signoff sim $(GRID) filter_ac thd --at vdd=$(GRID_SUPPLIES) --at temp=$(GRID_TEMPERATURES) \
+		-j $(GRID_JOBS) --out build/signoff/grid || status=$$?; \
+	$(PYTHON) -m analysis.grid build/signoff/grid/spec/values.csv --config $(GRID) \
+		--supplies $(GRID_SUPPLIES) --temperatures $(GRID_TEMPERATURES) --revision "$$revision" \
+		--status $$status --csv build/grid.csv --rst build/grid.rst
+
 # start-up over supply ramps of 0.1, 1 and 10 ms at the extreme corners, outside CI, then its table
 RAMPS := 1e-4,1e-3,1e-2
 RAMP_CORNERS := ss_cold ff_hot
