@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import modelfit, noise, response
-from analysis.fbb import bias_unit, environment_value, split_card, split_words
+from analysis.netlist import bias_unit, environment_value, split_card, split_words
 from analysis.spiceio import MeasurementError, print_figures, read_printed, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -8,30 +8,15 @@ from pathlib import Path
 
 import pytest
 
-from analysis.fbb import (PORTS, UNIT_FILE, bias_unit, check_junctions, evaluate, flatten, forward_biased, logical_lines,
-                          operating_point_deck, parse_netlist, print_lines, probe, read_netlist, split_words)
+from analysis.fbb import PORTS, check_junctions, forward_biased, operating_point_deck, print_lines, probe
+from analysis.netlist import flatten, parse_netlist
 from analysis.spiceio import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
-HIERARCHICAL = """
-* two levels
-.param unit=0.5
-.subckt pair top gate bottom params: width=1
-xa top gate mid gate sky130_fd_pr__nfet_01v8 w={width} l=2 nf=1 as={0.29*width} ad=0.29
-+ ps = 2.58 pd=2.58  $ spaced equals and a trailing comment
-xb mid gate bottom gate sky130_fd_pr__nfet_01v8 w={width} l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-.ends pair
-.subckt ota vdd vss inp inn out ib
-XIN ng ng vss pair width={2*unit}
-xout out ng vss pair width=2
-xplain out inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpmos ng ib vdd ib sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-c1 ng vss 1p
-.ends ota
-"""
+HIERARCHICAL = (CASES / "two_level_ota.sp").read_text()
 
 FLAT = """
 .subckt ota vdd vss inp inn out ib
@@ -42,69 +27,20 @@ X2 vss inp out vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l
 """
 
 
-# Parsing
-
-def test_continuations_and_comments():
-    lines = logical_lines("* title\nX1 a b\n+ c d ; note\n\n.END\n")
-    assert lines == ["x1 a b c d", ".end"]
-
-
-def test_words_keep_expressions_whole():
-    assert split_words("x1 a b m w = {2 * k} l='1+1' as=0.2") == ["x1", "a", "b", "m", "w={2 * k}", "l='1+1'", "as=0.2"]
-
-
-@pytest.mark.parametrize("text, value", [("2", 2.0), ("2u", 2e-6), ("1meg", 1e6), ("3m", 3e-3), ("1.5e-3", 1.5e-3),
-                                         ("{2*k}", 8.0), ("'k/2'", 2.0), ("4um", 4e-6), ("{int((3+1)/2)*0.29}", 0.58)])
-def test_evaluate(text, value):
-    assert evaluate(text, {"k": 4.0}) == pytest.approx(value)
-
-
-def test_evaluate_unknown_name_raises():
-    with pytest.raises(MeasurementError, match="cannot evaluate"):
-        evaluate("{wn*2}", {})
-
-
-def test_hierarchical_netlist_is_flattened():
-    subcircuits, parameters = parse_netlist(HIERARCHICAL)
-    devices = {device.name: device for device in flatten(subcircuits, parameters)}
-    assert sorted(devices) == ["xin.xa", "xin.xb", "xout.xa", "xout.xb", "xplain", "xpmos"]
-    inner = devices["xin.xb"]
-    assert (inner.drain, inner.gate, inner.source, inner.body) == ("xin.mid", "ng", "vss", "ng")
-    assert devices["xout.xa"].drain == "out"
-    assert devices["xin.xa"].geometry["w"] == pytest.approx(1.0)
-    assert devices["xout.xa"].geometry["w"] == pytest.approx(2.0)
-    assert devices["xout.xa"].geometry["as"] == pytest.approx(0.58)
-    assert devices["xin.xa"].geometry["ps"] == pytest.approx(2.58)
-
+# Selection and probes
 
 def test_forward_biased_selection():
     subcircuits, parameters = parse_netlist(HIERARCHICAL)
-    chosen = forward_biased(flatten(subcircuits, parameters))
+    chosen = forward_biased(flatten(subcircuits, parameters, "ota"))
     assert sorted(device.name for device in chosen) == ["xin.xa", "xin.xb", "xout.xa", "xout.xb"]
 
 
 def test_flat_extracted_netlist():
     subcircuits, parameters = parse_netlist(FLAT)
-    chosen = forward_biased(flatten(subcircuits, parameters))
+    chosen = forward_biased(flatten(subcircuits, parameters, "ota"))
     assert [device.name for device in chosen] == ["x0", "x1"]
     assert [probe(net) for net in (chosen[0].gate, chosen[0].source, chosen[1].source)] == \
         ["v(x1.a_12_7#)", "v(x1.a_40_7#)", "v(out)"]
-
-
-def test_local_parameters_and_includes(tmp_path):
-    (tmp_path / "pair.spice").write_text(HIERARCHICAL.split(".subckt ota")[0].replace("xa top", ".param half={width/2}\nxa top")
-                                         .replace("w={width} l=2 nf=1 as={0.29*width}", "w={half} l=2 nf=1 as={0.29*width}"))
-    (tmp_path / "ota.spice").write_text('.include "pair.spice"\n.subckt ota' + HIERARCHICAL.split(".subckt ota")[1])
-    subcircuits, parameters = parse_netlist(read_netlist(tmp_path / "ota.spice"))
-    devices = {device.name: device for device in flatten(subcircuits, parameters)}
-    assert devices["xout.xa"].geometry["w"] == pytest.approx(1.0)
-    assert devices["xout.xb"].geometry["w"] == pytest.approx(2.0)
-
-
-def test_missing_include_raises(tmp_path):
-    (tmp_path / "ota.spice").write_text('.include "absent.spice"\n')
-    with pytest.raises(MeasurementError, match="does not exist"):
-        read_netlist(tmp_path / "ota.spice")
 
 
 def test_print_groups():
@@ -135,13 +71,13 @@ def test_missing_junction_geometry_raises(changes, message):
         text = text.replace(old, new)
     subcircuits, parameters = parse_netlist(text)
     with pytest.raises(MeasurementError, match=message):
-        check_junctions(forward_biased(flatten(subcircuits, parameters)))
+        check_junctions(forward_biased(flatten(subcircuits, parameters, "ota")))
 
 
 def test_junction_carried_by_a_finger_in_the_same_well():
     # xa's source and xb's drain are the net mid, whose area sits on xb alone
     subcircuits, parameters = parse_netlist(HIERARCHICAL.replace("as={0.29*width}", "as=0").replace("+ ps = 2.58", "+ ps = 0"))
-    devices = forward_biased(flatten(subcircuits, parameters))
+    devices = forward_biased(flatten(subcircuits, parameters, "ota"))
     check_junctions(devices)
     assert devices[0].geometry["as"] == 0
 
@@ -154,75 +90,21 @@ def test_junction_carried_only_in_another_well_raises():
                         "X0 vss a_12_7# a_40_7# a_12_7# sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0")
     subcircuits, parameters = parse_netlist(text)
     with pytest.raises(MeasurementError, match="x0: as missing or zero"):
-        check_junctions(forward_biased(flatten(subcircuits, parameters)))
+        check_junctions(forward_biased(flatten(subcircuits, parameters, "ota")))
 
 
 def test_no_forward_biased_device_raises():
     subcircuits, parameters = parse_netlist(FLAT.replace("a_12_7# sky130", "vss sky130"))
     with pytest.raises(MeasurementError, match="no forward-body-biased"):
-        check_junctions(forward_biased(flatten(subcircuits, parameters)))
+        check_junctions(forward_biased(flatten(subcircuits, parameters, "ota")))
 
 
-def test_missing_cell_raises():
-    subcircuits, parameters = parse_netlist(HIERARCHICAL.replace("ota", "other"))
-    with pytest.raises(MeasurementError, match="no subcircuit ota"):
-        flatten(subcircuits, parameters)
-
-
-def test_unclosed_subcircuit_raises():
-    with pytest.raises(MeasurementError, match="no .ends"):
-        parse_netlist(HIERARCHICAL.replace(".ends ota", ""))
-
-
-# Bias unit
-
-def test_bias_unit_from_a_case():
-    amps, kelvin = bias_unit(CASES / "bias_unit_example.sp")
-    assert amps == pytest.approx(2.5e-9) and kelvin == pytest.approx(310)
-
+# Operating point
 
 def test_operating_point_scales_the_unit_with_temperature():
     deck = operating_point_deck("header.spice", "ota.spice", list(PORTS), [], 0.9, 70, (2.5e-9, 310))
     amps = float(re.search(r"(?m)^ibias ib vss (\S+)$", deck)[1])
     assert amps == pytest.approx(2.5e-9 * 343.15 / 310)
-
-
-@pytest.mark.parametrize("text, message", [
-    (".param unit_amps = 0.188n\n", "does not set unit_kelvin"),
-    (".param unit_kelvin = 300.15\n", "does not set unit_amps"),
-    (".param unit_amps = two\n.param unit_kelvin = 300.15\n", "cannot evaluate"),
-    (".param unit_amps = -0.188n\n.param unit_kelvin = 300.15\n", "positive current"),
-])
-def test_bad_bias_unit_fails(tmp_path, text, message):
-    path = tmp_path / "unit.sp"
-    path.write_text("* bias unit\n" + text)
-    with pytest.raises(MeasurementError, match=message):
-        bias_unit(path)
-
-
-def test_missing_bias_unit_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="does not exist"):
-        bias_unit(tmp_path / "absent.sp")
-
-
-def test_project_bias_unit_reads_as_ngspice_reads_it(tmp_path):
-    amps, kelvin = bias_unit()
-    print(f"bias unit {amps:g} A at {kelvin:g} K")
-    (tmp_path / "unit.sp").write_text(f'unit read\n.include "{UNIT_FILE}"\nvamps amps 0 {{unit_amps*1e9}}\n'
-                                      "vkelvin kelvin 0 {unit_kelvin}\n.control\nop\n"
-                                      "print v(amps) v(kelvin) > unit.txt\n.endc\n.end\n")
-    subprocess.run(["ngspice", "-b", "unit.sp"], cwd=tmp_path, capture_output=True, check=True)
-    values = dict(re.findall(r"v\((\w+)\)\s*=\s*(\S+)", (tmp_path / "unit.txt").read_text()))
-    assert float(values["amps"]) * 1e-9 == pytest.approx(amps, rel=1e-9)
-    assert float(values["kelvin"]) == pytest.approx(kelvin, rel=1e-9)
-
-
-@pytest.mark.parametrize("deck", ["ota_dc.sp", "junction.sp"])
-def test_benches_take_the_unit_from_its_file(deck):
-    text = (ROOT / "benches" / deck).read_text()
-    assert ".include common/bias_unit.sp" in text
-    sources = [line for line in text.splitlines() if re.match(r"b\w+ \w+ 0 i = ", line)]
-    assert sources and all(line.endswith("i = unit_amps*(temper+273.15)/unit_kelvin") for line in sources)
 
 
 # Command line with ngspice
