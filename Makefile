@@ -120,6 +120,20 @@ sweep-temperature: extraction
 		echo "signoff sim exited with status $$status with every point measured: a row missed its limit at a swept point (lines marked missed above)"; \
 	fi
 
+# threshold mismatch sensitivity of the schematic filter, outside CI
+# signoff runs the one command bench on one core, and the bench runs SENSITIVITY_JOBS ngspice at a time.
+SENSITIVITY_JOBS ?= 2
+SENSITIVITY_RUN = build/sensitivity/signoff/spec/sensitivity/$(CORNER)
+
+.PHONY: sensitivity
+sensitivity:
+	@mkdir -p build/sensitivity
+	signoff sim sweeps/sensitivity.toml sensitivity --schematic --corner $(CORNER) -j 1 -D jobs=$(SENSITIVITY_JOBS) \
+		-D revision="$$(git describe --always --dirty)" --out build/sensitivity/signoff
+	cp $(SENSITIVITY_RUN)/sensitivity.csv build/sensitivity/sensitivity_$(CORNER).csv
+	cp $(SENSITIVITY_RUN)/sensitivity.rst build/sensitivity/sensitivity_$(CORNER).rst
+	@echo "wrote build/sensitivity/sensitivity_$(CORNER).csv and build/sensitivity/sensitivity_$(CORNER).rst"
+
 # THD and dynamic-range sweeps on the OTA model, outside CI
 # Each bench fits the model at its corner, so the tables name the revision the run started at.
 # A sweep is refused until the model THD table exists, because its points are judged against it.
