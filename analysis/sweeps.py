@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from analysis import model, noise, thd
-from analysis.fbb import environment_value
+from analysis.netlist import environment_value
 from analysis.spiceio import MeasurementError, print_figures, read_wrdata, run_deck
 
 THD_BENCHES = {"thd": 20.0, "thd_wide": 20.0, "thd_corner": 100.0}
