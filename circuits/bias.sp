@@ -1,34 +1,33 @@
 * bias attenuator
 .subckt bias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre
 
-* Take iref into a 6-finger diode
-* Each unit is two series steps of two 1 um fingers against these six 0.9 um ones. That gives
-* 0.2055 nA from 1 nA, because two devices in series pass 1/1.78 of the current of one, not 1/2.
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=20 nf=5 ad=0.8178 as=0.8178 pd=7.38 ps=7.38 $ 0.94 um fingers trim the unit
+* Every NMOS here is an nfet_01v8 with l=10 and at least 20 um of total width, with fingers near
+* 10 um. The kit scales each device's corner threshold shift with 1/w and 1/l, so a 2 um sink
+* against a 36 um one moved the G1 units by 8 % between fs and sf. At these widths that is 0.5 %.
 
-* Sink the G1 bias, 18 units
-xib1a ib1 iref ib1m vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02 $ 2 fingers a unit
-xib1b ib1m iref vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02 $ 2 fingers a unit
+* Take iref into a two-high diode
+xrefa iref iref refm vss sky130_fd_pr__nfet_01v8 w=64 l=10 nf=6 ad=9.28 as=12.37 pd=65.07 ps=86.76 $ 20 um over the unit in nA, 1240 um2 with xrefb
+xrefb refm iref vss vss sky130_fd_pr__nfet_01v8 w=64 l=10 nf=6 ad=9.28 as=12.37 pd=65.07 ps=86.76 $ same as xrefa
 
-* Sink the G2 bias, 18 units
-xib2a ib2 iref ib2m vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02 $ 2 fingers a unit
-xib2b ib2m iref vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=36 ad=5.22 as=5.51 pd=46.44 ps=49.02 $ 2 fingers a unit
+* Sink the G3 bias, one unit, two-high like the diode
+xib3a ib3 iref ib3m vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ the narrowest sink, 400 um2 with xib3b for the unit's match
+xib3b ib3m iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ same as xib3a
 
-* Sink the G3 bias, one unit
-xib3a ib3 iref ib3m vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers a unit
-xib3b ib3m iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 fingers a unit
+* Sink the G1 and G2 biases, 18 units
+* Single devices pass 1.84 times a two-high stack of their width, and slightly less as the die
+* heats, which lifts Q at 70 C where the lag of G3 falls.
+xib1 ib1 iref vss vss sky130_fd_pr__nfet_01v8 w=195 l=10 nf=19 ad=29.76 as=29.76 pd=211.02 ps=211.02 $ 18 x 20 / 1.84 um
+xib2 ib2 iref vss vss sky130_fd_pr__nfet_01v8 w=195 l=10 nf=19 ad=29.76 as=29.76 pd=211.02 ps=211.02 $ matches xib1
 
 * Sink the G4 bias, 8.5 units
-xib4a ib4 iref ib4m vss sky130_fd_pr__nfet_01v8 w=17 l=20 nf=17 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ 2 fingers a unit, the half unit trims Q
-xib4b ib4m iref vss vss sky130_fd_pr__nfet_01v8 w=17 l=20 nf=17 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ 2 fingers a unit
+xib4 ib4 iref vss vss sky130_fd_pr__nfet_01v8 w=92.4 l=10 nf=9 ad=14.89 as=14.89 pd=105.58 ps=105.58 $ the half unit sets Q
 
 * Sink the precharge timer, half a unit
-xprea ipre iref prem vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, half a unit
-xpreb prem iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger, half a unit
+xprea ipre iref prem vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the G3 stack
+xpreb prem iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xprea
 
 * Feed the PMOS mirror, 5 units
-xfeeda pgate iref feedm vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 2 fingers a unit
-xfeedb feedm iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ 2 fingers a unit
+xfeed pgate iref vss vss sky130_fd_pr__nfet_01v8 w=54.3 l=10 nf=5 ad=9.45 as=9.45 pd=66.94 ps=66.94 $ 5 x 20 / 1.84 um
 
 * Source ibuf through a PMOS mirror, 1 to 4
 * The lvt device is used because a standard PMOS needs more gate drive than the 0.855 V supply leaves.

@@ -15,7 +15,7 @@ xsinkdiode sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.
 xsink wait sinkgate sinkfoot vss sky130_fd_pr__nfet_01v8 w=2 l=10 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * Stop the timer until vcm is up
-* The switches cannot conduct before vcm arrives, so vcm itself opens the sink. The device has a
+* A hold before vcm arrives holds the integrators at the wrong level, so vcm itself opens the sink. The device has a
 * standard threshold because an lvt one of W/L 4 leaks about 24 pA at ff 70 C, which ran the timer
 * out 9 ms after the supply with vcm absent. Below the sink, an off gate leaks only until the foot
 * node rises and throttles the sink.
@@ -36,9 +36,15 @@ xinv2n held ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as
 xinv3p hold held vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3n hold held vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Drive the switches
+xinv4p close hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv4n close hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Hold both integrators at vcm
-* The gate is driven to vss, so the switches see all of vcm as gate drive. W/L is 80 because that
-* drive is near threshold at ss 0 C. The drains, on V1 and V2, take the two inner diffusions.
-xhold1 v1 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 10 uS at ss 0 C
-xhold2 v2 hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ same as xhold1
+* The switches are NMOS with their gates at vdd while held. PMOS switches with the gate at vdd
+* leaked enough at fs 70 C to put 4 % THD and 0.4 dB of loss on V1, because that corner shifts the
+* lvt PMOS threshold by 155 mV, and the NMOS threshold moves only 27 mV. The body stays on vss,
+* since a body on vcm forward-biases the drain when V1 swings below vcm.
+xhold1 v1 close vcm vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=207.25 ps=259.06 $ about 1 uS at ss 0 C, where vdd - vcm is near threshold with body effect
+xhold2 v2 close vcm vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=207.25 ps=259.06 $ same as xhold1
 .ends precharge
