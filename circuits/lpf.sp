@@ -25,7 +25,7 @@ cwout vout vss 10f
 xbias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre bias
 
 * hold the integrators at vcm until G3 is ready
-xpre vdd vss vcm v1 v2 ipre precharge
+xpre vdd vss vcm iref v1 v2 ipre ib3 precharge
 
 * ADC driver
 xbuf vdd vss v2 vout ibuf buffer

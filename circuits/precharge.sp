@@ -1,25 +1,27 @@
 * integrator precharge
-.subckt precharge vdd vss vcm v1 v2 ipre
+.subckt precharge vdd vss vcm iref v1 v2 ipre ib3
 
-* Replicate the fold node of the one-unit G3
-* The half-unit timer current from the bias pulls this node down from vdd until the diode, a long
-* lvt device like the fold stack, carries it all. xload makes it settle a little after the G3 fold,
-* which is the last OTA node to settle, and its travel grows at slow and cold just as the fold's does.
-* Resize xload whenever G3's bias or fold mirror changes, and rerun the four start-up testbenches.
-xreplica ipre ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrower than the fold, so it settles late rather than early
-xload ipre vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF, scaled with the fold's gate area
+* Replicate a node of the one-unit G3
+* While held, G3 runs at five units (xkick below), so its ib node, tail, gate replica and fold
+* settle a few milliseconds after iref does. The half-unit timer current pulls this replica diode
+* down from vdd into xload, which sets the release after those G3 nodes at every corner.
+* Resize xload whenever G3's bias, its kick or the fold mirror changes, and rerun the four
+* start-up testbenches.
+xreplica repl repl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrower than the fold, so it settles late rather than early
+xload repl vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ about 1.5 pF
 
 * Copy the replica current into a 2:1 sink
-xcopy sinkgate ipre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy sinkgate repl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkdiode sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink wait sinkgate sinkfoot vss sky130_fd_pr__nfet_01v8 w=2 l=10 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * Stop the timer until vcm is up
-* A hold before vcm arrives holds the integrators at the wrong level, so vcm itself opens the sink. The device has a
-* standard threshold because an lvt one of W/L 4 leaks about 24 pA at ff 70 C, which ran the timer
-* out 9 ms after the supply with vcm absent. Below the sink, an off gate leaks only until the foot
-* node rises and throttles the sink.
-xvcmgate sinkfoot vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 pA off at ff 70 C, 8 nA at vcm = 0.5 V, ss 0 C
+* A hold before vcm arrives holds the integrators at the wrong level, so the timer's current
+* passes a gate on vcm, and the replica starts its travel only once vcm is up. A second gate under
+* the sink stops the copy's leakage at ff 70 C from running the timer out meanwhile. Both have a
+* standard threshold because an lvt one of W/L 4 leaks about 24 pA at ff 70 C.
+xvcmgate repl vcm ipre vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 pA off at ff 70 C, passes half a unit at vcm = 0.5 V, ss 0 C
+xvcmfoot sinkfoot vcm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xvcmgate
 
 * Arm the hold on every supply ramp
 * The wait node is coupled to vdd, so it rises with the supply and stays up until the replica
@@ -35,6 +37,12 @@ xinv2p held ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as
 xinv2n held ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv3p hold held vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3n hold held vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Speed up G3 while held
+* The one-unit G3 charges about 2 pF of gate on its ib node and its stacks with 0.3 nA, which
+* took 9 ms at ss 0 C. Four more units, from the bias line itself, flow until the release.
+xkick ib3 iref kickm vss sky130_fd_pr__nfet_01v8 w=43.5 l=5 nf=4 ad=6.31 as=9.46 pd=44.08 ps=66.12 $ four units of the bias, 4 x 20 / 1.84 um
+xkickon kickm close vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Drive the switches
 xinv4p close hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
