@@ -165,9 +165,9 @@ def read_positions(folder, currents):
         frequency = drive_p.scale
 
         # transfer of inp and of inn, one pole pair for both
-        gm_p, pole_p = modelfit.fit_transfer(frequency, drive_p.complex_column(column))
-        gm_n, pole_n = modelfit.fit_transfer(drive_n.scale, -drive_n.complex_column(column))
-        gm, pole = 0.5 * (gm_p + gm_n), math.sqrt(pole_p * pole_n)
+        gm_p, pole_p, ratio_p = modelfit.fit_transfer(frequency, drive_p.complex_column(column))
+        gm_n, pole_n, ratio_n = modelfit.fit_transfer(drive_n.scale, -drive_n.complex_column(column))
+        gm, pole, pole_ratio = 0.5 * (gm_p + gm_n), math.sqrt(pole_p * pole_n), math.sqrt(ratio_p * ratio_n)
 
         # input admittances at f0
         at = int(np.argmin(np.abs(np.log(frequency / F0_HZ))))
@@ -196,7 +196,7 @@ def read_positions(folder, currents):
         white, flicker = modelfit.fit_noise(table.scale, table.column(1) / NOISE_GAIN)
 
         positions.append(modelfit.Position(
-            amps=currents[index], diode_volts=diodes[f"v(vdd)-v(b{index + 1})"], gm=gm, pole=pole, vl=vl,
+            amps=currents[index], diode_volts=diodes[f"v(vdd)-v(b{index + 1})"], gm=gm, pole=pole, pole_ratio=pole_ratio, vl=vl,
             h2p=h2p, h4p=h4p, h2n=h2n, h4n=h4n, vos=vos, go=go, output_x=sweep_o.scale - 0.5, output_current=-sweep_o.column(1 + index), comp1=comp1, comp2=comp2,
             co=co, cinp=cinp, cinp1=cinp1, cinp2=cinp2, cinn=cinn, cinn1=cinn1, cinn2=cinn2, ginp=ginp, ginn=ginn, white=white, flicker=flicker))
     return positions

@@ -14,11 +14,12 @@ FIT_START_HZ = 1.0
 FIT_STOP_HZ = 400.0
 DRIVE_SPAN = 0.25
 TRANSFER_TOLERANCE = 0.03      # of the low-frequency Gm, over the fitted band
+MAX_POLE_RATIO = 20.0          # upper mirror pole over the lower
 DRIVE_TOLERANCE = 0.02         # of the current at full drive
 NOISE_TOLERANCE = 0.25         # relative, of each density point
 OUTPUT_TOLERANCE = 0.08        # of the largest output current in the sweep, met at its steep edge
 TREND_TOLERANCE = 0.05         # relative, at each position
-LOG_TRENDS = ("gm", "pole", "vl", "go", "co", "cinp", "cinn", "white", "flicker")
+LOG_TRENDS = ("gm", "pole", "pole_ratio", "vl", "go", "co", "cinp", "cinn", "white", "flicker")
 KNEES = ("knee_hi", "slope_hi", "knee_lo", "slope_lo")
 PLAIN_TRENDS = ("h2p", "h4p", "h2n", "h4n", "vos", "comp1", "comp2", "cinp1", "cinp2", "cinn1", "cinn2", "ginp", "ginn")
 
@@ -34,6 +35,7 @@ class Position:
     diode_volts: float
     gm: float
     pole: float
+    pole_ratio: float
     vl: float
     h2p: float
     h4p: float
@@ -75,13 +77,14 @@ def require(solution, name):
 
 # Small-signal transfer
 
-def lag_response(frequency, pole):
-    """The lag of the two mirror poles, which sit at one frequency."""
-    return 1.0 / (1.0 + 1j * np.asarray(frequency) / pole) ** 2
+def lag_response(frequency, pole, ratio=1.0):
+    """The lag of the two mirror poles, the second ratio times the first."""
+    frequency = np.asarray(frequency)
+    return 1.0 / ((1.0 + 1j * frequency / pole) * (1.0 + 1j * frequency / (ratio * pole)))
 
 
 def fit_transfer(frequency, gm, start=FIT_START_HZ, stop=FIT_STOP_HZ, tolerance=TRANSFER_TOLERANCE):
-    """(Gm at DC, pole in Hz) of a short-circuit transconductance sweep."""
+    """(Gm at DC, lower pole in Hz, upper pole over lower) of a short-circuit transconductance sweep."""
     frequency = check_finite("transfer frequency", frequency)
     gm = np.asarray(gm, dtype=complex)
     check_finite("transfer", np.concatenate([gm.real, gm.imag]))
@@ -93,19 +96,20 @@ def fit_transfer(frequency, gm, start=FIT_START_HZ, stop=FIT_STOP_HZ, tolerance=
     if not scale > 0:
         raise FitError("transfer: the transconductance is zero")
 
-    # Fit in log of the Gm and the pole, so both stay positive
+    # Fit in logs, so Gm and the poles stay positive and the second pole sits at or above the first
     def residual(parameters):
-        model = math.exp(parameters[0]) * lag_response(frequency, math.exp(parameters[1]))
+        model = math.exp(parameters[0]) * lag_response(frequency, math.exp(parameters[1]), math.exp(parameters[2]))
         error = (model - gm) / scale
         return np.concatenate([error.real, error.imag])
 
-    start_pole = math.log(10 * frequency[-1])
-    solution = least_squares(residual, [math.log(scale), start_pole], method="lm", max_nfev=400)
+    first = [math.log(scale), math.log(10 * frequency[-1]), math.log(2.0)]
+    bounds = ([-np.inf, -np.inf, 0.0], [np.inf, np.inf, math.log(MAX_POLE_RATIO)])
+    solution = least_squares(residual, first, bounds=bounds, max_nfev=2000)
     parameters = require(solution, "transfer")
     worst = float(np.max(np.abs(residual(parameters))))
     if worst > tolerance:
-        raise FitError(f"transfer: two equal poles miss the sweep by {100 * worst:.2g} % of Gm")
-    return math.exp(parameters[0]), math.exp(parameters[1])
+        raise FitError(f"transfer: two poles miss the sweep by {100 * worst:.2g} % of Gm")
+    return math.exp(parameters[0]), math.exp(parameters[1]), math.exp(parameters[2])
 
 
 # Large-signal drive
@@ -161,15 +165,17 @@ def output_knees(x, knee_hi, slope_hi, knee_lo, slope_lo):
 
 
 def fit_output(sweeps, unit, span=DRIVE_SPAN, tolerance=OUTPUT_TOLERANCE):
-    """Knees of the output's own current: (upper knee A at one unit, its power of the bias, its slope V), then the lower.
+    """Knees of the output's own current, each as (constant, first, second order) in the log of the bias units.
 
     sweeps holds (bias amperes, output excursion x, current into the output
     with both inputs at the common mode) for each position. Each knee is an
-    exponential in x, as a device in weak inversion leaves saturation, with
-    one slope for every position and a current that follows a power of the
-    bias. A straight line of each position's own takes the rest. The fit is
-    joint, so a knee that none of the sweeps reaches stays small at every
-    position alike.
+    exponential in x, as a device in weak inversion leaves saturation. Its
+    current follows a quadratic in the log of the bias and its slope a power
+    of the bias, because the fold stack of a high-current position is near
+    moderate inversion and leaves saturation sooner and more sharply. A
+    straight line of each position's own takes the rest. The fit is joint,
+    and bounded, so a knee that none of the sweeps reaches stays small at
+    every position alike.
     """
     if not sweeps:
         raise FitError("output: no sweep")
@@ -187,28 +193,34 @@ def fit_output(sweeps, unit, span=DRIVE_SPAN, tolerance=OUTPUT_TOLERANCE):
     count = len(prepared)
 
     def knees(parameters, units):
-        hi, hi_power, hi_slope, lo, lo_power, lo_slope = parameters
-        return (math.exp(hi) * units ** hi_power, math.exp(hi_slope), math.exp(lo) * units ** lo_power, math.exp(lo_slope))
+        hi, hi_power, hi_curve, hi_slope, hi_slope_power, lo, lo_power, lo_curve, lo_slope, lo_slope_power = parameters
+        level = math.log(units)
+        return (math.exp(hi + hi_power * level + hi_curve * level ** 2), math.exp(hi_slope) * units ** hi_slope_power,
+                math.exp(lo + lo_power * level + lo_curve * level ** 2), math.exp(lo_slope) * units ** lo_slope_power)
 
     def residual(parameters):
         pieces = []
-        for (units, x, current, scale), line in zip(prepared, parameters[6:]):
-            model = line * scale / span * x + output_knees(x, *knees(parameters[:6], units))
+        for (units, x, current, scale), line in zip(prepared, parameters[10:]):
+            model = line * scale / span * x + output_knees(x, *knees(parameters[:10], units))
             pieces.append((model - current) / scale)
         return np.concatenate(pieces)
 
     ratio = max(scale / units for units, _, _, scale in prepared)
     lines = [float(np.polyfit(x, current, 1)[0]) * span / scale for _, x, current, scale in prepared]
-    first = [math.log(ratio / 100), 1.0, math.log(0.03), math.log(ratio / 100), 1.0, math.log(0.03)] + lines
-    lower = [math.log(ratio * 1e-9), 0.0, math.log(0.005), math.log(ratio * 1e-9), 0.0, math.log(0.005)] + [-np.inf] * count
-    upper = [math.log(ratio * 10), 2.0, math.log(0.5), math.log(ratio * 10), 2.0, math.log(0.5)] + [np.inf] * count
+    first = [math.log(ratio / 100), 1.0, 0.0, math.log(0.03), 0.0, math.log(ratio / 100), 1.0, 0.0, math.log(0.03), 0.0] + lines
+    lower = [math.log(ratio * 1e-9), 0.0, -0.5, math.log(0.005), -0.5, math.log(ratio * 1e-9), 0.0, -0.5, math.log(0.005), -0.5]
+    lower += [-np.inf] * count
+    upper = [math.log(ratio * 10), 2.0, 0.5, math.log(0.5), 0.5, math.log(ratio * 10), 2.0, 0.5, math.log(0.5), 0.5]
+    upper += [np.inf] * count
     solution = least_squares(residual, first, bounds=(lower, upper), max_nfev=4000)
     parameters = require(solution, "output")
     worst = float(np.max(np.abs(residual(parameters))))
     if worst > tolerance:
         raise FitError(f"output: lines and two knees miss the sweeps by {100 * worst:.2g} % of their largest current")
-    hi, hi_power, hi_slope, lo, lo_power, lo_slope = (float(value) for value in parameters[:6])
-    return {"knee_hi": (hi, hi_power), "slope_hi": (hi_slope, 0.0), "knee_lo": (lo, lo_power), "slope_lo": (lo_slope, 0.0)}
+    hi, hi_power, hi_curve, hi_slope, hi_slope_power, lo, lo_power, lo_curve, lo_slope, lo_slope_power = (
+        float(value) for value in parameters[:10])
+    return {"knee_hi": (hi, hi_power, hi_curve), "slope_hi": (hi_slope, hi_slope_power, 0.0),
+            "knee_lo": (lo, lo_power, lo_curve), "slope_lo": (lo_slope, lo_slope_power, 0.0)}
 
 
 def fit_compliance(levels, values):
@@ -330,10 +342,10 @@ def fit_card(positions, unit):
         for order, value in enumerate(coefficients):
             card[f"{name}_{order}"] = value
 
-    # Knees follow a power of the bias, with slopes that do not move with it
+    # Knees and their slopes follow powers of the bias
     knees = fit_output([(position.amps, position.output_x, position.output_current) for position in positions], unit)
-    for name, (constant, power) in knees.items():
-        card[f"{name}_0"], card[f"{name}_1"], card[f"{name}_2"] = constant, power, 0.0
+    for name, coefficients in knees.items():
+        card[f"{name}_0"], card[f"{name}_1"], card[f"{name}_2"] = coefficients
     card["log_min"] = float(levels.min() - 1.0)
     card["log_max"] = float(levels.max() + 1.0)
     return card

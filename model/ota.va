@@ -17,6 +17,7 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
     // log trends in the bias current: p0 + p1 L + p2 L^2, L = ln(I/unit)
     parameter real gm_0 = -19.7, gm_1 = 0.88, gm_2 = 0.0;
     parameter real pole_0 = 6.6, pole_1 = 0.85, pole_2 = 0.0;
+    parameter real pole_ratio_0 = 0.0, pole_ratio_1 = 0.0, pole_ratio_2 = 0.0;
     parameter real vl_0 = -1.0, vl_1 = 0.1, vl_2 = 0.0;
     parameter real h2p_0 = 0.0, h2p_1 = 0.0, h2p_2 = 0.0;
     parameter real h4p_0 = 0.0, h4p_1 = 0.0, h4p_2 = 0.0;
@@ -43,7 +44,7 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
     parameter real flicker_0 = -140.0, flicker_1 = 1.0, flicker_2 = 0.0;
     parameter real log_min = -3.0, log_max = 4.0;
 
-    real vdiode, bias, level, gm, pole, tau, vl, h2p, h4p, h2n, h4n, vos, go, comp1, comp2;
+    real vdiode, bias, level, gm, pole, pole_ratio, tau, tau2, vl, h2p, h4p, h2n, h4n, vos, go, comp1, comp2;
     real knee_hi, slope_hi, knee_lo, slope_lo;
     real co, cinp, cinp1, cinp2, cinn, cinn1, cinn2, ginp, ginn, white, flicker;
     real xp, xn, xo, drive, share, compliance;
@@ -62,6 +63,7 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
         level = min(max(ln(max(bias, 1e-30) / unit), log_min), log_max);
         gm = exp(gm_0 + gm_1 * level + gm_2 * level * level);
         pole = exp(pole_0 + pole_1 * level + pole_2 * level * level);
+        pole_ratio = exp(pole_ratio_0 + pole_ratio_1 * level + pole_ratio_2 * level * level);
         vl = exp(vl_0 + vl_1 * level + vl_2 * level * level);
         h2p = h2p_0 + h2p_1 * level + h2p_2 * level * level;
         h4p = h4p_0 + h4p_1 * level + h4p_2 * level * level;
@@ -87,6 +89,7 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
         white = exp(white_0 + white_1 * level + white_2 * level * level);
         flicker = exp(flicker_0 + flicker_1 * level + flicker_2 * level * level);
         tau = 1.0 / (`M_TWO_PI * pole);
+        tau2 = tau / pole_ratio;
 
         // drive: offset, compression of the difference, even order of each input
         xp = V(inp, vss) - vc;
@@ -94,14 +97,15 @@ module lpf_ota(vdd, vss, inp, inn, out, ib);
         drive = vl * tanh((xp - xn - vos) / vl) + h2p * xp * xp + h4p * xp * xp * xp * xp
               + h2n * xn * xn + h4n * xn * xn * xn * xn;
 
-        // Lag: each side's current passes two mirror poles, each proportional to its own
-        // current as in weak inversion. The nodes hold the log of the current over its bias
-        // share, so that a starved side slows down without a second operating point.
+        // Lag: each side's current passes two mirror poles, the second pole_ratio times the
+        // first, each proportional to its own current as in weak inversion. The nodes hold the
+        // log of the current over its bias share, so that a starved side slows down without a
+        // second operating point.
         share = drive / vl;
         I(side_a1) <+ gx * tau * ddt(V(side_a1)) - gx * (max(1.0 + share, share_min) - limexp(V(side_a1)));
-        I(side_a2) <+ gx * tau * ddt(V(side_a2)) - gx * (limexp(V(side_a1)) - limexp(V(side_a2)));
+        I(side_a2) <+ gx * tau2 * ddt(V(side_a2)) - gx * (limexp(V(side_a1)) - limexp(V(side_a2)));
         I(side_b1) <+ gx * tau * ddt(V(side_b1)) - gx * (max(1.0 - share, share_min) - limexp(V(side_b1)));
-        I(side_b2) <+ gx * tau * ddt(V(side_b2)) - gx * (limexp(V(side_b1)) - limexp(V(side_b2)));
+        I(side_b2) <+ gx * tau2 * ddt(V(side_b2)) - gx * (limexp(V(side_b1)) - limexp(V(side_b2)));
 
         // output current, its compliance and conductance
         xo = V(out, vss) - vc;

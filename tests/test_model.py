@@ -14,7 +14,7 @@ CURRENTS = [17.7 * UNIT, 17.7 * UNIT, 0.99 * UNIT, 8.4 * UNIT]
 
 def truth(amps):
     units = amps / UNIT
-    return {"gm": 2.74e-9 * units ** 0.88, "pole": 720 * units ** 0.85, "vl": 0.36 * units ** 0.1,
+    return {"gm": 2.74e-9 * units ** 0.88, "pole": 450 * units ** 0.85, "pole_ratio": 2.5, "vl": 0.36 * units ** 0.1,
             "even": (-0.18, 0.9, 0.19, -0.8), "vos": 4e-4, "go": 16e-12 * units ** 0.8, "co": 0.2e-12,
             "cinp": 2.4e-12, "cinn": 2.3e-12, "cinp_curve": (-0.27, 0.12), "cinn_curve": (-0.25, 0.1), "ginp": 1e-13, "ginn": 2e-13, "knees": (2e-12 * units, 0.04, 1e-12 * units, 0.05),
             "white": 1e-27 * units, "flicker": 1e-25 * units, "diode": 0.3 + 0.045 * math.log(units)}
@@ -38,7 +38,7 @@ def write_blocks(folder, currents=CURRENTS):
         columns = [frequency]
         names = ["frequency"]
         for k, part in enumerate(parts):
-            value = sign * part["gm"] * modelfit.lag_response(frequency, part["pole"])
+            value = sign * part["gm"] * modelfit.lag_response(frequency, part["pole"], part["pole_ratio"])
             columns += [value.real, value.imag]
             names += [f"i(vout{k + 1})"] * 2
         for k, part in enumerate(parts):
@@ -98,7 +98,13 @@ def test_block_readings_recover_known_parameters(tmp_path):
     for position, amps in zip(positions, CURRENTS):
         part = truth(amps)
         assert position.gm == pytest.approx(part["gm"], rel=1e-4)
-        assert position.pole == pytest.approx(part["pole"], rel=1e-4)
+        # above the fitted band the two poles trade off, so compare their lag at 100 and 400 Hz
+        for frequency in (100.0, 400.0):
+            found = modelfit.lag_response(frequency, position.pole, position.pole_ratio)
+            assert found == pytest.approx(modelfit.lag_response(frequency, part["pole"], part["pole_ratio"]), rel=1e-4)
+        if amps < 2 * UNIT:
+            assert position.pole == pytest.approx(part["pole"], rel=1e-3)
+            assert position.pole_ratio == pytest.approx(part["pole_ratio"], rel=1e-3)
         assert position.vl == pytest.approx(part["vl"], rel=1e-3)
         assert (position.h2p, position.h2n) == pytest.approx((part["even"][0], part["even"][2]), abs=1e-3)
         assert position.vos == pytest.approx(part["vos"], abs=1e-6)

@@ -22,17 +22,27 @@ def sweep(span=0.26, step=0.01):
 def test_transfer_recovers_gm_and_pole():
     frequency = np.logspace(0, 3, 61)
     gm = 2.74e-9 * modelfit.lag_response(frequency, 720.0)
-    found_gm, found_pole = modelfit.fit_transfer(frequency, gm)
+    found_gm, found_pole, found_ratio = modelfit.fit_transfer(frequency, gm)
     assert found_gm == pytest.approx(2.74e-9, rel=1e-4)
-    assert found_pole == pytest.approx(720.0, rel=1e-4)
+    assert found_pole == pytest.approx(720.0, rel=1e-3)
+    assert found_ratio == pytest.approx(1.0, abs=0.01)
+
+
+def test_transfer_recovers_two_distinct_poles():
+    frequency = np.logspace(0, 3, 61)
+    gm = 2.1e-9 * modelfit.lag_response(frequency, 400.0, 2.6)
+    found_gm, found_pole, found_ratio = modelfit.fit_transfer(frequency, gm)
+    assert found_gm == pytest.approx(2.1e-9, rel=1e-4)
+    assert found_pole == pytest.approx(400.0, rel=1e-3)
+    assert found_ratio == pytest.approx(2.6, rel=1e-3)
 
 
 def test_transfer_tells_a_slow_pole_from_a_fast_one():
     frequency = np.logspace(0, 3, 61)
-    slow = modelfit.fit_transfer(frequency, 1e-9 * modelfit.lag_response(frequency, 300.0))[1]
-    fast = modelfit.fit_transfer(frequency, 1e-9 * modelfit.lag_response(frequency, 3000.0))[1]
+    slow = modelfit.fit_transfer(frequency, 1e-9 * modelfit.lag_response(frequency, 300.0, 2.0))[1]
+    fast = modelfit.fit_transfer(frequency, 1e-9 * modelfit.lag_response(frequency, 3000.0, 2.0))[1]
     assert slow == pytest.approx(300.0, rel=1e-3)
-    assert fast == pytest.approx(3000.0, rel=1e-3)
+    assert fast == pytest.approx(3000.0, rel=1e-2)
 
 
 def test_transfer_refuses_a_response_of_another_shape():
@@ -99,11 +109,11 @@ def test_drive_refuses_a_short_sweep_and_a_wrong_gm():
 UNIT = 0.2377e-9
 
 
-def knee_sweeps(hi, hi_power, hi_slope, lo, lo_power, lo_slope, units=(1.0, 8.5, 18.0)):
+def knee_sweeps(hi, hi_power, hi_slope, lo, lo_power, lo_slope, units=(1.0, 8.5, 18.0), slope_power=0.0):
     x = sweep()
     sweeps = []
     for count in units:
-        knees = (hi * count ** hi_power, hi_slope, lo * count ** lo_power, lo_slope)
+        knees = (hi * count ** hi_power, hi_slope * count ** slope_power, lo * count ** lo_power, lo_slope)
         sweeps.append((count * UNIT, x, 20e-12 * count * x + modelfit.output_knees(x, *knees)))
     return sweeps
 
@@ -120,6 +130,17 @@ def test_output_recovers_both_knees():
     found = modelfit.fit_output(knee_sweeps(0.5e-12, 0.8, 0.06, 2e-12, 1.0, 0.04), UNIT)
     assert math.exp(found["knee_lo"][0]) == pytest.approx(2e-12, rel=0.02)
     assert math.exp(found["slope_hi"][0]) == pytest.approx(0.06, rel=0.05)
+
+
+def test_output_recovers_a_slope_that_moves_with_the_bias():
+    found = modelfit.fit_output(knee_sweeps(2e-12, 1.5, 0.03, 0.5e-12, 1.0, 0.06, slope_power=0.12), UNIT)
+    assert found["slope_hi"][1] == pytest.approx(0.12, abs=0.01)
+    assert math.exp(found["slope_hi"][0]) == pytest.approx(0.03, rel=0.03)
+    assert found["knee_hi"][1] == pytest.approx(1.5, abs=0.03)
+
+    # a fixed slope reads no power
+    found = modelfit.fit_output(knee_sweeps(2e-12, 1.5, 0.03, 0.5e-12, 1.0, 0.06), UNIT)
+    assert found["slope_hi"][1] == pytest.approx(0.0, abs=0.01)
 
 
 def test_output_refuses_a_garbled_or_short_sweep():
@@ -200,7 +221,7 @@ def test_trend_follows_a_power_law_and_refuses_a_stray_position():
 def position(amps, unit=0.2377e-9):
     units = amps / unit
     return modelfit.Position(
-        amps=amps, diode_volts=0.3 + 0.045 * math.log(units), gm=2.74e-9 * units ** 0.88, pole=720 * units ** 0.85,
+        amps=amps, diode_volts=0.3 + 0.045 * math.log(units), gm=2.74e-9 * units ** 0.88, pole=720 * units ** 0.85, pole_ratio=2.5,
         vl=0.36 * units ** 0.1, h2p=-0.18, h4p=0.9, h2n=0.18, h4n=-0.9, vos=1e-4, go=16e-12 * units ** 0.8,
         output_x=sweep(), output_current=16e-12 * units * sweep() + modelfit.output_knees(sweep(), 2e-12 * units, 0.04, 1e-12 * units, 0.05),
         comp1=0.0, comp2=-0.05, co=0.1e-12, cinp=2.4e-12, cinp1=-0.27, cinp2=0.1, cinn=2.4e-12, cinn1=-0.27, cinn2=0.1,
