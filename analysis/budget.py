@@ -42,13 +42,13 @@ WELL_CAPACITANCE = 1.92e-12           # one OTA input at one bias unit, also fro
 SOURCE_RESISTANCE = 100e3
 TARGET_HZ = 100.0
 
-# The OTA at the filter's bias units, from the ota_ac testbench on the extracted OTA (signoff sim,
-# one unit of 0.2377 nA at 27 C): Gm at 18, 1 and 8.5 units at tt, the phase lag at 100 Hz of
-# the one-unit OTA at each corner, taken as a single pole, and the second-harmonic slope of its
+# The OTA at the filter's bias units, from the ota_ac testbench (one unit of 0.3216 nA at 27 C,
+# the run named in doc/error_budget.rst): Gm at 18, 1 and 8.5 units at tt, the phase lag at 100 Hz
+# of the one-unit OTA at each corner, taken as a single pole, and the second-harmonic slope of its
 # output current under a single-ended input at ss_cold (a2/a1, 1/V).
-OTA_GM_NS = {18: 35.349, 1: 2.7438, 8.5: 17.992}
-UNIT_LAG_DEG = {"tt": 15.9, "ss_cold": 17.3, "ff_hot": 9.5}
-SINGLE_ENDED_HD2_PER_V = -0.219
+OTA_GM_NS = {18: 32.52, 1: 2.449, 8.5: 16.50}
+UNIT_LAG_DEG = {"tt": 17.3, "ss_cold": 19.3, "ff_hot": 12.3, "fs_cold": 19.8, "sf_hot": 11.3}
+SINGLE_ENDED_HD2_PER_V = -0.213
 
 
 def thermal_voltage(celsius):
@@ -247,9 +247,9 @@ def pelgrom(device, area):
 class OtaAreas:
     """Gate areas in um2, per side, as built in circuits/ota.sp."""
     pair: float = 42.5 * 7 + 2 * 35 * 11
-    nmos_input: float = 768 * 2
-    nmos_output: float = 4 * 384 * 2
-    fold: float = 3 * 12 * 20 + 16 * 4
+    nmos_input: float = 512 * 3
+    nmos_output: float = 4 * 256 * 3
+    fold: float = 8 * 4.5 * 20 + 4 * 3
     fold_device: str = "pfet_01v8_lvt"
 
 
@@ -298,51 +298,89 @@ def sigma_bound(limit, samples=30, confidence=0.95):
 
 # ---- corner frequency spread ----
 
-# One-unit OTA transconductance at each corner over tt (ota_ac testbench, extracted OTA): 2.744,
-# 2.589 and 2.820 nS. Its temperature and junction terms are in the ratio, so only process
-# within the corner (+-3 %) and the unit's own spread (+-2 %) are added.
-CORNER_GM = {"tt": 1.0, "ss_cold": 2.589 / 2.744, "ff_hot": 2.820 / 2.744}
-CORNER_FACTORS = {
-    # capacitance factor, and Gm low and high factors
-    "tt": (1.0, 0.97 * 0.98, 1.03 * 1.02),
-    "ss_cold": (MIM_HIGH, CORNER_GM["ss_cold"] * 0.97 * 0.98, CORNER_GM["ss_cold"] * 1.03 * 1.02),
-    "ff_hot": (MIM_LOW, CORNER_GM["ff_hot"] * 0.97 * 0.98, CORNER_GM["ff_hot"] * 1.03 * 1.02),
+# -3 dB frequency at each corner and temperature, and the Gm per unit of the one-unit OTA that
+# the model bench fits at each corner's own temperature. Typed in from the run named in
+# doc/error_budget.rst; a new run is typed in whenever the circuit changes.
+CORNER_TEMPERATURE = {"tt": 27, "ss_cold": 0, "ff_hot": 70, "fs_cold": 0, "sf_hot": 70}
+CORNER_CAPACITANCE = {"tt": 1.0, "ss_cold": MIM_HIGH, "ff_hot": MIM_LOW, "fs_cold": MIM_HIGH, "sf_hot": MIM_LOW}
+F3DB_HZ = {
+    "tt": {0: 91.57, 27: 102.0, 70: 112.7},
+    "ss_cold": {0: 83.2, 27: 91.71, 70: 102.7},
+    "ff_hot": {0: 102.4, 27: 115.1, 70: 122.9},
+    "fs_cold": {0: 76.99, 27: 85.9, 70: 97.73},
+    "sf_hot": {0: 115.0, 27: 127.3, 70: 130.8},
 }
+GM_UNIT_NS = {"tt": 2.4586, "ss_cold": 2.2239, "ff_hot": 2.7376, "fs_cold": 2.0663, "sf_hot": 2.8999}
+
+# Threshold mismatch: sigma of f3db from make sensitivity at tt, and the budget's ceiling
+F3DB_SIGMA = 0.0179
+F3DB_SIGMA_CEILING = 0.033
+SPREAD = 3.0                          # mismatch sigmas kept inside the window
+
+# The model_gm row keeps the width of its first window, 1.85 to 3.0 nS, so that it never widens
+GM_ROW_WIDTH = 3.0 / 1.85
 
 
-def f3db_spread(placement, f0):
-    """Lowest and highest -3 dB frequency at each corner, with that corner's OTA lag."""
-    spread = {}
-    for corner, (cap, low, high) in CORNER_FACTORS.items():
-        gms = placement.gms(f0)
-        spread[corner] = tuple(f3db(placement, [g * factor for g in gms], cap, UNIT_LAG_DEG[corner])
-                               for factor in (low, high))
-    return spread
+def f3db_factors(table=F3DB_HZ, capacitance=CORNER_CAPACITANCE):
+    """Each corner's f3db over tt at 27 C, split into MIM, process and temperature factors.
+
+    f3db goes as 1/C, so the MIM factor is the inverse of the corner's capacitance. The
+    process factor is what is left at 27 C, and each temperature is taken against 27 C.
+    """
+    if "tt" not in table or 27 not in table["tt"]:
+        raise ValueError("the table needs tt at 27 C")
+    nominal = table["tt"][27]
+    factors = {}
+    for corner, row in table.items():
+        if corner not in capacitance or 27 not in row:
+            raise ValueError(f"{corner}: no capacitance corner or no 27 C value")
+        mim = 1.0 / capacitance[corner]
+        factors[corner] = {"mim": mim, "process": row[27] / nominal / mim,
+                           "temperature": {celsius: value / row[27] for celsius, value in row.items()}}
+    return factors
+
+
+def f3db_margins(table=F3DB_HZ, low_hz=70.0, high_hz=140.0):
+    """(lowest, where), (highest, where) and the relative margin each leaves to its limit."""
+    points = [(value, f"{corner} {celsius} C") for corner, row in table.items() for celsius, value in row.items()]
+    if not points:
+        raise ValueError("no f3db values")
+    lowest, highest = min(points), max(points)
+    return lowest, highest, lowest[0] / low_hz - 1.0, high_hz / highest[0] - 1.0
+
+
+def sigma_allowed(table=F3DB_HZ, low_hz=70.0, high_hz=140.0, spread=SPREAD):
+    """Largest relative sigma of f3db that keeps spread sigmas inside the window at every point."""
+    _, _, low_margin, high_margin = f3db_margins(table, low_hz, high_hz)
+    return min(math.log1p(low_margin), math.log1p(high_margin)) / spread
+
+
+def gm_window(table=F3DB_HZ, gm_ns=GM_UNIT_NS, low_hz=70.0, high_hz=140.0):
+    """Lowest and highest one-unit Gm, in nS, that keep f3db in its window at every corner.
+
+    Each corner keeps its own f3db per nS of the one-unit OTA, measured at its own temperature,
+    because f3db follows the Gm of every position together.
+    """
+    per_ns = {}
+    for corner, gm in gm_ns.items():
+        if not gm > 0:
+            raise ValueError(f"{corner}: Gm must be positive")
+        per_ns[corner] = table[corner][CORNER_TEMPERATURE[corner]] / gm
+    return low_hz / min(per_ns.values()), high_hz / max(per_ns.values())
+
+
+def row_window(admissible, width=GM_ROW_WIDTH):
+    """The row's window: the given width, centred in the log on the admissible window, inside it."""
+    low, high = admissible
+    if not 0 < low < high or width < 1:
+        raise ValueError("the admissible window must be positive and ordered, and the width at least 1")
+    centre = math.sqrt(low * high)
+    return max(low, centre / math.sqrt(width)), min(high, centre * math.sqrt(width))
 
 
 def q_spread(placement):
     """Q of the pole pair at each corner, from the lag of that corner alone."""
     return {corner: loop_q(placement, lag)[0] for corner, lag in UNIT_LAG_DEG.items()}
-
-
-def gm_window(placement, low_hz=70.0, high_hz=140.0):
-    """Lowest and highest Gm of the one-unit OTA, in S, that keep the budget's f3db in its window at every corner.
-
-    Every position moves with the one-unit Gm, in the measured ratios of the
-    placement, and each corner keeps its own capacitance and lag.
-    """
-    lows, highs = [], []
-    weights = placement.weights()
-    for corner, (capacitance, _, _) in CORNER_FACTORS.items():
-        unit = OTA_GM_NS[1] * 1e-9 * CORNER_GM[corner]
-        gms = [unit * weight / weights[2] for weight in weights]
-
-        def error(scale, target):
-            return f3db(placement, [g * scale for g in gms], capacitance, UNIT_LAG_DEG[corner]) - target
-
-        lows.append(unit * optimize.brentq(error, 0.2, 5.0, args=(low_hz,), xtol=1e-6))
-        highs.append(unit * optimize.brentq(error, 0.2, 5.0, args=(high_hz,), xtol=1e-6))
-    return max(lows), min(highs)
 
 
 # ---- power ----
@@ -399,12 +437,20 @@ def report(linear_range=LINEAR_RANGE):
     for corner, quality in q_spread(chosen).items():
         print(f"  Q {corner:8s} {quality:.3f} with the one-unit OTA {UNIT_LAG_DEG[corner]:.1f} deg late at 100 Hz "
               f"(bare loop {chosen.quality():.3f})")
-    for f0 in (TARGET_HZ, 110.0):
-        for corner, (low, high) in f3db_spread(chosen, f0).items():
-            print(f"  f3db {corner:8s} {low:6.1f} to {high:6.1f} Hz for f0 = {f0:.0f} Hz")
-    low, high = gm_window(chosen)
-    print(f"  one-unit Gm {low * 1e9:.2f} to {high * 1e9:.2f} nS keeps f3db within 70 to 140 Hz at every corner "
-          f"(tt {OTA_GM_NS[1]:.2f} nS)")
+    print()
+    print(f"{'corner':8s} {'MIM':>6s} {'process':>8s} {'0 C':>6s} {'70 C':>6s}   (f3db factors over tt at 27 C)")
+    for corner, factor in f3db_factors().items():
+        temperature = factor["temperature"]
+        print(f"{corner:8s} {factor['mim']:6.3f} {factor['process']:8.3f} {temperature[0]:6.3f} {temperature[70]:6.3f}")
+    (lowest, low_at), (highest, high_at), low_margin, high_margin = f3db_margins()
+    print(f"  f3db {lowest:.1f} Hz at {low_at} to {highest:.1f} Hz at {high_at}, "
+          f"{100 * low_margin:.1f} % and {100 * high_margin:.1f} % inside 70 to 140 Hz")
+    print(f"  mismatch sigma {100 * F3DB_SIGMA:.2f} % against {100 * sigma_allowed():.2f} % allowed "
+          f"for {SPREAD:.0f} sigma at every point, and the budget's ceiling of {100 * F3DB_SIGMA_CEILING:.1f} %")
+    admissible = gm_window()
+    low, high = row_window(admissible)
+    print(f"  one-unit Gm {admissible[0]:.2f} to {admissible[1]:.2f} nS keeps f3db within 70 to 140 Hz at every corner; "
+          f"model_gm row {low:.2f} to {high:.2f} nS (measured {min(GM_UNIT_NS.values()):.2f} to {max(GM_UNIT_NS.values()):.2f} nS)")
     print(f"  power {power(chosen, linear_range) * 1e9:.0f} nW against 400 nW")
     frequency = np.logspace(0, 3, 2000)
     print(f"  V1 peaks at {np.max(np.abs(v1_gain(chosen, frequency))):.2f} times the input near the corner")

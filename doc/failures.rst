@@ -57,6 +57,18 @@ Larger fold mirror
 Larger forward-biased devices
    Tripling the upper self-cascode devices with the rest of the mirror cut the gain advantage at ff_hot to 0.42 dB, because their forward-biased junctions take mirror current at 70 °C. They were held at twice their first size, which gives 0.50 dB.
 
+Pair squeezed at the skew corners
+   With the gates of the pair and the degeneration on vss, the pair's source sat one lvt PMOS V_SG above ground, which moves 0.3 V between fs and sf, while its drain sat on the NMOS mirror diode. At fs and 70 °C the pair kept 20 to 50 mV across it (operating-point scan at G3's and G1's bias), and THD there read 5.97 %. The NMOS share of that squeeze is only about 40 mV, so a gate on a copy of the mirror diode alone would have kept fs short and lifted the tail at sf above the input well. The gate now comes from a replica that copies the mirror diode at a higher density and hangs one pair V_SG below it, which holds the pair at 5 U_T or more at every corner and bottoms out at vss where the PMOS is slow.
+
+Tail ratio that followed the skew
+   The two-high ib diode of 2 µm devices and the 12-finger tail of 24 µm gave a tail of 20.4 to 23.1 diode currents between fs and sf at 27 °C, and the same skew remained with equal-length unit devices. The kit scales each device's corner threshold shift by its total width, so a narrow diode shifts 8 mV more than a wide tail at fs. The diode and the tail are now built from the same w=4 l=20 device, twelve in series for the diode and four stacks of three for the tail, and the ratio holds within 1.5 %.
+
+Diodes out of saturation when hot
+   At fs and 70 °C the one-unit ib diode needed only 45 mV and the fold diode 62 mV, under 4 U_T, so each mirror copied with a ratio error. The fold error put the two inputs' transconductances 6 % apart, which read as -0.58 dB of passband gain at fs and 70 °C. Twelve diode devices and eight fold devices in series, of the same area, raise the density until both diodes keep 4 U_T. The NMOS mirror diode likewise sat at 30 to 45 mV at 70 °C, so its pole sped up and Q fell to 0.632 at sf_hot. Mirror devices of 1.5 times the length and two thirds of the width keep the area and lift Q at 70 °C to 0.66.
+
+Distortion of the single-ended drive
+   Second harmonic dominates THD (0.86 % HD2 against 0.41 % HD3 at ss_cold and 0 °C). It comes from the bulk factor moving with the input common mode, and neither the degeneration (Gm slope with a single-ended input of -0.21 /V from half to twice its width) nor fewer units in G1 and G2 (0.936 % at 18 units, 0.946 % at 12, with more noise) moved it. A scratch run that drove the pair's gate with an ideal copy of the input common mode read 0.44 %, but a gate node slow enough to follow the inputs also needs a reset at power-up that the cell has no port for. THD is held under 1 % by the choice of f0 instead, because V1's swing at 20 Hz falls as f0 rises.
+
 Filter
 ------
 
@@ -108,6 +120,15 @@ Step too long for a supply glitch
 Excursion read during pull-in
    With the hold counted from the moment the supply was back within 1 %, the glitch put 209 mV into the excursion of ``repower``. That is V1 being pulled back to vcm, not drift during the hold. The hold marker now lags the supply by 10 µs, and the excursion reads 0.26, 2.03 and 0.05 mV.
 
+Precharge switches that leaked when hot
+   The PMOS hold switches, off with their gates at vdd, leaked about 0.16 nS each at fs and 70 °C, where the lvt PMOS threshold is 155 mV lower. The leak grows exponentially as V1 rises, so THD read 4.3 % and the passband gain -0.4 dB there. NMOS lvt switches, whose threshold moves only 27 mV with process, replaced them. Their body first went to vcm, for gate drive, but then each drain forward-biases whenever V1 swings below vcm, and THD at 70 °C read 1.6 to 1.8 %. The body is on vss, and the switches are W/L 400 to hold about 1 µS at ss and 0 °C.
+
+Start-up with the larger ib node
+   The larger ib diode and tail of G3 carry about 2 pF of gate, which the one-unit sink charged in 9 ms at ss_cold after the bias line itself took 7 ms. The output settled 28.4 ms after the ramp. The bias attenuator's devices were shortened from 10 to 5 µm, and a sink of four more units on G3's ib node, switched off at the release, lets G3 settle in the hold. The start-up rows read 13.4 to 16.4 ms at the worst corner (schematic).
+
+Timer that ran out before vcm
+   With the timer's current gated by vcm only in the replica branch, the copy mirror leaked enough at ff 70 °C to discharge the wait node in 4 ms with vcm absent, and the hold ended before vcm arrived. A second vcm gate under the sink, as before, stops it.
+
 Model
 -----
 
@@ -126,6 +147,12 @@ Knees fitted one position at a time
 Noise runs that never ran
    ngspice skipped every ``.noise`` analysis of the block deck without an error, first because the input source had no AC value, and then because the noise runs followed dc sweeps. The log then reported a missing plot. The noise runs now come first, after the AC value is set, and a missing plot fails the testbench.
 
+Knees of the denser fold
+   The eight-high fold stack runs near moderate inversion at 18 units, so G1's output leaves saturation sooner and more sharply than G3's, and one knee slope for every position missed the sweeps by 9.6 to 12 %. Each knee's current now follows a quadratic in the log of the bias, and its slope a power of the bias.
+
+Two equal poles for the new G3
+   The one-unit OTA lags 17.6 to 20.3° at 100 Hz, and two equal poles missed its transfer by 3.1 to 4.7 % of Gm at 400 Hz. Two poles about 2.6 times apart miss it by 1.5 % at most, and the model carries their ratio as a trend.
+
 Bias and buffer
 ---------------
 
@@ -140,6 +167,9 @@ Buffer record one sample short
 
 Bench stand-ins of the OTA bias input
    Stand-in PMOS diodes of W/L 4/4 put the bias outputs only 0.25 V below vdd. W/L 2/4 brings them to 0.28 to 0.42 V, as in the OTA.
+
+Attenuator ratios that followed the skew
+   The G3 sink of 2 µm total width and the G1 sinks of 36 µm put G1 at 16.5 units at sf and 19.3 at fs. The kit scales the corner shift by 1/w, so every device of the attenuator now has at least 20 µm of total width and fingers of about 10 µm, and the units hold within 1.5 % across the five corners.
 
 Layout
 ------

@@ -147,10 +147,54 @@ def test_cap_corners_move_f3db_inversely():
     assert nominal / high == pytest.approx(budget.MIM_HIGH, rel=0.03)
 
 
-def test_chosen_spread_fits_window():
-    print("checking the -3 dB spread against 70 to 140 Hz")
-    for low, high in budget.f3db_spread(BUILT, budget.TARGET_HZ).values():
-        assert 70 < low < high < 140
+def synthetic_table(process_fs=0.9, warm=1.1):
+    """f3db of a filter with known factors: 100 Hz at tt and 27 C."""
+    process = {"tt": 1.0, "ss_cold": 1.0, "ff_hot": 1.0, "fs_cold": process_fs, "sf_hot": 1.05}
+    return {corner: {celsius: 100.0 / budget.CORNER_CAPACITANCE[corner] * process[corner] * (warm if celsius == 70 else 1.0)
+                     for celsius in (0, 27, 70)} for corner in process}
+
+
+def test_f3db_factors_recover_a_known_split():
+    print("checking the split of f3db into MIM, process and temperature")
+    factors = budget.f3db_factors(synthetic_table())
+    assert factors["fs_cold"]["mim"] == pytest.approx(1 / budget.MIM_HIGH)
+    assert factors["fs_cold"]["process"] == pytest.approx(0.9)
+    assert factors["sf_hot"]["process"] == pytest.approx(1.05)
+    assert factors["tt"]["temperature"][70] == pytest.approx(1.1)
+    assert factors["tt"]["temperature"][0] == pytest.approx(1.0)
+
+
+def test_margins_pick_the_extremes_in_either_order():
+    print("checking the lowest and highest f3db and their margins")
+    table = {"tt": {0: 80.0, 27: 100.0, 70: 126.0}, "ff_hot": {0: 75.0, 27: 110.0, 70: 120.0}}
+    (lowest, low_at), (highest, high_at), low_margin, high_margin = budget.f3db_margins(table)
+    assert (lowest, low_at, highest, high_at) == (75.0, "ff_hot 0 C", 126.0, "tt 70 C")
+    assert low_margin == pytest.approx(75 / 70 - 1)
+    assert high_margin == pytest.approx(140 / 126 - 1)
+    swapped = {"tt": {0: 75.0, 27: 100.0, 70: 120.0}, "ff_hot": {0: 80.0, 27: 110.0, 70: 126.0}}
+    assert budget.f3db_margins(swapped)[0][1] == "tt 0 C"
+    assert budget.f3db_margins(swapped)[1][1] == "ff_hot 70 C"
+
+
+def test_sigma_allowed_is_the_tighter_margin_over_three():
+    table = {"tt": {27: 77.0}, "ff_hot": {27: 140 / 1.05}}
+    assert budget.sigma_allowed(table) == pytest.approx(math.log(1.05) / 3)
+    assert budget.sigma_allowed({"tt": {27: 70.0}}) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_built_spread_leaves_room_for_its_mismatch():
+    print("checking the measured spread against the mismatch budget")
+    assert budget.F3DB_SIGMA <= budget.F3DB_SIGMA_CEILING
+    assert budget.F3DB_SIGMA <= budget.sigma_allowed()
+
+
+def test_factors_refuse_a_table_without_tt_or_a_corner():
+    with pytest.raises(ValueError):
+        budget.f3db_factors({"ss_cold": {27: 90.0}})
+    with pytest.raises(ValueError):
+        budget.f3db_factors({"tt": {27: 100.0}, "xx_cold": {27: 90.0}})
+    with pytest.raises(ValueError):
+        budget.f3db_margins({})
 
 
 def test_power_under_limit():
@@ -171,13 +215,33 @@ def test_v2_slew_halves_with_twice_the_range():
     assert budget.v2_slew_ms(BUILT, 0.35) > 5.0
 
 
-def test_gm_window_brackets_every_corner_and_narrows_with_the_f3db_window():
-    built = budget.PLACEMENTS[budget.BUILT]
-    low, high = budget.gm_window(built)
-    for corner, ratio in budget.CORNER_GM.items():
-        assert low < budget.OTA_GM_NS[1] * 1e-9 * ratio < high
-    narrow = budget.gm_window(built, 85.0, 125.0)
+def test_gm_window_keeps_every_corner_and_catches_twice_the_gm():
+    print("checking the window of the one-unit Gm")
+    low, high = budget.gm_window()
+    for corner, gm in budget.GM_UNIT_NS.items():
+        assert low < gm < high
+    narrow = budget.gm_window(low_hz=85.0, high_hz=125.0)
     assert low < narrow[0] < narrow[1] < high
+    assert 2 * min(budget.GM_UNIT_NS.values()) > high
 
-    # twice the Gm of the one-unit OTA leaves the window
-    assert 2 * budget.OTA_GM_NS[1] * 1e-9 > high
+
+def test_gm_window_known_answer():
+    table = {corner: {budget.CORNER_TEMPERATURE[corner]: 100.0} for corner in budget.CORNER_TEMPERATURE}
+    gm = {corner: 2.0 for corner in table}
+    gm["sf_hot"] = 2.5
+    # f3db per nS is 50 everywhere but sf_hot, where it is 40
+    assert budget.gm_window(table, gm) == pytest.approx((70 / 40, 140 / 50))
+    gm["sf_hot"] = 0.0
+    with pytest.raises(ValueError):
+        budget.gm_window(table, gm)
+
+
+def test_row_window_is_centred_and_never_wider():
+    low, high = budget.row_window((1.0, 4.0), width=2.0)
+    assert math.sqrt(low * high) == pytest.approx(2.0)
+    assert high / low == pytest.approx(2.0)
+    assert budget.row_window((1.0, 1.5), width=2.0) == pytest.approx((1.0, 1.5))
+    low, high = budget.row_window(budget.gm_window())
+    assert high / low <= budget.GM_ROW_WIDTH + 1e-12
+    with pytest.raises(ValueError):
+        budget.row_window((2.0, 1.0))
