@@ -14,25 +14,28 @@ if {![info exists layout_running]} {
 
 # Device sizes from circuits/ota.sp: total width, length, fingers
 set size {
-    bias    {2    16 1}
-    tail    {24   16 12}
-    degen   {35   11 5}
-    pair    {42.5 7  5}
-    mirup   {512  1  64}
-    mirin   {768  2  96}
-    mirout  {384  2  48}
-    foldst  {12   20 1}
-    foldup  {16   4  2}
+    unit    {4    20  1}
+    rtop    {0.5  20  1}
+    rn      {2    8   1}
+    rp      {4    7   1}
+    degen   {35   11  5}
+    pair    {42.5 7   5}
+    mirup   {340  1.5 40}
+    mirin   {512  3   64}
+    mirout  {256  3   32}
+    foldst  {4.5  20  1}
+    foldup  {4    3   1}
 }
-# bias: xbias1, xbias2        tail: xtail
+# unit: xbias1 to 12, xtail[abcd]1 to 3
+# rtop: xrtop                 rn: xrn, xrs               rp: xrp
 # degen: xdegen[ab][12]       pair: xpair[ab]
 # mirup: xmir[ab]_inup, xmir[ab]_outup
 # mirin: xmir[ab]_in          mirout: xmir[ab]_out1 to _out4
-# foldst: xfoldin1 to 3, xfoldout1 to 3
+# foldst: xfoldin1 to 8, xfoldout1 to 8
 # foldup: xfoldin_up, xfoldout_up
 
-# Rows of each NMOS mirror's lower array (even)
-set mirror_rows 6
+# Rows of each NMOS mirror's lower array (a multiple of four)
+set mirror_rows 4
 
 # Ports first in the bus order at the left edge
 set bus_order {vdd vss inp inn out ib}
@@ -114,11 +117,24 @@ proc unique {items} {
     return $seen
 }
 
-# segments
+# segments, with the net of each diffusion column from left to right
 proc segment {type group nf d s g {share 1}} {
     lassign [finger $group $share] wf l full
     if {$nf eq ""} {set nf $full}
-    return [dict create type $type wf $wf l $l nf $nf d $d s $s g $g dummy 0]
+    set terminals {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend terminals [expr {$k % 2 ? $s : $d}]
+    }
+    return [dict create type $type wf $wf l $l nf $nf g $g terminals $terminals dummy 0]
+}
+
+# A series stack drawn as one device with a finger per stack member. Its inner
+# diffusions are the stack nodes, so they get no track.
+proc chain {type group nodes g} {
+    set count [expr {[llength $nodes] - 1}]
+    set chain [segment $type $group $count [lindex $nodes 0] [lindex $nodes end] $g]
+    dict set chain terminals [list [lindex $nodes 0] {*}[lrepeat [expr {$count - 1}] ""] [lindex $nodes end]]
+    return $chain
 }
 
 proc dummy {type group net} {
@@ -156,11 +172,11 @@ proc device_row {ytop segments} {
     global gate_contact
 
     # place the devices and list their columns
+    set wmax [tcl::mathfunc::max {*}[lmap segment $segments {dict get $segment wf}]]
     set columns {}
-    set wmin 1e9
+    set gates {}
     foreach segment $segments {
         dict with segment {
-            set wmin [expr {min($wmin, $wf)}]
             set pitch [expr {$l + 0.29}]
             set width [width_of $nf $l]
             box values 0 0 0 0
@@ -171,23 +187,30 @@ proc device_row {ytop segments} {
                 # short the dummy's drain, source and gate in metal 1
                 rect m1 [expr {$x + 0.03}] [expr {$ytop - $wf}] \
                     [expr {$x + $width - 0.03}] [expr {$ytop + $gc + 0.115}]
-                lappend columns [list [expr {$x + 0.145}] $d]
+                lappend columns [list [expr {$x + 0.145}] $g]
                 continue
             }
-            for {set k 0} {$k <= $nf} {incr k} {
-                lappend columns [list [expr {$x + 0.145 + $k * $pitch}] [expr {$k % 2 ? $s : $d}]]
+            set k 0
+            foreach net $terminals {
+                set xcolumn [expr {$x + 0.145 + $k * $pitch}]
+                incr k
+                if {$net eq ""} continue
+                lappend columns [list $xcolumn $net]
+
+                # Run the columns of a device narrower than its row down to the row's tracks
+                if {$wf < $wmax} {
+                    rect m1 [expr {$xcolumn - 0.115}] [expr {$ytop - $wmax + 0.05}] \
+                        [expr {$xcolumn + 0.115}] [expr {$ytop - $wf / 2}]
+                }
             }
-            if {![info exists first]} {
-                set first [list $x $pitch]
-            }
-            set last [expr {$x + $width}]
+            lappend gates [list $x $width $pitch]
             set gate $g
         }
     }
 
     # source and drain tracks
     set nets [unique [lmap column $columns {lindex $column 1}]]
-    set ys [track_ys $nets [expr {$ytop - $wmin + 0.2}] [expr {$ytop - 0.25}]]
+    set ys [track_ys $nets [expr {$ytop - $wmax + 0.2}] [expr {$ytop - 0.3}]]
     foreach net $nets y $ys {
         set yof($net) $y
         set xmax($net) 0
@@ -201,13 +224,18 @@ proc device_row {ytop segments} {
         track $net $yof($net) $xmax($net)
     }
 
-    # gate strip over the top contacts
-    lassign $first xfirst pitch
+    # Strap each device's gate contacts on its own, because a dummy may stand
+    # between two devices, and join the straps on one track
     set ygate [expr {$ytop + $gc}]
-    rect m1 [expr {$xfirst + 0.31}] [expr {$ygate - 0.115}] [expr {$last - 0.31}] [expr {$ygate + 0.115}]
-    set xvia [expr {$xfirst + 0.145 + $pitch / 2}]
-    via via1 $xvia $ygate
-    track $gate $ygate $xvia
+    set xgate 0
+    foreach placed $gates {
+        lassign $placed x width pitch
+        rect m1 [expr {$x + 0.31}] [expr {$ygate - 0.115}] [expr {$x + $width - 0.31}] [expr {$ygate + 0.115}]
+        set xvia [expr {$x + 0.145 + $pitch / 2}]
+        via via1 $xvia $ygate
+        set xgate [expr {max($xgate, $xvia)}]
+    }
+    track $gate $ygate $xgate
     return [expr {$ygate + 0.18}]
 }
 
@@ -284,13 +312,13 @@ proc stack {rows taps {each 0}} {
 }
 
 # Each row holds two input and four output segments, and the output pairs
-# alternate between rows, so the input and every series device share a centroid.
+# go ABBA over the rows, so the input and every series device share a centroid.
 proc lower_mirror {side} {
     global size mirror_rows y
     set nf_in [lindex [dict get $size mirin] 2]
     set nf_out [lindex [dict get $size mirout] 2]
     set units [expr {$nf_in / (2 * $mirror_rows)}]
-    if {$units * 2 * $mirror_rows != $nf_in || $units * $mirror_rows != $nf_out || $mirror_rows % 2} {
+    if {$units * 2 * $mirror_rows != $nf_in || $units * $mirror_rows != $nf_out || $mirror_rows % 4} {
         error "$mirror_rows rows do not divide mirror arrays of $nf_in and $nf_out fingers"
     }
     set gate d$side
@@ -299,7 +327,7 @@ proc lower_mirror {side} {
     set end [dummy nfet mirin vss]
     set rows {}
     for {set row 0} {$row < $mirror_rows} {incr row} {
-        lassign [expr {$row % 2 ? {3 4} : {1 2}}] one two
+        lassign [expr {($row + 1) / 2 % 2 ? {3 4} : {1 2}}] one two
         set outer [segment nfet mirout $units [lindex $stack $one] [lindex $stack $one-1] $gate]
         set inner [segment nfet mirout $units [lindex $stack $two] [lindex $stack $two-1] $gate]
         lappend rows [pack [list $end $outer $input $inner $inner $input $outer $end]]
@@ -354,6 +382,21 @@ forward_well a out
 set y [expr {$y + 3.0}]
 lower_mirror a
 
+# gate replica: xrn and xrs side by side in the substrate, sources in the middle
+set y [expr {$y + 2.0}]
+set end [dummy nfet rn vss]
+set rows [list [pack [list $end [segment nfet rn "" rx vss rx] [segment nfet rn "" vss pg rx] $end]]]
+set width [row_width $rows]
+stack $rows [list [list p -0.2 [expr {$width + 0.2}] vss]]
+
+# xrp in an n-well island of its own, tied to rx
+set y [expr {$y + 2.0}]
+set rows [list [pack [list [segment pfet rp "" rx pg pg]]]]
+set width [row_width $rows]
+set island_bottom $y
+set island_top [stack $rows [list [list n -0.2 [expr {$width + 0.2}] rx]]]
+rect nwell -0.6 [expr {$island_bottom - 0.4}] [expr {$width + 0.6}] [expr {$island_top + 0.4}]
+
 # input quad: each side split in halves, in n-well islands ABBA
 set y [expr {$y + 2.0}]
 lassign [finger degen 2] wf_degen l_degen nf_degen
@@ -369,9 +412,9 @@ foreach stage {1 2 3} {
     foreach member $quad {
         lassign $member side well x
         switch $stage {
-            1 {set half [segment pfet degen "" degen${side}_1 tail vss 2]}
-            2 {set half [segment pfet degen "" s$side degen${side}_1 vss 2]}
-            3 {set half [segment pfet pair "" d$side s$side vss 2]}
+            1 {set half [segment pfet degen "" degen${side}_1 tail pg 2]}
+            2 {set half [segment pfet degen "" s$side degen${side}_1 pg 2]}
+            3 {set half [segment pfet pair "" d$side s$side pg 2]}
         }
         set half_width [width_of [dict get $half nf] [dict get $half l]]
         dict set half x [expr {$x + ($island - $half_width) / 2}]
@@ -400,27 +443,51 @@ foreach member $quad {
     rect nwell [expr {$x - 0.6}] [expr {$quad_bottom - 0.4}] [expr {$x + $island + 0.6}] [expr {$quad_top + 0.4}]
 }
 
-# vdd well: tail around the bias diodes, then the fold mirror
+# vdd well: the ib diode stack in four pieces of three, each beside one tail stack,
+# ABBA over four rows so that the diode and the tail share a centroid
 set y [expr {$quad_top + 2.4}]
-set nf_tail [lindex [dict get $size tail] 2]
-if {$nf_tail % 4} {
-    error "the tail needs a finger count divisible by 4"
+set diode vdd
+for {set k 1} {$k <= 11} {incr k} {
+    lappend diode bias_$k
 }
-set tail [segment pfet tail [expr {$nf_tail / 4}] tail vdd ib]
-set end [dummy pfet tail vdd]
+lappend diode ib
+set end [dummy pfet unit vdd]
 set rows {}
-lappend rows [pack [list $end $tail [segment pfet bias "" bias_1 vdd ib] $tail $end]]
-lappend rows [pack [list $end $tail [segment pfet bias "" ib bias_1 ib] $tail $end]]
-set in1 [segment pfet foldst "" foldin_1 vdd fold]
-set in2 [segment pfet foldst "" foldin_2 foldin_1 fold]
-set in3 [segment pfet foldst "" fx foldin_2 fold]
-set out1 [segment pfet foldst "" foldout_1 vdd fold]
-set out2 [segment pfet foldst "" foldout_2 foldout_1 fold]
-set out3 [segment pfet foldst "" fy foldout_2 fold]
+foreach piece {0 1 2 3} name {a b c d} {
+    set diode_piece [chain pfet unit [lrange $diode [expr {3 * $piece}] [expr {3 * $piece + 3}]] ib]
+    set tail_stack [chain pfet unit [list vdd tail${name}_1 tail${name}_2 tail] ib]
+    if {$piece == 1 || $piece == 2} {
+        set row [list $end $tail_stack $diode_piece $end]
+    } else {
+        set row [list $end $diode_piece $tail_stack $end]
+    }
+    lappend rows $row
+}
+
+# xrtop outside the dummies of the first row
+lset rows 0 end+1 [segment pfet rtop "" rx vdd ib]
+set rows [lmap row $rows {pack $row}]
+
+# fold stacks in pairs of members, ABBA over two rows
+set fold_in vdd
+set fold_out vdd
+for {set k 1} {$k <= 7} {incr k} {
+    lappend fold_in foldin_$k
+    lappend fold_out foldout_$k
+}
+lappend fold_in fx
+lappend fold_out fy
+foreach pair {0 1 2 3} {
+    set in($pair) [chain pfet foldst [lrange $fold_in [expr {2 * $pair}] [expr {2 * $pair + 2}]] fold]
+    set out($pair) [chain pfet foldst [lrange $fold_out [expr {2 * $pair}] [expr {2 * $pair + 2}]] fold]
+}
 set end [dummy pfet foldst vdd]
-lappend rows [pack [list $end $in1 $out1 $out2 $in2 $in3 $out3 $end]]
+lappend rows [pack [list $end $in(0) $out(0) $out(1) $in(1) $end]]
+lappend rows [pack [list $end $out(2) $in(2) $in(3) $out(3) $end]]
+
+# fold tops, drains outermost
 set end [dummy pfet foldup vdd]
-lappend rows [pack [list $end [segment pfet foldup "" fold fx fold] [segment pfet foldup "" out fy fold] $end]]
+lappend rows [pack [list $end [segment pfet foldup "" fold fx fold] [segment pfet foldup "" fy out fold] $end]]
 set width [row_width $rows]
 set vdd_bottom $y
 set vdd_top [stack $rows [list [list n -0.2 [expr {$width + 0.2}] vdd]]]
