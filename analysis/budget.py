@@ -304,13 +304,13 @@ def sigma_bound(limit, samples=30, confidence=0.95):
 CORNER_TEMPERATURE = {"tt": 27, "ss_cold": 0, "ff_hot": 70, "fs_cold": 0, "sf_hot": 70}
 CORNER_CAPACITANCE = {"tt": 1.0, "ss_cold": MIM_HIGH, "ff_hot": MIM_LOW, "fs_cold": MIM_HIGH, "sf_hot": MIM_LOW}
 F3DB_HZ = {
-    "tt": {0: 91.57, 27: 102.0, 70: 112.7},
-    "ss_cold": {0: 83.2, 27: 91.71, 70: 102.7},
-    "ff_hot": {0: 102.4, 27: 115.1, 70: 122.9},
-    "fs_cold": {0: 76.99, 27: 85.9, 70: 97.73},
-    "sf_hot": {0: 115.0, 27: 127.3, 70: 130.8},
+    "tt": {0: 90.36, 27: 100.7, 70: 111.7},
+    "ss_cold": {0: 82.42, 27: 90.92, 70: 102.0},
+    "ff_hot": {0: 100.5, 27: 113.1, 70: 121.5},
+    "fs_cold": {0: 76.36, 27: 85.26, 70: 97.13},
+    "sf_hot": {0: 112.7, 27: 124.9, 70: 129.1},
 }
-GM_UNIT_NS = {"tt": 2.4586, "ss_cold": 2.2239, "ff_hot": 2.7376, "fs_cold": 2.0663, "sf_hot": 2.8999}
+GM_UNIT_NS = {"tt": 2.5179, "ss_cold": 2.2726, "ff_hot": 2.8160, "fs_cold": 2.1153, "sf_hot": 2.9784}
 
 # Threshold mismatch: sigma of f3db from make sensitivity at tt, and the budget's ceiling
 F3DB_SIGMA = 0.0179

@@ -6,8 +6,8 @@
 * against a 36 um one moved the G1 units by 8 % between fs and sf. At these widths that is 0.5 %.
 
 * Take iref into a two-high diode
-xrefa iref iref refm vss sky130_fd_pr__nfet_01v8 w=64 l=5 nf=6 ad=9.28 as=12.37 pd=65.07 ps=86.76 $ 20 um over the unit in nA, 640 um2 with xrefb
-xrefb refm iref vss vss sky130_fd_pr__nfet_01v8 w=64 l=5 nf=6 ad=9.28 as=12.37 pd=65.07 ps=86.76 $ same as xrefa
+xrefa iref iref refm vss sky130_fd_pr__nfet_01v8 w=62 l=5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ 20 um over the unit in nA, 640 um2 with xrefb
+xrefb refm iref vss vss sky130_fd_pr__nfet_01v8 w=62 l=5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ same as xrefa
 
 * Sink the G3 bias, one unit, two-high like the diode
 xib3a ib3 iref ib3m vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ the narrowest sink, 200 um2 with xib3b for the unit's match

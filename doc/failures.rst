@@ -183,6 +183,9 @@ Stale GDS after a script error
 Coupling between the input wells
    The first cut ran parallel inp and inn tracks across all four islands of the input quad, which extracted as 0.10 pF between the inputs. Each well's taps are now strapped in metal 3, with only one tap row carrying each input, which brings the coupling to 19 fF.
 
+Metal 1 spacing in the replica row
+   The first drawing of the redrawn OTA failed DRC with two KLayout m1.2 and ten Magic met1.2 markers. The new 2 µm NMOS row of the gate replica holds three nets, so its top source and drain track sat 0.25 µm under the diffusion top, and its via landing came within 0.125 µm of the gate contact's metal 1, which sits lower on an NMOS than on a PMOS. The track band now ends 0.3 µm below the diffusion top.
+
 Measurement code
 ----------------
 
