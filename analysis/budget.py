@@ -313,7 +313,7 @@ F3DB_HZ = {
 GM_UNIT_NS = {"tt": 2.5179, "ss_cold": 2.2726, "ff_hot": 2.8160, "fs_cold": 2.1153, "sf_hot": 2.9784}
 
 # Threshold mismatch: sigma of f3db from make sensitivity at tt, and the budget's ceiling
-F3DB_SIGMA = 0.0179
+F3DB_SIGMA = 0.0191
 F3DB_SIGMA_CEILING = 0.033
 SPREAD = 3.0                          # mismatch sigmas kept inside the window
 

@@ -19,13 +19,21 @@ def read_config(path):
     return corners, rows
 
 
+def place(where):
+    """The corner of a values entry: its first word, less a trailing comma."""
+    return where.split()[0].rstrip(",")
+
+
 def cell(row, entries, corner):
-    """The value of a row at a corner, marked when it misses its limit."""
-    found = [value for where, value, _ in entries if where.split()[0] == corner]
-    if len(found) != 1:
-        raise MeasurementError(f"row {row['name']} has {len(found)} values at {corner}, one expected")
-    text = f"{found[0]:.4g}"
-    return text + " (miss)" if margin(row, found[0]) < 0 else text
+    """The value of a row at a corner, or the range of its mismatch samples, marked when it misses its limit."""
+    found = [value for where, value, _ in entries if place(where) == corner]
+    if not found:
+        raise MeasurementError(f"row {row['name']} has no value at {corner}")
+    if len(found) == 1:
+        text = f"{found[0]:.4g}"
+    else:
+        text = f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)"
+    return text + " (miss)" if min(margin(row, value) for value in found) < 0 else text
 
 
 def table(corners, rows, values, drawn=()):

@@ -245,3 +245,78 @@ The filter with the drawn OTA extracted in all four positions was read as netlis
      - low
      - ``make sweep-temperature`` runs ``filter_ac`` and ``power`` from -20 to 85 °C at tt, ss_cold and ff_hot. f3db stays between 83.6 and 125.5 Hz, and power reaches 0.415 µW only at ff_hot and 85 °C (extracted, revision b765eed). The datasheet states each row's spread over the corners and the crossings.
      - ``make sweep-temperature``, the datasheet
+
+Review of the model and the skew corners
+----------------------------------------
+
+The filter with the fitted model was read again at the crossings, over a grid of processes, supplies, temperatures and capacitor corners, and over 30 fixed mismatch seeds at each corner, with the two skew corners fs_cold and sf_hot added to the locked limits. The repair below changed the OTA, the bias attenuator, the precharge cell and the model, and the drawn OTA was redrawn. Figures marked extracted come from the filter with the drawn OTA in all four positions and schematic bias, precharge and buffer cells, and those marked schematic from the schematic OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - THD read 5.97 % at fs, 70 °C and 0.855 V, where the pair ran in triode with 35 mV across it, and 1.34 % at ff, 70 °C and 0.855 V. Three causes were found on the way. The pair's source followed the lvt PMOS threshold, which moves 0.3 V between fs and sf, while its drain sat on the NMOS mirror diode. The fold diode and the ib diode of the one-unit OTA fell out of saturation at fs and 70 °C. And the PMOS hold switches leaked at fs and 70 °C, which alone put 4.3 % of THD and 0.4 dB of loss on V1 once the pair was repaired.
+     - high
+     - The common gate of the pair and the degeneration comes from a replica that hangs one pair V_SG below a denser copy of the NMOS mirror diode, so the pair keeps at least 20 mV over 4 U_T at every process, both supplies, 0 and 70 °C, G1's and G3's bias and either input over ±150 mV (extracted). The fold and ib diodes are long stacks that stay saturated, and the hold switches are NMOS, whose threshold moves 27 mV with process.
+     - ``thd`` at five corners × 0, 27 and 70 °C; ``thd_supplies``; ``pair_vds``
+   * - R34
+     - f3db spanned 67.9 Hz (fs, 0 °C, high capacitance) to 149.8 Hz (sf, 27 °C, low capacitance), a ratio of 2.2 against the window's 2.0.
+     - high
+     - The skew came from four places, each removed at its source: the pair's squeeze (R33); the tail ratio, because the kit shifts a narrow device's threshold more than a wide one's at the skew corners, fixed by building the ib diode and the tail from one unit device; the bias attenuator, whose 2 µm and 36 µm sinks moved G1's units by 8 %, fixed by giving every attenuator device at least 20 µm of width; and the bulk factor at sf, which the replica gate partly evens out. f3db now spans 76.4 to 129.1 Hz over the five corners and three temperatures (extracted), and the error budget rebuilds the spread from the measured MIM, process and temperature factors.
+     - ``f3db`` and ``gain_2hz`` at 0, 27 and 70 °C; ``make grid``; ``tests/test_budget.py``
+   * - R35
+     - Over 30 seeds f3db's sigma was 5.1 to 6.3 Hz, and 44 of 150 samples fell outside the window. The OTA's two 32 µm² ib diodes and its tail held 87 % of the f3db variance (``make sensitivity``).
+     - high
+     - The ib diode and tail are 960 µm² each, the NMOS mirrors and the fold keep their areas with longer devices, and the attenuator's G3 sink and reference diode are wider. The threshold sensitivity gives a sigma of 1.79 % for f3db, 0.088 dB for the passband gain and 0.009 for Q (schematic). Every one of the 450 samples of each mismatch row lies inside its window (extracted).
+     - ``f3db_mismatch``, ``gain_2hz_mismatch``, ``q_mismatch`` (stretch); ``make sensitivity``
+   * - R36
+     - ``repower`` read 20.48 ms at fs_cold.
+     - medium
+     - The larger ib node of G3 first made every start-up slower (28.4 ms at ss_cold). A sink of four more units, switched off at the release, now runs G3 at five units while the integrators are held, the attenuator devices are shorter, and the timer's current starts only once vcm is up. The slowest restart window at fs_cold is the 2 ms dip to 0.3 V, and it settles within 20 ms with the other windows.
+     - ``repower``, ``startup``, ``startup_offset``, ``startup_vcm_late`` at five corners
+   * - R37
+     - The model refused to fit at fs, 70 °C and 0.855 V, and ``model_gm`` read 3.36 nS at sf_hot, outside 1.85 to 3.0 nS.
+     - medium
+     - With the pair and fold repaired the output stays in saturation over the sweeps. The model now carries two distinct mirror poles and knees whose current and slope move with the bias, and it fits at every corner and every crossing. The ``model_gm`` window follows the rebuilt budget, 1.97 to 3.19 nS, no wider than before, and the measured 2.12 to 2.98 nS lie inside it (extracted).
+     - ``model`` in ``make crossings``; ``model_gm`` and its fault at five corners
+   * - R38
+     - The input noise reads above 150 µVrms at fs, 0 °C, 0.855 V, where the limit does not apply.
+     - low
+     - The noise at every corner and crossing is printed and stated in the datasheet.
+     - ``noise`` in ``make crossings``, the datasheet
+   * - R39
+     - THD had never run at the crossings.
+     - medium
+     - The crossings run the bench of every binding row, the mismatch rows among them, and ``make grid`` runs ``filter_ac`` and ``thd`` over 40 points.
+     - ``doc/crossings.rst``
+   * - R40
+     - The model bench took its netlist reader from the junction bench.
+     - low
+     - The reader is ``analysis/netlist.py``, which both import.
+     - the import graph, ``tests/test_netlist.py``
+   * - R41
+     - A standard-threshold pair, or a pair resized for fs alone, moves every corner alike and lifts the tail above the input well at sf.
+     - high
+     - The pair stays lvt and keeps its size. Only its gate moves, and the gate bottoms out at vss where the PMOS is slow, so the tail at sf stays where it was. ``input_junction`` runs at the five corners at 70 °C, and the well current at vcm − 150 mV is in the datasheet.
+     - ``pair_vds``, ``input_junction`` at five corners
+   * - R42
+     - A corner spread of about 1.66 leaves about ±10 % for mismatch, so the budget needs f3db's sigma at 3.3 % or less.
+     - high
+     - The budget holds f3db's sigma under both 3.3 % and the room the measured spread leaves for three sigma at every point. The sensitivity table in the error budget names each device's share. sf's excess at 27 °C is the bulk factor of the pair, whose source sits highest there.
+     - ``tests/test_budget.py``, ``make sensitivity``, ``f3db_mismatch``
+   * - R43
+     - No corner paired ff with the low supply, and the mismatch rows ran only at each corner's own temperature.
+     - medium
+     - ``thd_supplies`` and ``pair_vds`` run at both supplies and at 0 and 70 °C at each corner, and the mismatch rows at 0, 27 and 70 °C.
+     - ``thd_supplies``, ``pair_vds``, the mismatch rows
+   * - R44
+     - Every start-up interval scales as 1/unit current, and a larger ib node makes G3's bias the slowest node, which the timer did not copy.
+     - medium
+     - Start-up was mended last, with the final unit and sizes. While held, G3 runs at five units, so its ib node, tail, gate replica and fold settle after the bias line and before the timer releases, at every corner (schematic start-up runs).
+     - ``repower``, ``startup``, ``startup_offset``, ``startup_vcm_late`` at five corners

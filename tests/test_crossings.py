@@ -43,12 +43,23 @@ def test_both_bounds_mark_a_miss(value, missed):
     assert crossings.cell(row, [("hot", value, "extracted")], "hot").endswith("(miss)") == missed
 
 
+def test_samples_show_their_range_and_any_miss_in_either_order():
+    print("tabulating mismatch samples and a sigma row")
+    row = {"name": "f3db_mismatch", "min": 70, "max": 140}
+    entries = [("hot sample 1", 121.0, "extracted"), ("hot sample 2", 69.0, "extracted"), ("cold sample 1", 90.0, "extracted")]
+    assert crossings.cell(row, entries, "hot") == "69 to 121 (2 samples) (miss)"
+    assert crossings.cell(row, list(reversed(entries)), "hot") == "69 to 121 (2 samples) (miss)"
+    assert crossings.cell(row, entries, "cold") == "90"
+    sigma = {"name": "offset_sigma", "max": 6}
+    assert crossings.cell(sigma, [("cold, sigma of 30 samples", 4.6, "extracted")], "cold") == "4.6"
+
+
 def test_missing_corner_fails():
     print("refusing a row with no value at one corner")
     corners, rows = crossings.read_config(CASES / "crossing_config.toml")
     values = read_values([CASES / "crossing_values.csv"])
     values["startup"] = [entry for entry in values["startup"] if entry[0] != "cold"]
-    with pytest.raises(MeasurementError, match="0 values at cold"):
+    with pytest.raises(MeasurementError, match="no value at cold"):
         crossings.table(corners, rows, values)
 
 
