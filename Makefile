@@ -27,6 +27,7 @@ DYNAMIC_RANGE ?=
 AC_CURVES ?=
 MODEL_SOURCE ?=
 MODEL_PARAMETERS ?=
+GRID_TABLE ?=
 
 MODEL := build/ota.osdi
 
@@ -212,7 +213,8 @@ datasheet:
 		$(if $(DYNAMIC_RANGE),--dynamic-range $(DYNAMIC_RANGE)) \
 		$(if $(AC_CURVES),--ac-curves $(AC_CURVES)) \
 		$(if $(MODEL_SOURCE),--model $(MODEL_SOURCE)) \
-		$(if $(MODEL_PARAMETERS),--model-parameters $(MODEL_PARAMETERS))
+		$(if $(MODEL_PARAMETERS),--model-parameters $(MODEL_PARAMETERS)) \
+		$(if $(GRID_TABLE),--grid $(GRID_TABLE))
 
 budget:
 	$(PYTHON) -m analysis.budget

@@ -25,7 +25,7 @@ PORTS = {
     "vin": ("input", "vcm ±150 mV, driven through 100 kΩ"),
     "vcm": ("input", "0.5 V reference, high impedance"),
     "iref": ("input", "1 nA at 27 °C, proportional to absolute temperature, sourced into the pin from vdd"),
-    "vout": ("output", "about 0.25 V, ±100 mV of signal, into 2 pF"),
+    "vout": ("output", "about 0.26 V, ±100 mV of signal, into 2 pF"),
 }
 
 DIAGRAM = """\
@@ -37,7 +37,7 @@ DIAGRAM = """\
                       vcm --[G4 +]-+                     |
                        V1 --[G4 -]                       |
   iref (1 nA PTAT) --> [bias] --> ib1 ib2 ib3 ib4 (18 : 18 : 1 : 8.5 units), ibuf, ipre
-                       [precharge] holds V1 and V2 at vcm until a copy of G3's fold has settled"""
+                       [precharge] holds V1 and V2 at vcm, with G3 at five units, until its timer ends"""
 
 INTRODUCTION = """\
 The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner, for the anti-alias
@@ -46,17 +46,18 @@ stage ahead of the ADC in each channel of a wearable ECG and EEG patch chip on S
 so every figure in this datasheet is untrimmed.
 
 Its four transconductors are one symmetrical bulk-driven OTA cell. The input pair is a PMOS pair in
-separate n-wells, and the NMOS mirrors are improved self-cascode mirrors whose upper device is forward
-body biased in its own p-well in deep n-well. G1 drives the first integrator, G2 closes the loop onto
-it, G3 drives the second integrator, and G4 damps V1. A bias attenuator divides the reference current
-into the four positions' units, a precharge cell holds both integrators at vcm at power-up, and a
-source-follower buffer drives the ADC input."""
+separate n-wells, whose common gate a replica sets so that the pair stays saturated at every corner,
+and the NMOS mirrors are improved self-cascode mirrors whose upper device is forward body biased in
+its own p-well in deep n-well. G1 drives the first integrator, G2 closes the loop onto it, G3 drives
+the second integrator, and G4 damps V1. A bias attenuator divides the reference current into the four
+positions' units, a precharge cell holds both integrators at vcm at power-up, and a source-follower
+buffer drives the ADC input."""
 
 POWER_EVENTS = """\
-At power-up the precharge cell holds V1 and V2 at vcm until its timer, a replica of G3's fold node
-fed from the bias, has settled, and then releases the loop. The timer runs only while vcm is up,
-because the hold switches cannot conduct without it, so a late vcm extends the hold until vcm
-arrives. Every supply event re-arms the hold: a ramp, a 2 ms loss, a 20 us glitch to 0 V and dips
+At power-up the precharge cell holds V1 and V2 at vcm through two NMOS switches, and runs G3 at five
+units meanwhile, so that its slow nodes settle within the hold. Its timer, a replica diode fed with
+half a unit from the bias, releases the loop after them. The timer runs only while vcm is up, so a
+late vcm extends the hold until vcm arrives. Every supply event re-arms the hold: a ramp, a 2 ms loss, a 20 us glitch to 0 V and dips
 to 0.3 V. A loss of iref alone does not re-arm it, because the bias gates keep their charge for
 milliseconds and the integrators keep their state meanwhile. In every case the output must come
 within 2 mV of its final level within 20 ms of the supply's, the reference's or vcm's return."""
@@ -222,10 +223,39 @@ def rows_table(rows, values, drawn, crossings=None):
             continue
         low, middle, high, status = summary(row, entries)
         label = netlist_label(row, [entry[2] for entry in entries], drawn)
-        lines.append([name, row["kind"], unit_text(row), figure_text(low), figure_text(middle),
+        middle_text = f"{len(entries)} samples" if is_sampled(row) else figure_text(middle)
+        lines.append([name, row["kind"], unit_text(row), figure_text(low), middle_text,
                       figure_text(high), spread, status, label])
     header = ["row", "kind", "limit", "minimum", "typical", "maximum", "crossings", "status", "from"]
     return list_table(header, lines, widths=[12, 8, 14, 14, 12, 14, 18, 7, 9])
+
+
+def is_sampled(row):
+    """A row that judges every mismatch sample rather than a statistic of them."""
+    return "samples" in row and "statistic" not in row
+
+
+def mismatch_table(rows, values):
+    """Least and greatest sample of each mismatch row at each corner and temperature."""
+    lines = []
+    for name, row in rows.items():
+        if not is_sampled(row):
+            continue
+        places = {}
+        for where, value, _ in values.get(name, []):
+            place, _, sample = where.partition(" sample ")
+            if not sample.strip().isdigit():
+                raise MeasurementError(f"row {name}: {where!r} names no sample")
+            places.setdefault(place, []).append(value)
+        if not places:
+            raise MeasurementError(f"row {name} has no samples")
+        for place, found in places.items():
+            status = "reported" if "min" not in row and "max" not in row else \
+                "met" if all(margin(row, value) >= 0 for value in found) else "missed"
+            lines.append([name, place, f"{min(found):.4g}", f"{max(found):.4g}", str(len(found)), status])
+    if not lines:
+        raise MeasurementError("no mismatch rows in the run")
+    return list_table(["row", "corner", "least", "greatest", "samples", "status"], lines)
 
 
 def about_table(rows):
@@ -331,13 +361,19 @@ def characteristics_section(sheet, arguments, revision, rows, values, drawn, cro
                      if crossings is not None else
                      "The crossings column reads not run, because no crossing values were given (--crossings).")
     sheet.paragraph(f"Every figure below comes from ``signoff run signoff/lpf.toml`` at revision {revision}. "
-                    "Minimum and maximum are taken over the three sign-off corners, and typical is the tt "
-                    "corner. The from column says whether the figure comes from the model, the schematic or "
+                    "Minimum and maximum are taken over the five sign-off corners, and over 0, 27 and 70 °C "
+                    "and both supplies where a row runs there, and typical is the tt corner. The from column says whether the figure comes from the model, the schematic or "
                     "the extracted layout, where extracted means the drawn OTA in every OTA position with the "
                     "other blocks as schematics. " + crossing_text + " Binding rows are the specification's, "
                     "project rows are the design's own, and stretch rows gate nothing.")
     sheet.paragraph(rows_table(rows, values, drawn, crossings))
     sheet.paragraph(about_table(rows))
+
+    sheet.heading("Spread under mismatch", "~")
+    sheet.paragraph("Each mismatch row runs the same 30 fixed seeds of the kit's threshold mismatch at every corner "
+                    f"and temperature (the same run, revision {revision}). The table gives the least and greatest "
+                    "sample at each place.")
+    sheet.paragraph(mismatch_table(rows, values))
 
     if not sheet.given("Drawn OTA alone", ota, "values of the drawn OTA's own run", "--ota-values"):
         return
@@ -495,6 +531,19 @@ def temperature_section(sheet, path):
     sheet.paragraph(sweep_table(records))
 
 
+def grid_section(sheet, path):
+    if not sheet.given("Grid of corners", path, "grid table", "--grid"):
+        return
+    records = read_records(path, ["vdd_v", "temp_c", "f3db_hz", "gain_2hz_db", "peaking_db", "thd_pct"])
+    missed = [record for record in records if record["missed"].strip()]
+    sheet.paragraph(f"``make grid`` runs the AC and THD testbenches over 5 processes, low and high R and C, both "
+                    f"ends of the supply and both ends of the temperature range ({tag(records)}). "
+                    + ("No point misses a limit." if not missed else
+                       f"{len(missed)} of {len(records)} points miss a limit, marked in the missed column."))
+    columns = ["process", "rc", "vdd_v", "temp_c", "f3db_hz", "gain_2hz_db", "peaking_db", "thd_pct", "missed"]
+    sheet.paragraph(generic_table([{column: record[column] for column in columns} for record in records]))
+
+
 def layout_section(sheet, path):
     if not sheet.given("Layout of the OTA", path, "layout picture", "--layout-picture"):
         return
@@ -513,7 +562,7 @@ def generic_table(records, skip=("netlist", "revision")):
     return list_table(columns, lines)
 
 
-def repower_table(folder, corners=("tt", "ss_cold", "ff_hot")):
+def repower_table(folder, corners):
     """Settling of each repower window at each corner, from the post logs of a run's repower folder."""
     found = {}
     for corner in corners:
@@ -536,7 +585,7 @@ def repower_table(folder, corners=("tt", "ss_cold", "ff_hot")):
     return list_table(["event", *corners], lines)
 
 
-def power_section(sheet, rows, values, drawn, crossings, revision, ramp, repower=None):
+def power_section(sheet, rows, values, drawn, crossings, revision, ramp, repower=None, corners=()):
     sheet.heading("Power-up and power events")
     sheet.paragraph(POWER_EVENTS)
     chosen = {name: rows[name] for name in POWER_ROWS if name in rows}
@@ -544,7 +593,7 @@ def power_section(sheet, rows, values, drawn, crossings, revision, ramp, repower
     sheet.paragraph(rows_table(chosen, values, drawn, crossings))
     if repower:
         sheet.paragraph(f"Settling after each event of the ``repower`` testbench, in ms (extracted, the same run):")
-        sheet.paragraph(repower_table(repower))
+        sheet.paragraph(repower_table(repower, corners))
     if not sheet.given("Supply ramp", ramp, "ramp sweep", "--ramp"):
         return
     records = read_records(ramp, [])
@@ -638,6 +687,7 @@ def parse(argv):
     parser.add_argument("--model", help="the Verilog-A source of the OTA model")
     parser.add_argument("--model-parameters", help="CSV of the model's fitted parameters")
     parser.add_argument("--layout-picture", help="the PNG of the drawn OTA")
+    parser.add_argument("--grid", help="CSV of make grid")
     arguments = parser.parse_args(argv)
     if (arguments.ota_values is None) != (arguments.ota_config is None):
         parser.error("--ota-values and --ota-config go together")
@@ -679,9 +729,11 @@ def build(arguments, command):
     dynamic_range_section(sheet, arguments.dynamic_range)
     startup_section(sheet, arguments.startup_wave, revision, rows, values, drawn)
     temperature_section(sheet, arguments.temperature)
+    grid_section(sheet, arguments.grid)
     layout_section(sheet, arguments.layout_picture)
 
-    power_section(sheet, rows, values, drawn, crossings, revision, arguments.ramp, arguments.repower)
+    corners = [corner["name"] for corner in read_corners(arguments.limits)]
+    power_section(sheet, rows, values, drawn, crossings, revision, arguments.ramp, arguments.repower, corners)
     model_section(sheet, arguments.model, arguments.model_parameters)
     missed = missed_rows(rows, values) + (missed_rows(ota[0], ota[1]) if ota else [])
     unmeasured = [name for name in rows if name not in values]

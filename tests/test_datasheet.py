@@ -58,7 +58,7 @@ def test_rows_are_sorted_by_kind():
     print("marking rows binding, project or stretch")
     rows = datasheet.read_rows(LIMITS)
     assert {name: row["kind"] for name, row in rows.items()} == {
-        "f3db": "binding", "startup": "binding", "thd_wide": "stretch", "repower": "project"}
+        "f3db": "binding", "startup": "binding", "thd_wide": "stretch", "repower": "project", "f3db_mismatch": "project"}
 
 
 def test_datasheet_from_a_run(tmp_path):
@@ -71,8 +71,11 @@ def test_datasheet_from_a_run(tmp_path):
     assert "   * - thd_wide\n     - stretch\n     - ≤ 1 %\n     - 1.375\n     - ss_cold" in text
     assert "   * - ``datasheet``\n     - the datasheet waits for the model" in text
     assert "so they are not run: repower." in text
+    assert "   * - f3db_mismatch\n     - project\n     - ≥ 70 and ≤ 140 Hz\n     - 69.5 (ss_cold temp=0 sample 1)\n     - 4 samples" in text
+    assert "   * - f3db_mismatch\n     - tt temp=0\n     - 88.25\n     - 95.5\n     - 2\n     - met" in text
+    assert "   * - f3db_mismatch\n     - ss_cold temp=0\n     - 69.5\n     - 74\n     - 2\n     - missed" in text
     options = ("--ota-values", "--ac-curves", "--model-thd", "--amplitude", "--frequency", "--dynamic-range", "--startup-wave",
-               "--temperature", "--layout-picture", "--ramp", "--model", "--model-parameters")
+               "--temperature", "--grid", "--layout-picture", "--ramp", "--model", "--model-parameters")
     found = re.findall(r"Not run\. The generator was given no [^(]*\((--[\w-]+)\)\.", text)
     assert tuple(found) == options
 
@@ -91,8 +94,10 @@ def test_datasheet_with_every_input(tmp_path):
                     "--frequency", str(CASES / "datasheet_thd.csv"),
                     "--dynamic-range", str(CASES / "datasheet_dynamic_range.csv"),
                     "--ramp", str(CASES / "datasheet_ramp.csv"), "--layout-picture", str(layout),
+                    "--grid", str(CASES / "datasheet_grid.csv"),
                     "--ota-values", str(CASES / "datasheet_ota_values.csv"), "--ota-config", str(CASES / "datasheet_ota.toml"))
     assert "Not run." not in text
+    assert "No point misses a limit." in text
     assert "``make crossings`` at revision def5678" in text
     assert "76.5 (fs_0c_lv) to 118 (ff_0c_hv)" in text
     assert "(extracted, revision abc1234)" in text
@@ -181,9 +186,10 @@ def write_repower(folder, corner, figures):
 
 def test_repower_table_reads_each_window_at_each_corner(tmp_path):
     windows = ("supply", "iref", "glitch", "dip", "brownout")
-    for offset, corner in enumerate(("tt", "ss_cold", "ff_hot")):
+    corners = ("tt", "ss_cold", "ff_hot")
+    for offset, corner in enumerate(corners):
         write_repower(tmp_path, corner, {name: 10 * offset + index for index, name in enumerate(windows, start=1)})
-    table = datasheet.repower_table(tmp_path)
+    table = datasheet.repower_table(tmp_path, corners)
     assert "   * - 2 ms dip to 0.3 V\n     - 4.00\n     - 14.00\n     - 24.00" in table
     assert "   * - 2 ms supply loss\n     - 1.00\n     - 11.00\n     - 21.00" in table
 
@@ -192,9 +198,36 @@ def test_repower_table_refuses_a_missing_window_or_log(tmp_path):
     write_repower(tmp_path, "tt", {"supply": 1.0, "iref": 2.0, "glitch": 3.0, "dip": 4.0, "brownout": 5.0})
     write_repower(tmp_path, "ss_cold", {"supply": 1.0, "iref": 2.0, "glitch": 3.0, "dip": 4.0})
     with pytest.raises(MeasurementError, match="brownout"):
-        datasheet.repower_table(tmp_path)
+        datasheet.repower_table(tmp_path, ("tt", "ss_cold"))
     with pytest.raises(MeasurementError, match="no such file"):
         datasheet.repower_table(tmp_path, corners=("tt", "ff_hot"))
+
+
+def test_mismatch_table_refuses_an_entry_without_a_sample():
+    rows = {"f3db_mismatch": {"name": "f3db_mismatch", "min": 70, "max": 140, "samples": 30}}
+    with pytest.raises(MeasurementError, match="names no sample"):
+        datasheet.mismatch_table(rows, {"f3db_mismatch": [("tt temp=0", 90.0, "schematic")]})
+    with pytest.raises(MeasurementError, match="no samples"):
+        datasheet.mismatch_table(rows, {})
+    sigma = {"offset_sigma": {"name": "offset_sigma", "max": 6, "samples": 30, "statistic": "sigma"}}
+    with pytest.raises(MeasurementError, match="no mismatch rows"):
+        datasheet.mismatch_table(sigma, {"offset_sigma": [("tt, sigma of 30 samples", 4.2, "schematic")]})
+
+
+def test_grid_section_tabulates_each_point_and_counts_misses(tmp_path):
+    path = tmp_path / "grid.csv"
+    header = "corner,process,rc,vdd_v,temp_c,f3db_hz,gain_2hz_db,peaking_db,thd_pct,missed,netlist,revision"
+    path.write_text(header + "\n"
+                    "fs_rc_high,fs,high,0.855,0,69.5,-0.12,0.001,0.91,f3db,extracted,abc1234\n"
+                    "sf_rc_low,sf,low,0.945,70,129.1,-0.16,0.0002,0.41,,extracted,abc1234\n")
+    sheet = datasheet.Datasheet(tmp_path / "sheet.rst")
+    datasheet.grid_section(sheet, path)
+    text = sheet.text()
+    assert "1 of 2 points miss a limit" in text
+    assert "   * - fs\n     - high\n     - 0.855\n     - 0\n     - 69.5\n     - -0.12\n     - 0.001\n     - 0.91\n     - f3db" in text
+    path.write_text(header + "\nfs_rc_high,fs,high,0.855,0,sixty,-0.12,0.001,0.91,,extracted,abc1234\n")
+    with pytest.raises(MeasurementError):
+        datasheet.grid_section(datasheet.Datasheet(tmp_path / "sheet.rst"), path)
 
 
 def write_csv(path, header, rows):

@@ -21,3 +21,13 @@ name = "repower"
 figure = "startup.settle_ms"
 max = 20
 unit = "ms"
+
+[[spec]]
+name = "f3db_mismatch"
+figure = "filter_ac.f3db_hz"
+min = 70
+max = 140
+samples = 30
+corners = ["tt", "ss_cold"]
+reason = "every sample at two corners"
+unit = "Hz"
