@@ -8,7 +8,7 @@ LIMITS := signoff/lpf.limits.toml signoff/lpf.toml
 CORNER ?= tt
 FILTER_BENCHES := filter_ac thd noise offset power startup startup_offset startup_vcm_late repower function model
 BLOCK_BENCHES := ota_dc ota_ac junction fbb buffer
-SWEEP_CORNERS := tt,ss_cold,ff_hot
+SWEEP_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
 SWEEP_TEMPERATURES := -20,0,27,50,70,85
 JOBS ?= 3
 
@@ -113,7 +113,7 @@ grid: extraction
 
 # start-up over supply ramps of 0.1, 1 and 10 ms at the extreme corners, outside CI, then its table
 RAMPS := 1e-4,1e-3,1e-2
-RAMP_CORNERS := ss_cold ff_hot
+RAMP_CORNERS := ss_cold ff_hot fs_cold
 
 .PHONY: sweep-ramp
 sweep-ramp: extraction
