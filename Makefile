@@ -129,7 +129,7 @@ sweep-ramp: extraction
 # still passes when every point was measured, because the sweep reaches past the specified range.
 sweep-temperature: extraction
 	@mkdir -p build/sweep_temperature
-	@status=0; signoff sim $(CONFIG) filter_ac power --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPERATURES) \
+	@status=0; signoff sim $(CONFIG) filter_ac power --corner $(SWEEP_CORNERS) --at temp=$(SWEEP_TEMPERATURES) --samples 0 \
 		-j $(JOBS) --out build/sweep_temperature/signoff || status=$$?; \
 	$(PYTHON) -m analysis.sweep_temperature build/sweep_temperature/signoff/spec/values.csv --limits $(LIMITS) \
 		--corners $(SWEEP_CORNERS) --temperatures=$(SWEEP_TEMPERATURES) \

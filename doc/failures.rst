@@ -153,6 +153,9 @@ Knees of the denser fold
 Two equal poles for the new G3
    The one-unit OTA lags 17.6 to 20.3° at 100 Hz, and two equal poles missed its transfer by 3.1 to 4.7 % of Gm at 400 Hz. Two poles about 2.6 times apart miss it by 1.5 % at most, and the model carries their ratio as a trend.
 
+Model transient that would not start
+   At ss_cold the amplitude and dynamic-range sweeps stopped at 450 mVpp, and at 50 mVpp with a 10 µs step, with a time step too small about 60 ns into the run, on an implicit node of the model. The operating point before it had needed gmin stepping, with a singular-matrix warning on a lag node of G2. With gmin at 1e-13 instead of 1e-15 every tone starts; the sweeps' configuration sets it for the transistors and the model alike.
+
 Bias and buffer
 ---------------
 
