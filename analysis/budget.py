@@ -42,13 +42,13 @@ WELL_CAPACITANCE = 1.92e-12           # one OTA input at one bias unit, also fro
 SOURCE_RESISTANCE = 100e3
 TARGET_HZ = 100.0
 
-# The OTA at the filter's bias units, from the ota_ac testbench (one unit of 0.3216 nA at 27 C,
+# The OTA at the filter's bias units, from the ota_ac testbench (one unit of 0.3321 nA at 27 C,
 # the run named in doc/error_budget.rst): Gm at 18, 1 and 8.5 units at tt, the phase lag at 100 Hz
 # of the one-unit OTA at each corner, taken as a single pole, and the second-harmonic slope of its
 # output current under a single-ended input at ss_cold (a2/a1, 1/V).
-OTA_GM_NS = {18: 32.52, 1: 2.449, 8.5: 16.50}
-UNIT_LAG_DEG = {"tt": 17.3, "ss_cold": 19.3, "ff_hot": 12.3, "fs_cold": 19.8, "sf_hot": 11.3}
-SINGLE_ENDED_HD2_PER_V = -0.213
+OTA_GM_NS = {18: 33.54, 1: 2.515, 8.5: 17.01}
+UNIT_LAG_DEG = {"tt": 18.2, "ss_cold": 20.2, "ff_hot": 12.9, "fs_cold": 20.8, "sf_hot": 11.9}
+SINGLE_ENDED_HD2_PER_V = -0.212
 
 
 def thermal_voltage(celsius):

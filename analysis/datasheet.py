@@ -9,7 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_revision, read_values, worst
+from analysis.results import (drawn_benches, limit_text, margin, netlist_label, read_revision, read_values,
+                              typical_entries, worst)
 from analysis.rst import list_table
 from analysis.sweeps import amplitude_at
 from analysis.spiceio import MeasurementError, read_wrdata
@@ -17,7 +18,6 @@ from analysis.sweep_tables import read_csv
 from analysis.sweep_temperature import plot_temperature, sweep_table
 
 NETLISTS = {"model", "schematic", "extracted"}
-TYPICAL = "tt"
 
 PORTS = {
     "vdd": ("supply", "0.855 to 0.945 V"),
@@ -68,6 +68,8 @@ REPOWER_WINDOWS = {"supply": "2 ms supply loss", "iref": "2 ms iref loss", "glit
 AGREEMENT_BANDS_HZ = (500.0, 1000.0, 5000.0)
 
 POWER_ROWS = ("startup", "startup_offset", "startup_vcm_late", "repower")
+
+COUNT_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
 
 
 class Datasheet:
@@ -179,7 +181,7 @@ def tag(records):
 # row figures
 
 def typical(entries):
-    found = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == TYPICAL]
+    found = typical_entries(entries)
     return found[0] if found else None
 
 
@@ -418,7 +420,7 @@ def ac_agreement(records, bands=AGREEMENT_BANDS_HZ):
             worst = max(worst, max(abs(model[f] - transistor[f]) for f in shared))
         parts.append(f"{worst:.1f} dB up to {stop:g} Hz")
     return ("The model's gain departs from the transistors' by at most " + ", ".join(parts[:-1]) + " and " + parts[-1]
-            + " over the three corners. Above the corner the model falls faster, because it carries no "
+            + f" over the {COUNT_WORDS.get(len(corners), str(len(corners)))} corners. Above the corner the model falls faster, because it carries no "
             "capacitive feedthrough from input to output, so take stop-band attenuation above about 1 kHz from "
             "the transistors.")
 

@@ -145,6 +145,23 @@ def netlist_label(row, netlists, drawn=()):
     return ", ".join(sorted(set(netlists)))
 
 
+def typical_entries(entries):
+    """Entries at tt, those at 27 C or at the corner's own temperature first."""
+    found = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == "tt"]
+    nominal = [entry for entry in found if "temp=" not in entry[0] or "temp=27" in entry[0].replace("temp=27.0", "temp=27")]
+    return nominal or found
+
+
+def typical_text(entries):
+    """The tt figure, or the range of its samples."""
+    found = typical_entries(entries)
+    if not found:
+        return ""
+    if len(found) > 1 and all(" sample " in entry[0] for entry in found):
+        return f"{min(entry[1] for entry in found):.4g} to {max(entry[1] for entry in found):.4g}"
+    return f"{found[0][1]:.4g}"
+
+
 def table(limits, values, drawn=()):
     lines = ["| row | limit | unit | tt | worst | at | from |", "|---|---|---|---|---|---|---|"]
     for name, row in limits.items():
@@ -154,11 +171,9 @@ def table(limits, values, drawn=()):
         if not entries:
             lines.append(f"| {label} | {limit_text(row)} | {unit} | not measured | | | |")
             continue
-        typical = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == "tt"]
-        typical_text = f"{typical[0][1]:.4g}" if typical else ""
         place, value, netlist = worst(row, entries)
         netlist = netlist_label(row, [netlist], drawn)
-        lines.append(f"| {label} | {limit_text(row)} | {unit} | {typical_text} | {value:.4g} | {place} | {netlist} |")
+        lines.append(f"| {label} | {limit_text(row)} | {unit} | {typical_text(entries)} | {value:.4g} | {place} | {netlist} |")
     return "\n".join(lines)
 
 

@@ -28,7 +28,7 @@ KINDS = {
 
 # units of the model card's quantities; a trend's coefficients are named NAME_0 to NAME_2
 QUANTITY_UNITS = {
-    "gm": "S", "pole": "Hz", "vl": "V", "go": "S", "co": "F", "cinp": "F", "cinn": "F", "white": "A^2/Hz",
+    "gm": "S", "pole": "Hz", "pole_ratio": "1", "vl": "V", "go": "S", "co": "F", "cinp": "F", "cinn": "F", "white": "A^2/Hz",
     "flicker": "A^2", "knee_hi": "A", "slope_hi": "V", "knee_lo": "A", "slope_lo": "V",
     "h2p": "1/V", "h4p": "1/V^3", "h2n": "1/V", "h4n": "1/V^3", "vos": "V", "comp1": "1/V", "comp2": "1/V^2",
     "cinp1": "1/V", "cinp2": "1/V^2", "cinn1": "1/V", "cinn2": "1/V^2", "ginp": "S", "ginn": "S",

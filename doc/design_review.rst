@@ -273,12 +273,12 @@ The filter with the fitted model was read again at the crossings, over a grid of
    * - R35
      - Over 30 seeds f3db's sigma was 5.1 to 6.3 Hz, and 44 of 150 samples fell outside the window. The OTA's two 32 µm² ib diodes and its tail held 87 % of the f3db variance (``make sensitivity``).
      - high
-     - The ib diode and tail are 960 µm² each, the NMOS mirrors and the fold keep their areas with longer devices, and the attenuator's G3 sink and reference diode are wider. The threshold sensitivity gives a sigma of 1.79 % for f3db, 0.088 dB for the passband gain and 0.009 for Q (schematic). Every one of the 450 samples of each mismatch row lies inside its window (extracted).
+     - The ib diode and tail are 960 µm² each, the NMOS mirrors and the fold keep their areas with longer devices, and the attenuator's G3 sink and reference diode are wider. The threshold sensitivity gives a sigma of 1.91 % for f3db, 0.090 dB for the passband gain and 0.0095 for Q (schematic, ``make sensitivity`` at tt). Every one of the 450 samples of ``f3db_mismatch`` and of ``gain_2hz_mismatch`` lies inside its window, at 73.9 to 133.4 Hz and -0.334 to +0.046 dB (extracted, CI run at revision 2a02a2e). ``q_mismatch`` is printed only and spans 0.667 to 0.817, so at sf_hot and 0 °C mismatch takes Q above the 0.78 that ``q_factor`` holds at the corners; a second-order response with a Q of 0.817 peaks by 0.28 dB (computed, since ``stability`` does not run over the seeds), against that row's limit of 1 dB.
      - ``f3db_mismatch``, ``gain_2hz_mismatch``, ``q_mismatch`` (stretch); ``make sensitivity``
    * - R36
      - ``repower`` read 20.48 ms at fs_cold.
      - medium
-     - The larger ib node of G3 first made every start-up slower (28.4 ms at ss_cold). A sink of four more units, switched off at the release, now runs G3 at five units while the integrators are held, the attenuator devices are shorter, and the timer's current starts only once vcm is up. The slowest restart window at fs_cold is the 2 ms dip to 0.3 V, and it settles within 20 ms with the other windows.
+     - The larger ib node of G3 first made every start-up slower (28.4 ms at ss_cold). A sink of four more units, switched off at the release, now runs G3 at five units while the integrators are held, the attenuator devices are shorter, and the timer's current starts only once vcm is up. The slowest restart window at fs_cold is the 2 ms dip to 0.3 V, which settles in 16.7 ms (extracted, CI run at revision 2a02a2e), and the other windows settle sooner.
      - ``repower``, ``startup``, ``startup_offset``, ``startup_vcm_late`` at five corners
    * - R37
      - The model refused to fit at fs, 70 °C and 0.855 V, and ``model_gm`` read 3.36 nS at sf_hot, outside 1.85 to 3.0 nS.

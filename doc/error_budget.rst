@@ -36,14 +36,17 @@ The budget takes its device numbers from the SKY130 kit on this machine.
      - n-well to substrate 1.47 pA per 1,000 µm² and 0.67 pA per 100 µm of edge, p-well to deep n-well 3.51 pA and 1.09 pA
      - operating point of ``analysis/kit_leakage.sp`` (the kit's ``ps2nw`` and ``pw2dn`` diodes, tt, 0.5 V and 0.9 V of reverse bias)
    * - OTA Gm at 18, 1 and 8.5 units
-     - 35.35, 2.744 and 17.99 nS at tt
-     - ``ota_ac`` testbench on the extracted OTA, ``signoff sim`` at every corner
+     - 33.54, 2.515 and 17.01 nS at tt
+     - ``ota_ac`` testbench on the extracted OTA, CI run at revision 2a02a2e
    * - lag of the one-unit OTA at 100 Hz
-     - 15.9°, 17.3° and 9.5° at tt, ss_cold and ff_hot
-     - the same runs
+     - 18.2, 20.2, 12.9, 20.8 and 11.9° at tt, ss_cold, ff_hot, fs_cold and sf_hot
+     - the same run
    * - slope of Gm with a single-ended input
-     - a2/a1 = -0.219 /V at ss_cold
-     - the same runs
+     - a2/a1 = -0.212 /V at ss_cold
+     - the same run
+   * - threshold shift at the process corners against size
+     - scaled by (0.008·7/w + 0.992) for ``pfet_01v8_lvt`` and (0.017·7/w + 0.983) for the NMOS, with w the total width in µm, and by a like factor in 1/l
+     - SKY130 model library, the ``delvto`` of each device
 
 Run ``make kit-numbers`` to repeat the kit runs, and ``CORNER=ss_cold make blocks`` for the ``ota_ac`` figures.
 
@@ -92,12 +95,12 @@ The table compares placements at V_L = 350 mV (peak output current over Gm, 27 �
      - 89
      - 284
 
-The placement of the plan cannot reach 150 µVrms at a V_L that meets THD, so G4 sits on V1 and G1 and G2 carry 18 units. The built filter has 18:18:1:8.5 units of 0.2377 nA at 27 °C. Its "as built" row takes each position's Gm from the ``ota_ac`` testbench, because the one-unit OTA gives 1.40 times the Gm per unit of the 18-unit one. The power column is a budget estimate with an attenuation N of 8.
+The placement of the plan cannot reach 150 µVrms at a V_L that meets THD, so G4 sits on V1 and G1 and G2 carry 18 units. The built filter has 18:18:1:8.5 units of 0.3321 nA at 27 °C. Its "as built" row takes each position's Gm from the ``ota_ac`` testbench, because the one-unit OTA gives more Gm per unit than the 18-unit one. The power column is a budget estimate with an attenuation N of 8.
 
 Q and the lag of G3
 -------------------
 
-The one-unit G3 lags its ideal by 9.5 to 17.3° at 100 Hz, mostly through its fold mirror, which carries only the output-branch current. A late G3 removes damping from the loop, so the budget gives each OTA a pole that rises with its bias units, set from that lag, and reads the pair Q of its response with the same fourth-order fit that ``filter_ac`` uses. G4's extra 2.5 units offset the lag, the higher Gm per unit of G3 and the two wells on V1.
+The one-unit G3 lags its ideal by 12 to 21° at 100 Hz, through its fold mirror and its NMOS mirrors, which carry only the output-branch current. A late G3 removes damping from the loop, so the budget gives each OTA a pole that rises with its bias units, set from that lag, and reads the pair Q of its response with the same fourth-order fit that ``filter_ac`` uses. G4's extra 2.5 units offset the lag, the higher Gm per unit of G3 and the two wells on V1.
 
 .. list-table::
    :header-rows: 1
@@ -106,21 +109,27 @@ The one-unit G3 lags its ideal by 9.5 to 17.3° at 100 Hz, mostly through its fo
      - lag at 100 Hz
      - Q, budget
    * - tt
-     - 15.9°
-     - 0.722
+     - 18.2°
+     - 0.737
    * - ss_cold
-     - 17.3°
-     - 0.738
+     - 20.2°
+     - 0.761
    * - ff_hot
-     - 9.5°
-     - 0.656
+     - 12.9°
+     - 0.678
+   * - fs_cold
+     - 20.8°
+     - 0.769
+   * - sf_hot
+     - 11.9°
+     - 0.668
 
-The lag at f0 does not change with the bias unit, because G3's poles and f0 both scale with it. It does change with the MIM corner, which moves f0 but not G3's poles, and with temperature, because junction leakage speeds the fold at 70 °C. That spread is what the crossings show (``doc/crossings.rst``).
+The lag at f0 does not change with the bias unit, because G3's poles and f0 both scale with it. It changes with the MIM corner, which moves f0 but not G3's poles, and with temperature. When the NMOS mirror diodes were short, they fell out of saturation at 70 °C, their pole sped up, and Q fell to 0.632 at sf_hot. Mirror devices of 1.5 times the length keep the diodes saturated, and Q stays between 0.685 and 0.742 at the five corners (extracted).
 
 Distortion
 ----------
 
-The budget runs the loop as a differential equation and reads the harmonics of V2. Every OTA is a tanh with V_L scaled with absolute temperature, and its Gm moves with its input common mode by the slope that ``ota_ac`` measures. A single-ended input moves the common mode by half its swing, so G3 and G4, whose inputs are V1 and vcm, make second harmonic. G1 and G2 are matched, so their distortion cancels at low frequency. Harmonics of one order add, and orders add in quadrature.
+The budget runs the loop as a differential equation and reads the harmonics of V2. Every OTA is a tanh with V_L scaled with absolute temperature, and its Gm moves with its input common mode by the slope that ``ota_ac`` measures. A single-ended input moves the common mode by half its swing, so each OTA makes second harmonic. Harmonics of one order add, and orders add in quadrature.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +138,7 @@ The budget runs the loop as a differential equation and reads the harmonics of V
      - HD2 (%)
      - HD3 (%)
    * - OTA loop, 18:18:1:8.5 as built, V_L 350 mV
-     - 0.65
+     - 0.73
      - 0.65
    * - input-well capacitance and junction current (allocation)
      - 0.20
@@ -138,48 +147,121 @@ The budget runs the loop as a differential equation and reads the harmonics of V
      - 0.10
      -
    * - total THD
-     - 1.15
+     - 1.14
      -
 
-The budget reads higher than the transistors, whose HD3 is 0.42 % at ss_cold: the degenerated pair is more linear than a tanh of the same V_L. Its allocations are kept as a margin.
+The budget reads higher than the transistors, whose worst THD is 0.8995 % at ss_cold and 0 °C, 0.80 % of HD2 and 0.42 % of HD3 (extracted, the CI run at revision 2a02a2e; the harmonics were read from that run's transient with ``analysis/thd.py``): the degenerated pair is more linear than a tanh of the same V_L. Its allocations are kept as a margin.
+
+The second harmonic follows V1's swing, which at 20 Hz falls as f0 rises, so THD is worst where f3db is lowest, at ss and fs with high capacitors and 0 °C. The OTAs' second harmonics partly cancel one another: with an ideal copy of the input common mode on the pair's gate of any one OTA alone, THD at ss_cold rose from 0.94 to between 0.99 and 1.21 %, and with it on all four it fell to 0.44 % (schematic scratch runs made before the bias unit was recentred, whose decks were not kept; the ideal copy is not a circuit of the filter). f0 is therefore centred in its window rather than low.
 
 Swing of V1 and start-up
 ------------------------
 
-With the damping on V1, V1 swings g1/g4 times the input near the corner, 1.96 times for the built units, and about 0.8 times at 20 Hz. The THD row at 20 Hz is therefore set by G3 and G4 as above, while a tone near 100 Hz drives G3 and G4 far into their tanh. The testbench ``thd_corner`` reports that case as a stretch row.
+With the damping on V1, V1 swings g1/g4 times the input near the corner, 1.97 times for the built units, and about 0.8 times at 20 Hz. A tone near 100 Hz drives G3 and G4 far into their tanh, which the testbench ``thd_corner`` reports as a stretch row.
 
-At power-up G3 alone would slew V2 from 0 V to vcm in about 7.6 ms, and the loop then needs several more to settle within 2 mV, against 20 ms. The integrators are held at vcm by the precharge cell, whose timer copies G3's fold node, until G3 is ready.
+At power-up G3 alone would slew V2 from 0 V to vcm in about 7.7 ms, and the loop then needs several more to settle within 2 mV, against 20 ms. The integrators are held at vcm by the precharge cell. While held, a sink of four more units on G3's ib node runs G3 at five units, because its ib diode and tail carry about 2 pF of gate that one unit charged in 9 ms at ss_cold. The timer, half a unit into a replica diode and 1.5 pF, ends the hold after G3's ib node, tail, gate replica and fold have settled, at every corner.
 
 Offset
 ------
 
-Thirty fixed-seed samples must read under 6 mV. For the estimate to stay under 6 mV with 95 % confidence, the true sigma must be 4.95 mV or less, and the budget target is 4.5 mV. The output offset is os1 + os2 + (g4/g2)(os3 + os4) plus the follower, so G1 and G2 count fully and G3 and G4 count by about a half. Mirror errors refer to the OTA input through V_L/2, which is why the fold mirror and the NMOS mirror arrays dominate.
+Thirty fixed-seed samples must read under 6 mV. For the estimate to stay under 6 mV with 95 % confidence, the true sigma must be 4.95 mV or less, and the budget target is 4.5 mV. The output offset is os1 + os2 + (g4/g2)(os3 + os4) plus the follower, so G1 and G2 count fully and G3 and G4 count by about a half.
 
 .. list-table::
    :header-rows: 1
 
    * - estimate
      - output sigma
-   * - budget, from the areas of ``circuits/ota.sp`` (2.80 mV per OTA, 0.98 mV for the follower)
-     - 4.56 mV
-   * - threshold sensitivity of every OTA device, with the same matching constants (schematic)
-     - 5.15 mV
-   * - 30 fixed-seed samples (extracted)
-     - 4.23 mV
+   * - budget, from the areas of ``circuits/ota.sp`` (2.86 mV per OTA, 0.98 mV for the follower)
+     - 4.64 mV
+   * - threshold sensitivity of every device (schematic, ``make sensitivity``)
+     - 4.54 mV
+   * - 30 fixed-seed samples (extracted, CI run at revision 2a02a2e)
+     - 4.886 mV
 
-The sensitivity run splits the OTA share into the fold mirror (3.45 mV), the degeneration (2.57 mV), the lower NMOS mirror devices (2.16 mV), the pair (1.20 mV) and the forward-biased input devices (0.82 mV). The target is missed. Larger fold or degeneration devices lower it but cost start-up time, noise and f0 (``doc/failures.rst``), and the gap stands in ``signoff/pending``. Note that the extracted netlist draws other samples than the schematic for the same seeds, because extraction renumbers the devices: the schematic draw reads 5.48 mV. A device added anywhere in the filter moves the draws as well, so the vcm gate of the precharge timer moved the extracted estimate from 4.47 mV (CI at revision 797deb5) to 4.23 mV (CI at revision ef42c70).
+The sensitivity run gives the output level's variance to G1 and G2 (38 % each), G3 and G4 (11 and 10 %), and the bias and buffer (under 2 % each). Over the OTA devices, the degeneration holds 32 %, the fold mirror 32 %, the NMOS mirror inputs 15 %, their outputs 11 % and the pair 7 %. The estimate sits just over the 4.5 mV target, and the gap stands in ``signoff/pending``. The extracted netlist draws other samples than the schematic for the same seeds, because extraction renumbers the devices.
 
 Corner frequency
 ----------------
 
-The spread carries the MIM corners, the Gm of the one-unit OTA at each corner over tt (0.94 at ss_cold and 1.03 at ff_hot, from ``ota_ac``), ±3 % of process within a corner, ±2 % on the unit, and each corner's lag. For f0 = 110 Hz the budget's -3 dB frequency stays between 86 and 122 Hz at the three corners, inside 70 to 140 Hz.
+The -3 dB frequency is budgeted from the filter itself. The table splits each corner's f3db over tt at 27 °C into the MIM corner (f3db goes as 1/C), what is left of process at 27 °C, and the temperature against 27 °C (``make budget``, from the CI run at revision 2a02a2e, extracted).
 
-Read the other way, the budget keeps f3db inside 70 to 140 Hz at every corner while the one-unit OTA's Gm stays between 1.84 and 3.02 nS, with every position moving with it in the measured ratios (``make budget``). The project row ``model_gm`` holds the model's fitted Gm per unit at G3's bias to 1.85 to 3.0 nS, which the OTA meets at 2.61 to 2.80 nS (``model`` testbench, ``signoff sim`` at revision 60dfbf5). Halving the mirrors' attenuation doubles it, which is the planted fault of the model.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MIM
+     - process
+     - 0 °C
+     - 70 °C
+   * - tt
+     - 1.000
+     - 1.000
+     - 0.897
+     - 1.109
+   * - ss_cold
+     - 0.897
+     - 1.007
+     - 0.907
+     - 1.122
+   * - ff_hot
+     - 1.124
+     - 1.000
+     - 0.889
+     - 1.074
+   * - fs_cold
+     - 0.897
+     - 0.944
+     - 0.896
+     - 1.139
+   * - sf_hot
+     - 1.124
+     - 1.104
+     - 0.902
+     - 1.034
+
+Over the five corners and three temperatures f3db spans 76.4 to 129.1 Hz, which leaves 9.1 % below and 8.4 % above to the window of 70 to 140 Hz. Three sigma of mismatch must fit in the smaller of the two, so f3db's sigma may be 2.70 % at most, and the budget also holds it under 3.3 %. The threshold sensitivity gives 1.91 % (schematic, ``make sensitivity``), and the 30 fixed seeds of the ``f3db_mismatch`` row reach 73.87 to 133.4 Hz at the five corners and three temperatures (extracted, CI run at revision 2a02a2e).
+
+Before the repair the same split read a process factor of about 0.83 at fs and 1.2 at sf. Four causes were found, and each is now cut at its source. The pair's source followed the lvt PMOS threshold while its drain sat on the NMOS mirror diode, so at fs the pair ran in triode; a replica now sets its gate. The kit shifts a narrow device's threshold more than a wide one's at the skew corners, so the 2 µm ib diode against a 24 µm tail moved the tail by ±7 %, and the 2 µm G3 sink against 36 µm G1 sinks moved G1's units by ±8 %; every ratio is now built of one device size. The fold and ib diodes of the one-unit OTA fell out of saturation at fs and 70 °C, which skewed the fold mirror; they are long stacks now. What remains at sf (1.10) is G3's own Gm, 11 % over tt at 27 °C: the pair's source sits 80 mV higher than at tt, because the replica's gate bottoms out at vss there, so the wells are less reverse biased and the bulk factor is larger (6.6 %), and the fast NMOS lowers the mirrors' attenuation (4 %). Of the f3db variance under mismatch, the positions hold G3 35.6 %, G4 26.1 %, G2 17.2 % and the bias attenuator 20.7 %. Over the devices, the tail stacks and the ib diodes hold 23.9 % and 23.9 %, the fold mirror 17.1 % and the NMOS mirrors 13.7 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device group, summed over the four OTAs
+     - share of f3db variance (%)
+     - share of gain variance at 2 Hz (%)
+   * - tail stacks
+     - 23.9
+     - 24.6
+   * - ib diodes
+     - 23.9
+     - 24.4
+   * - fold mirror
+     - 17.1
+     - 15.2
+   * - NMOS mirror inputs
+     - 8.1
+     - 13.5
+   * - NMOS mirror outputs
+     - 5.6
+     - 9.0
+   * - degeneration
+     - 0.4
+     - 1.4
+   * - gate replica
+     - 0.3
+     - 0.3
+   * - input pair
+     - 0.1
+     - 0.3
+
+The passband gain at 2 Hz is g1/g2, so only G1, G2 and their two bias sinks move it: its sigma is 0.090 dB (schematic).
+
+The project row ``model_gm`` holds the model's fitted Gm per unit at G3's bias. Each corner keeps its own f3db per nS of that Gm at its own temperature, because f3db follows the Gm of every position together. The budget keeps f3db inside 70 to 140 Hz at every corner while the one-unit Gm stays between 1.94 and 3.23 nS. The row's window, 1.97 to 3.19 nS, is centred on that range and no wider than its first window of 1.85 to 3.0 nS, and the model reads 2.12 to 2.98 nS at the five corners. Halving the mirrors' attenuation doubles it, which is the planted fault of the model.
 
 Power
 -----
 
-The budget allocates 250 nW to the OTAs, 20 nW to the bias, 30 nW to the buffer and 1 nW to the reference current, with a 99 nW margin.
+The budget allocates 250 nW to the OTAs, 20 nW to the bias, 30 nW to the buffer and 1 nW to the reference current, with a 99 nW margin. Against its earlier estimate the built filter spends more in the OTAs' bias: the ib diodes now carry one fifteenth of each tail, not one twenty-second, and each gate replica takes about one diode current.
 
 Well junctions
 --------------
@@ -205,17 +287,21 @@ The netlists do not carry every junction of the drawn wells. The table says whic
      - none
      - capacitance only
      - 9.2 pA a mirror, into the mirror gate
+   * - the gate replica's n-well, tied to rx
+     - none
+     - capacitance only
+     - into rx, which the replica diode holds
    * - deep n-well and vdd n-wells to substrate
      - none
      - capacitance only
      - supply current only
 
-The input-well leakage is a current out of V1 (two wells) and V2 (one well). At 70 °C it moves V1 by about 2 mV and the output by about 1.3 mV, and it does not reach the gain or the corner. The p-well leakage enters both mirror gates alike, 0.3 % of a one-unit mirror's input current, so it cancels to first order.
+The hold switches' drains on V1 and V2, n+ in the substrate, are reverse biased by V1 and V2 and leak about a picoampere each at 70 °C, a nearly constant current that moves V1 by well under a millivolt. The input-well leakage is a current out of V1 (two wells) and V2 (one well). At 70 °C it moves V1 by about 2 mV and the output by about 1.3 mV, and it does not reach the gain or the corner. The p-well leakage enters both mirror gates alike, 0.3 % of a one-unit mirror's input current, so it cancels to first order.
 
 Against the transistors
 -----------------------
 
-The table below sets the budget beside the whole-filter testbenches (extracted OTA, ``signoff run signoff/lpf.toml`` in CI at revision ef42c70).
+The table below sets the budget beside the whole-filter testbenches (extracted OTA, ``signoff run signoff/lpf.toml`` in CI at revision 2a02a2e).
 
 .. list-table::
    :header-rows: 1
@@ -225,19 +311,19 @@ The table below sets the budget beside the whole-filter testbenches (extracted O
      - extracted
    * - input noise, tt
      - 163 µVrms
-     - 125.4 µVrms
-   * - THD, ss_cold
-     - 1.15 %
-     - 0.83 %
-   * - Q
-     - 0.656 to 0.738
-     - 0.663 to 0.755
+     - 130.5 µVrms
+   * - THD, worst corner
+     - 1.14 %
+     - 0.8995 %
+   * - Q at the five corners
+     - 0.668 to 0.769
+     - 0.685 to 0.742
    * - -3 dB frequency
-     - 86 to 122 Hz
-     - 90.8 to 123.1 Hz
+     - measured factors, above
+     - 76.4 to 129.1 Hz
    * - offset sigma, tt
-     - 4.56 mV
-     - 4.23 mV
+     - 4.64 mV
+     - 4.886 mV
    * - power, tt
-     - 284 nW
-     - 305 nW
+     - 287 nW
+     - 343 nW

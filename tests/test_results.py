@@ -110,3 +110,13 @@ def test_model_rows_are_labelled_model():
     assert results.netlist_label({"figure": "model.f3db_error_pct"}, ["configured"], {"model"}) == "model against extracted"
     assert results.netlist_label({"figure": "model.gm_unit_ns"}, ["configured"], {"model"}) == "model"
     assert results.netlist_label({"figure": "filter_ac.f3db_hz"}, ["configured"], {"filter_ac"}) == "extracted"
+
+
+def test_tt_column_takes_27_c_and_shows_a_sample_range():
+    print("picking the typical figure at 27 C, in either order")
+    entries = [("tt temp=0", 90.0, ""), ("tt temp=27", 100.0, ""), ("tt temp=70", 110.0, "")]
+    assert results.typical_text(entries) == "100"
+    assert results.typical_text(list(reversed(entries))) == "100"
+    samples = [("tt temp=27 sample 1", 99.0, ""), ("tt temp=27 sample 2", 102.5, ""), ("tt temp=0 sample 1", 88.0, "")]
+    assert results.typical_text(samples) == "99 to 102.5"
+    assert results.typical_text([("ss_cold", 80.0, "")]) == ""
