@@ -4,7 +4,7 @@ import argparse
 import sys
 import tomllib
 
-from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_values
+from analysis.results import corner_of, drawn_benches, limit_text, margin, netlist_label, read_values
 from analysis.spiceio import MeasurementError
 
 
@@ -19,14 +19,9 @@ def read_config(path):
     return corners, rows
 
 
-def place(where):
-    """The corner of a values entry: its first word, less a trailing comma."""
-    return where.split()[0].rstrip(",")
-
-
 def cell(row, entries, corner):
     """The value of a row at a corner, or the range of its mismatch samples, marked when it misses its limit."""
-    found = [value for where, value, _ in entries if place(where) == corner]
+    found = [value for where, value, _ in entries if corner_of(where) == corner]
     if not found:
         raise MeasurementError(f"row {row['name']} has no value at {corner}")
     if len(found) == 1:

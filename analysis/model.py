@@ -10,7 +10,7 @@ import numpy as np
 
 from analysis import modelfit, noise, response
 from analysis.netlist import bias_unit, environment_value, split_card, split_words
-from analysis.spiceio import MeasurementError, print_figures, read_printed, read_wrdata, run_deck
+from analysis.spiceio import MeasurementError, include, print_figures, read_printed, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -26,10 +26,6 @@ NOISE_GAIN = 1e9               # volts per ampere of the sensing sources
 
 
 # Deck text
-
-def include(path):
-    return f'.include "{Path(path).resolve()}"'
-
 
 def probed_filter(text):
     """The lpf subcircuit with a 0 V source between each ota's ib pin and its bias output.

@@ -145,10 +145,15 @@ def netlist_label(row, netlists, drawn=()):
     return ", ".join(sorted(set(netlists)))
 
 
+def corner_of(where):
+    """The corner of a values.csv place such as 'tt temp=27' or 'tt, sigma of 30 samples'."""
+    return where.replace(",", " ").split()[0]
+
+
 def typical_entries(entries):
     """Entries at tt, those at 27 C or at the corner's own temperature first."""
-    found = [entry for entry in entries if entry[0].replace(",", " ").split()[0] == "tt"]
-    nominal = [entry for entry in found if "temp=" not in entry[0] or "temp=27" in entry[0].replace("temp=27.0", "temp=27")]
+    found = [entry for entry in entries if corner_of(entry[0]) == "tt"]
+    nominal = [entry for entry in found if "temp=" not in entry[0] or "temp=27" in entry[0]]
     return nominal or found
 
 

@@ -13,7 +13,7 @@ from analysis import response
 from analysis.netlist import (FUNCTIONS, KIT_MOS, NUMBER, environment_value, evaluate, flatten, logical_lines, parse_netlist,
                               read_netlist, split_card, split_words)
 from analysis.rst import list_table
-from analysis.spiceio import MeasurementError, print_figures, read_printed, read_wrdata, run_deck
+from analysis.spiceio import MeasurementError, include, print_figures, read_printed, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 FILTER = ROOT / "circuits" / "lpf.sp"
@@ -30,19 +30,19 @@ SIGNIFICANT_SHARE = 0.01
 @dataclass(frozen=True)
 class Figure:
     unit: str
+    nominal_unit: str
     description: str
     nominal_name: str
     sigma_name: str
 
 
-# f3db changes are reported in percent of the nominal f3db
+# f3db changes are reported in percent of the nominal f3db, which is printed in Hz
 FIGURES = {
-    "f3db": Figure("%", "-3 dB frequency", "f3db_hz", "f3db_sigma_pct"),
-    "gain_2hz": Figure("dB", "gain at 2 Hz", "gain_2hz_db", "gain_2hz_sigma_db"),
-    "q": Figure("", "Q of the pole pair", "q", "q_sigma"),
-    "vout": Figure("mV", "output level", "vout_mv", "vout_sigma_mv"),
+    "f3db": Figure("%", "Hz", "-3 dB frequency", "f3db_hz", "f3db_sigma_pct"),
+    "gain_2hz": Figure("dB", "dB", "gain at 2 Hz", "gain_2hz_db", "gain_2hz_sigma_db"),
+    "q": Figure("", "", "Q of the pole pair", "q", "q_sigma"),
+    "vout": Figure("mV", "mV", "output level", "vout_mv", "vout_sigma_mv"),
 }
-NOMINAL_UNITS = {"f3db": "Hz", "gain_2hz": "dB", "q": "", "vout": "mV"}
 
 AGAUSS = re.compile(r"\bagauss\s*\([^()]*\)")
 NAME = re.compile(r"(?<![\w.])[a-z_]\w*(?!\w|\s*\()")
@@ -210,10 +210,6 @@ def position_cells(cell):
 
 
 # Testbench deck
-
-def include(path):
-    return f'.include "{Path(path).resolve()}"'
-
 
 def bench_parts(bench, circuit):
     """(deck lines outside the control block, control lines, wrdata file, wrdata vector) of a bench.
@@ -407,7 +403,7 @@ def rst_text(steps, results, nominal, context, count):
     for name, figure in FIGURES.items():
         result = results[name]
         top = by_name[largest(result["share"], 1)[0]]
-        rows.append([figure.description, f"{nominal[name]:.4g} {NOMINAL_UNITS[name]}".strip(),
+        rows.append([figure.description, f"{nominal[name]:.4g} {figure.nominal_unit}".strip(),
                      f"{result['sigma']:.4g} {figure.unit}".strip(),
                      f"{top.position} {device_label(top)}", f"{100 * result['share'][top.device.name]:.1f}",
                      f"{100 * result['worst_asymmetry']:.2f}", f"{100 * result['doubtful']:.3f}"])

@@ -114,6 +114,11 @@ LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|time
                        r"unknown subckt|could not find", re.I | re.M)
 
 
+def include(path):
+    """An ngspice include line of a file, by its absolute path."""
+    return f'.include "{Path(path).resolve()}"'
+
+
 def run_deck(folder, stem, deck, label="ngspice"):
     """Write stem.sp in folder, run it in batch mode there, and return its log text.
 
