@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from analysis import bands
 from analysis.spiceio import MeasurementError
 
 BAND_START_HZ = 0.5
@@ -58,8 +59,9 @@ def measure(frequency, inoise, onoise, start=BAND_START_HZ, stop=BAND_STOP_HZ, r
     return {"vn_in_uvrms": 1e6 * input_rms, "vn_out_uvrms": 1e6 * output_rms / gain}
 
 
-def measure_table(table):
+def measure_table(table, band=bands.ECG):
+    """The figures of measure over the band's noise span, from 0.5 Hz to 2.5 times its corner."""
     names = [name.lower() for name in table.names]
     if names[1:] != ["inoise_spectrum", "onoise_spectrum"]:
         raise MeasurementError(f"{table.path.name}: columns {table.names}, expected frequency, inoise_spectrum, onoise_spectrum")
-    return measure(table.scale, table.column(1), table.column(2))
+    return measure(table.scale, table.column(1), table.column(2), stop=band.noise_stop_hz)

@@ -3,13 +3,13 @@
 import argparse
 import sys
 
-from analysis import noise, response, selectivity, settle, thd
+from analysis import bands, noise, response, selectivity, settle, thd
 from analysis.spiceio import MeasurementError, print_figures, read_wrdata, run_folder
 
 
 def measure_response(folder, arguments):
     table = read_wrdata(folder / arguments.file, 3, "frequency")
-    return response.measure_table(table)
+    return response.measure_table(table, bands.from_environment())
 
 
 def measure_thd(folder, arguments):
@@ -19,7 +19,7 @@ def measure_thd(folder, arguments):
 
 def measure_noise(folder, arguments):
     table = read_wrdata(folder / arguments.file, 3, "frequency")
-    return noise.measure_table(table)
+    return noise.measure_table(table, bands.from_environment())
 
 
 def measure_settle(folder, arguments):
@@ -64,7 +64,7 @@ def parser():
                                   description="Measure a bench's ngspice output in $SIGNOFF_DIR and print name = number lines.")
     kinds = top.add_subparsers(dest="kind", required=True)
 
-    kind = kinds.add_parser("response", help="gain at 2 Hz, -3 dB frequency and peaking of an AC sweep")
+    kind = kinds.add_parser("response", help="gain at 2 Hz, -3 dB frequency, peaking and the pole pair of an AC sweep, its fit span set by the run's band")
     kind.add_argument("file")
     kind.set_defaults(measure=measure_response)
 
@@ -74,7 +74,7 @@ def parser():
     kind.add_argument("--periods", type=int, default=4)
     kind.set_defaults(measure=measure_thd)
 
-    kind = kinds.add_parser("noise", help="noise integrated from 0.5 to 250 Hz")
+    kind = kinds.add_parser("noise", help="noise integrated from 0.5 Hz to 2.5 times the run's band corner")
     kind.add_argument("file")
     kind.set_defaults(measure=measure_noise)
 

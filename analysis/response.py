@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from analysis import bands
 from analysis.spiceio import MeasurementError
 
 REFERENCE_HZ = 2.0
@@ -57,7 +58,7 @@ def peak_db(frequency, level_db):
     return float(max(c - b * b / (4 * a), level_db[index]))
 
 
-def pole_pair(frequency, gain, start_hz=FIT_START_HZ, stop_hz=FIT_STOP_HZ):
+def pole_pair(frequency, gain, start_hz=FIT_START_HZ, stop_hz=FIT_STOP_HZ, scale_hz=FIT_SCALE_HZ):
     """Q and natural frequency of the dominant pole pair.
 
     The response is fitted as K / D(s) with D of fourth order, whose higher
@@ -71,8 +72,8 @@ def pole_pair(frequency, gain, start_hz=FIT_START_HZ, stop_hz=FIT_STOP_HZ):
     if frequency[0] > start_hz * (1 + 1e-9) or frequency[-1] < stop_hz * (1 - 1e-9) or inside.sum() < 20:
         raise MeasurementError(f"the pole-pair fit needs at least 20 points from {start_hz:g} to {stop_hz:g} Hz")
 
-    # Solve for the denominator, in s scaled to 100 Hz
-    s = 1j * frequency[inside] / FIT_SCALE_HZ
+    # Solve for the denominator, in s scaled to the band's corner
+    s = 1j * frequency[inside] / scale_hz
     response = gain[inside]
     columns = np.stack([response * s ** power for power in range(FIT_ORDER + 1)], axis=1)
     matrix = np.vstack([columns.real, columns.imag])
@@ -90,7 +91,7 @@ def pole_pair(frequency, gain, start_hz=FIT_START_HZ, stop_hz=FIT_STOP_HZ):
     if product <= 0 or total >= 0:
         raise MeasurementError(f"the fitted poles {roots[0]:.3g} and {roots[1]:.3g} are not a stable pair")
     natural = np.sqrt(product)
-    return float(natural / -total), float(natural * FIT_SCALE_HZ)
+    return float(natural / -total), float(natural * scale_hz)
 
 
 def measure(frequency, gain, start_hz=SWEEP_START_HZ, stop_hz=SWEEP_STOP_HZ, reference_hz=REFERENCE_HZ):
@@ -108,9 +109,10 @@ def measure(frequency, gain, start_hz=SWEEP_START_HZ, stop_hz=SWEEP_STOP_HZ, ref
     }
 
 
-def measure_table(table):
+def measure_table(table, band=bands.ECG):
     """The figures of measure, and the Q and natural frequency of the pole pair."""
     gain = table.complex_column(1)
     figures = measure(table.scale, gain)
-    figures["q"], figures["f0_hz"] = pole_pair(table.scale, gain)
+    figures["q"], figures["f0_hz"] = pole_pair(table.scale, gain, band.fit_start_hz, band.fit_stop_hz,
+                                                  FIT_SCALE_HZ * band.scale)
     return figures

@@ -1,6 +1,7 @@
 * filter ac response
 .include ../circuits/lpf.sp
 .include common/fixture.sp
+.include common/band.sp
 vsrc src 0 dc 0.5 ac 1
 
 .control

@@ -1,6 +1,7 @@
 * filter two-tone selectivity
 .include ../circuits/lpf.sp
 .include common/fixture.sp
+.include common/band.sp
 
 * 20 Hz and 1 kHz, 100 mVpp each
 vlow mid 0 sin(0.5 0.05 20)

@@ -1,9 +1,10 @@
 * ota input bulk current at vcm - 100 mV
 .include common/bias_unit.sp
+.include common/band_units.sp
 
-* supply and one PTAT bias unit
+* supply and the PTAT bias of the band's lowest position, G3
 vdd vdd 0 {vdd}
-bib ib 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bib ib 0 i = low_units*unit_amps*(temper+273.15)/unit_kelvin
 
 * inp 100 mV below vcm, its current sensed
 vinp inpsrc 0 0.4

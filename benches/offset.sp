@@ -1,6 +1,7 @@
 * filter output level
 .include ../circuits/lpf.sp
 .include common/fixture.sp
+.include common/band.sp
 vsrc src 0 0.5
 
 .control

@@ -1,10 +1,12 @@
-* input pair drain-source voltage at G1 and G3 bias
+* input pair drain-source voltage at the highest and lowest bias
 .include common/bias_unit.sp
+.include common/band_units.sp
 
-* supply and PTAT bias of G1 (18 units) and G3 (one unit)
+* supply and PTAT bias of the band's highest and lowest positions
+* In ECG these are G1 at 18 units and G3 at one, in EMG G4 and G3.
 vdd vdd 0 {vdd}
-bib1 ib1 0 i = 18*unit_amps*(temper+273.15)/unit_kelvin
-bib3 ib3 0 i = unit_amps*(temper+273.15)/unit_kelvin
+bib1 ib1 0 i = high_units*unit_amps*(temper+273.15)/unit_kelvin
+bib3 ib3 0 i = low_units*unit_amps*(temper+273.15)/unit_kelvin
 
 * inputs about vcm, outputs held at vcm
 vinp inp 0 0.5

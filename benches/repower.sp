@@ -1,5 +1,6 @@
 * filter restart after supply losses, dips and an iref loss
 .include ../circuits/lpf.sp
+.include common/band.sp
 
 * Ramp up and settle, then disturb the supply and iref in turn
 * Each event is followed by 25 to 30 ms of settling before the next one.
@@ -24,7 +25,7 @@ rsrc src vin 100k
 venable enable 0 dc 1 pwl(0 1 62.1m 1 62.2m 0 64.2m 0 64.3m 1)
 bref vdd iref i = 1n*(temper+273.15)/300.15*max(min(v(vdd)/{vdd}, 1), 0)*v(enable)
 
-xdut vdd 0 vin vcm iref out lpf
+xdut vdd 0 vddd vin vcm iref eeg emg ok out lpf
 cload out 0 2p
 
 * Lag the supply seen by the hold marker by 10 us
@@ -42,7 +43,7 @@ echo "vfinal = $&vfinal" > final.txt
 
 * Step at most 10 us, because with 50 us steps the glitch window at ff_hot read 2.7 or 4.3 ms
 * as unrelated nodes changed, against 4.16 ms at 10 and 2 us.
-save out vdd senselag vcm xdut.v1 xdut.v2 xdut.xpre.hold
+save out vdd senselag vcm xdut.v1 xdut.v2 xdut.release
 tran 10u 202m 0 10u
 
 * Write the settling windows, each from the supply's or iref's return to the next event or the end
@@ -56,7 +57,7 @@ echo "brownout = 177.1e-3 202e-3" >> events.txt
 let vsupply = @vdd[dc]
 let dv1 = v(xdut.v1) - v(vcm)
 let dv2 = v(xdut.v2) - v(vcm)
-let held = (v(xdut.xpre.hold) lt 0.5*v(vdd)) and (v(senselag) gt 0.99*vsupply)
+let held = (v(xdut.release) lt 0.5*v(vdd)) and (v(senselag) gt 0.99*vsupply)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt v(out) dv1 dv2 held

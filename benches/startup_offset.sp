@@ -1,5 +1,6 @@
 * filter start-up with the input off vcm
 .include ../circuits/lpf.sp
+.include common/band.sp
 
 * supply, reference, common mode and input all rise with the 1 ms ramp
 * The input sits 20 mV above vcm, so the final level is not the level the precharge holds.
@@ -9,7 +10,7 @@ vcmsrc vcmref 0 dc 0.5 pwl(0 0 1m 0.5)
 rcm vcmref vcm 100k
 vsrc src 0 dc 0.52 pwl(0 0 1m 0.52)
 rsrc src vin 100k
-xdut vdd 0 vin vcm iref out lpf
+xdut vdd 0 vddd vin vcm iref eeg emg ok out lpf
 cload out 0 2p
 
 * The target is the operating point at full supply, so an output stuck
@@ -19,14 +20,14 @@ set num_threads=1
 op
 let vfinal = v(out)
 echo "vfinal = $&vfinal" > final.txt
-save out vdd vcm xdut.v1 xdut.v2 xdut.xpre.hold
+save out vdd vcm xdut.v1 xdut.v2 xdut.release
 tran 20u 60m 0 50u
 
 * Mark the hold: switches driven on, supply within 1 % of its final value
 let vsupply = @vdd[dc]
 let dv1 = v(xdut.v1) - v(vcm)
 let dv2 = v(xdut.v2) - v(vcm)
-let held = (v(xdut.xpre.hold) lt 0.5*v(vdd)) and (v(vdd) gt 0.99*vsupply)
+let held = (v(xdut.release) lt 0.5*v(vdd)) and (v(vdd) gt 0.99*vsupply)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt v(out) dv1 dv2 held

@@ -1,5 +1,6 @@
 * filter start-up with vcm 15 ms late
 .include ../circuits/lpf.sp
+.include common/band.sp
 
 * supply, reference and input rise with the 1 ms ramp, vcm over 1 ms from 15 ms
 vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
@@ -8,7 +9,7 @@ vcmsrc vcmref 0 dc 0.5 pwl(0 0 15m 0 16m 0.5)
 rcm vcmref vcm 100k
 vsrc src 0 dc 0.5 pwl(0 0 1m 0.5)
 rsrc src vin 100k
-xdut vdd 0 vin vcm iref out lpf
+xdut vdd 0 vddd vin vcm iref eeg emg ok out lpf
 cload out 0 2p
 
 * The target is the operating point at full supply, so an output stuck
@@ -20,7 +21,7 @@ let vfinal = v(out)
 echo "vfinal = $&vfinal" > final.txt
 
 * Step at most 10 us, because 50 us steps read the ff_hot settling 6 % long.
-save out vdd vcm xdut.v1 xdut.v2 xdut.xpre.hold
+save out vdd vcm xdut.v1 xdut.v2 xdut.release
 tran 10u 60m 0 10u
 
 * Count the settling from the start of the vcm ramp
@@ -31,7 +32,7 @@ echo "vcm = 15e-3 60e-3" > events.txt
 let vsupply = @vdd[dc]
 let dv1 = v(xdut.v1) - v(vcm)
 let dv2 = v(xdut.v2) - v(vcm)
-let held = (v(xdut.xpre.hold) lt 0.5*v(vdd)) and (v(vdd) gt 0.99*vsupply) and (v(vcm) gt 0.99*0.5)
+let held = (v(xdut.release) lt 0.5*v(vdd)) and (v(vdd) gt 0.99*vsupply) and (v(vcm) gt 0.99*0.5)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt v(out) dv1 dv2 held

@@ -1,6 +1,7 @@
 * filter thd at 300 mVpp
 .include ../circuits/lpf.sp
 .include common/fixture.sp
+.include common/band.sp
 vsrc src 0 dc 0.5 sin(0.5 0.15 20)
 
 * settle 50 ms, then four periods of 20 Hz

@@ -1,13 +1,78 @@
 * bias attenuator
-.subckt bias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre
+.subckt bias vdd vss iref eeg emg ib1 ib2 ib3 ib4 ibuf ipre emgon emgoff
 
 * Every NMOS here is an nfet_01v8 with l=5 and at least 20 um of total width, with fingers near
 * 10 um. The kit scales each device's corner threshold shift with 1/w and 1/l, so a 2 um sink
 * against a 36 um one moved the G1 units by 8 % between fs and sf. At these widths that is 0.5 %.
 
-* Take iref into a two-high diode
+* Take the band pins down to vdd
+* The pins swing to vddd, up to 1.95 V, which the 1.8 V gates stand. With vddd off they sit at
+* 0 V, which is ECG.
+xeegip eegb eeg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegin eegb eeg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgip emgb emg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgin emgb emg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegdp eegd eegb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegdn eegd eegb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgdp emgd emgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgdn emgd emgb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Decode the band, both pins high as ECG
+* A stuck or crossed pin then falls back to the locked band.
+xeegonp1 eegonm eegb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegonp2 eegon emgd eegonm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegonn1 eegon eegb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegonn2 eegon emgd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgonp1 emgonm emgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgonp2 emgon eegd emgonm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgonn1 emgon emgb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgonn2 emgon eegd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegoffp eegoff eegon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeegoffn eegoff eegon vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgoffp emgoff emgon vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xemgoffn emgoff emgon vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Take iref into a two-high diode, six segments for ECG and EMG
 xrefa iref iref refm vss sky130_fd_pr__nfet_01v8 w=62 l=5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ 20 um over the unit in nA, 640 um2 with xrefb
 xrefb refm iref vss vss sky130_fd_pr__nfet_01v8 w=62 l=5 nf=6 ad=8.99 as=11.99 pd=63.74 ps=84.99 $ same as xrefa
+
+* Add eleven more segments for EEG
+* Each segment is one finger of the diode above, so the unit falls to 6/17 of ECG's, which puts
+* the EEG corner near 40 Hz with Gm growing as about the 0.9 power of the current. The drain
+* switches have a standard threshold and a long channel, so an off one leaks a few pA at ff 70 C.
+xsega1 sega1 iref segm1 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24 $ one finger of xrefa
+xsegb1 segm1 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24 $ one finger of xrefb
+xsegs1 iref eegon sega1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch
+xsega2 sega2 iref segm2 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb2 segm2 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs2 iref eegon sega2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega3 sega3 iref segm3 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb3 segm3 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs3 iref eegon sega3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega4 sega4 iref segm4 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb4 segm4 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs4 iref eegon sega4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega5 sega5 iref segm5 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb5 segm5 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs5 iref eegon sega5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega6 sega6 iref segm6 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb6 segm6 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs6 iref eegon sega6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega7 sega7 iref segm7 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb7 segm7 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs7 iref eegon sega7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega8 sega8 iref segm8 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb8 segm8 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs8 iref eegon sega8 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega9 sega9 iref segm9 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb9 segm9 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs9 iref eegon sega9 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega10 sega10 iref segm10 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb10 segm10 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs10 iref eegon sega10 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsega11 sega11 iref segm11 vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegb11 segm11 iref vss vss sky130_fd_pr__nfet_01v8 w=10.33 l=5 nf=1 ad=3.0 as=3.0 pd=21.24 ps=21.24
+xsegs11 iref eegon sega11 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sink the G3 bias, one unit, two-high like the diode
 xib3a ib3 iref ib3m vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ the narrowest sink, 200 um2 with xib3b for the unit's match
@@ -19,8 +84,24 @@ xib3b ib3m iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=2
 xib1 ib1 iref vss vss sky130_fd_pr__nfet_01v8 w=195 l=5 nf=19 ad=29.76 as=29.76 pd=211.02 ps=211.02 $ 18 x 20 / 1.84 um
 xib2 ib2 iref vss vss sky130_fd_pr__nfet_01v8 w=195 l=5 nf=19 ad=29.76 as=29.76 pd=211.02 ps=211.02 $ matches xib1
 
-* Sink the G4 bias, 8.5 units
-xib4 ib4 iref vss vss sky130_fd_pr__nfet_01v8 w=92.4 l=5 nf=9 ad=14.89 as=14.89 pd=105.58 ps=105.58 $ the half unit sets Q
+* Sink the G4 bias, 8.5 units with the trim below
+xib4 ib4 iref vss vss sky130_fd_pr__nfet_01v8 w=89.68 l=5 nf=9 ad=14.45 as=14.45 pd=102.6 ps=102.6 $ 8.25 x 20 / 1.84 um, the quarter units set Q
+
+* Trim G4 by a quarter unit outside EEG
+* At the EEG unit the junction currents of the hot corners damp the loop more, and Q fell to
+* 0.638 at ff_hot, so EEG switches this quarter unit off and Q rises by 3 %.
+xib4ta ib4 iref ib4tm vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the G3 stack
+xib4tb ib4tm iref ib4ts vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as xib4ta
+xib4ton ib4ts eegoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in EEG
+
+* Raise G3 and G4 for EMG
+* With C1 at 1 pF and C2 at 4 pF, and the fixed well capacitance of each node, the fivefold corner
+* at ECG's Q needs G3 at 6.65 and G4 at 21.7 units, as measured at the five corners. The sinks
+* are switched at their sources, like the precharge kick.
+xemg3 ib3 iref emg3m vss sky130_fd_pr__nfet_01v8 w=61.4 l=5 nf=6 ad=8.9 as=10.39 pd=63.29 ps=73.84 $ 5.65 x 20 / 1.84 um
+xemg3on emg3m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so off it leaks well under 0.5 % of G3's unit
+xemg4 ib4 iref emg4m vss sky130_fd_pr__nfet_01v8 w=143.5 l=5 nf=14 ad=20.81 as=22.29 pd=154.5 ps=165.5 $ 13.2 x 20 / 1.84 um
+xemg4on emg4m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xemg3on
 
 * Sink the precharge timer, half a unit
 xprea ipre iref prem vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the G3 stack

@@ -1,5 +1,5 @@
 * lpf second-order Gm-C low-pass
-.subckt lpf vdd vss vin vcm iref vout
+.subckt lpf vdd vss vddd vin vcm iref eeg emg ok vout
 
 * input and loop transconductors
 xg1 vdd vss vin vcm v1 ib1 ota
@@ -13,19 +13,27 @@ xg3 vdd vss v1 vcm v2 ib3 ota
 xg4 vdd vss vcm v1 v1 ib4 ota
 
 * integrators, 10 pF each (2 fF/um2, 0.15 um edge growth in the kit model)
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+* C1 is 1 pF fixed and 9 pF switched, C2 4 pF fixed and 6 pF switched, and EMG switches out both
+* switched parts. The smaller C1 lowers Q, so G4 reaches the fivefold corner at fewer units than
+* its sink can carry.
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=6.921
+xc1s plate1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=63.489
+xs1 vdd vss v1 plate1 vcm emgon emgoff capswitch
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=28.134
+xc2s plate2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=42.276
+xs2 vdd vss v2 plate2 vcm emgon emgoff capswitch
 
 * wire estimate for the two long integrator nets
 cw1 v1 vss 20f
 cw2 v2 vss 20f
 cwout vout vss 10f
 
-* bias units 18:18:1:8.5, buffer current and precharge timer
-xbias vdd vss iref ib1 ib2 ib3 ib4 ibuf ipre bias
+* bias units 18:18:1:8.5, buffer current, precharge timer and band decode
+xbias vdd vss iref eeg emg ib1 ib2 ib3 ib4 ibuf ipre emgon emgoff bias
 
-* hold the integrators at vcm until G3 is ready
-xpre vdd vss vcm iref v1 v2 ipre ib3 precharge
+* hold the integrators at vcm until G3 is ready, and report the release on vddd
+xpre vdd vss vcm iref v1 v2 ipre ib3 release precharge
+xok vdd vss vddd release ok okshift
 
 * ADC driver
 xbuf vdd vss v2 vout ibuf buffer

@@ -1,5 +1,5 @@
 * integrator precharge
-.subckt precharge vdd vss vcm iref v1 v2 ipre ib3
+.subckt precharge vdd vss vcm iref v1 v2 ipre ib3 hold
 
 * Replicate a node of the one-unit G3
 * While held, G3 runs at five units (xkick below), so its ib node, tail, gate replica and fold

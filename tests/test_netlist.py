@@ -139,7 +139,7 @@ def test_benches_take_the_unit_from_its_file(deck):
     text = (ROOT / "benches" / deck).read_text()
     assert ".include common/bias_unit.sp" in text
     sources = [line for line in text.splitlines() if re.match(r"b\w+ \w+ 0 i = ", line)]
-    assert sources and all(line.endswith("i = unit_amps*(temper+273.15)/unit_kelvin") for line in sources)
+    assert sources and all(re.search(r"i = (\w+\*)?unit_amps\*\(temper\+273\.15\)/unit_kelvin$", line) for line in sources)
 
 
 # Environment

@@ -10,5 +10,5 @@ rcm vcmref vcm 100k
 
 * source impedance and ADC load
 rsrc src vin 100k
-xdut vdd 0 vin vcm iref out lpf
+xdut vdd 0 vddd vin vcm iref eeg emg ok out lpf
 cload out 0 2p
