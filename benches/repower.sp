@@ -43,7 +43,7 @@ echo "vfinal = $&vfinal" > final.txt
 
 * Step at most 10 us, because with 50 us steps the glitch window at ff_hot read 2.7 or 4.3 ms
 * as unrelated nodes changed, against 4.16 ms at 10 and 2 us.
-save out vdd senselag vcm xdut.v1 xdut.v2 xdut.release
+save out vdd senselag vcm xdut.v1 xdut.v2 xdut.release ok vddd
 tran 10u 202m 0 10u
 
 * Write the settling windows, each from the supply's or iref's return to the next event or the end
@@ -61,5 +61,19 @@ let held = (v(xdut.release) lt 0.5*v(vdd)) and (v(senselag) gt 0.99*vsupply)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt v(out) dv1 dv2 held
+
+* Write the supply dips, each from its fall to the start of its return and on to the next event
+* The iref loss is left out, because vdd and ok stay up through it.
+echo "supply = 30e-3 32.1e-3 62.1e-3" > dips.txt
+echo "glitch = 95e-3 95.03e-3 120e-3" >> dips.txt
+echo "dip = 120e-3 122.1e-3 147e-3" >> dips.txt
+echo "brownout = 147e-3 177.1e-3 202e-3" >> dips.txt
+
+* Write the ok pin beside its logic supply, the release and vdd
+let ok = v(ok)
+let vddd = v(vddd)
+let release = v(xdut.release)
+let vdd = v(vdd)
+wrdata ok.txt ok vddd release vdd
 .endc
 .end

@@ -14,7 +14,7 @@ op
 * Take each sink from its drain, the OTA's ib pin, to its source
 * A stack counts as one sink. A switched sink counts only in the bands in which it is on, so an
 * off one is given a volt of spare.
-let emg_on = v(xdut.xbias.emgon) gt 0.5*v(vdd)
+let emg_on = v(xdut.emgon) gt 0.5*v(vdd)
 let trim_on = v(xdut.xbias.eegoff) gt 0.5*v(vdd)
 let sink1 = v(xdut.ib1)
 let sink2 = v(xdut.ib2)

@@ -98,10 +98,15 @@ xib4ton ib4ts eegoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.2
 * With C1 at 1 pF and C2 at 4 pF, and the fixed well capacitance of each node, the fivefold corner
 * at ECG's Q needs G3 at 6.65 and G4 at 21.7 units, as measured at the five corners. The sinks
 * are switched at their sources, like the precharge kick.
-xemg3 ib3 iref emg3m vss sky130_fd_pr__nfet_01v8 w=61.4 l=5 nf=6 ad=8.9 as=10.39 pd=63.29 ps=73.84 $ 5.65 x 20 / 1.84 um
+xemg3 ib3 iref emg3m vss sky130_fd_pr__nfet_01v8 w=39.13 l=5 nf=4 ad=8.9 as=10.39 pd=63.29 ps=73.84 $ 5.65 x 20 / 1.84 um
 xemg3on emg3m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so off it leaks well under 0.5 % of G3's unit
-xemg4 ib4 iref emg4m vss sky130_fd_pr__nfet_01v8 w=143.5 l=5 nf=14 ad=20.81 as=22.29 pd=154.5 ps=165.5 $ 13.2 x 20 / 1.84 um
+xemg4 ib4 iref emg4m vss sky130_fd_pr__nfet_01v8 w=137.0 l=5 nf=13 ad=20.81 as=22.29 pd=154.5 ps=165.5 $ 13.2 x 20 / 1.84 um
 xemg4on emg4m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xemg3on
+
+xemg1 ib1 iref emg1m vss sky130_fd_pr__nfet_01v8 w=65.2 l=5 nf=6 ad=9.5 as=11.1 pd=67.3 ps=78.5
+xemg1on emg1m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xemg2 ib2 iref emg2m vss sky130_fd_pr__nfet_01v8 w=65.2 l=5 nf=6 ad=9.5 as=11.1 pd=67.3 ps=78.5
+xemg2on emg2m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sink the precharge timer, half a unit
 xprea ipre iref prem vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the G3 stack

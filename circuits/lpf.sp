@@ -16,11 +16,10 @@ xg4 vdd vss vcm v1 v1 ib4 ota
 * C1 is 1 pF fixed and 9 pF switched, C2 4 pF fixed and 6 pF switched, and EMG switches out both
 * switched parts. The smaller C1 lowers Q, so G4 reaches the fivefold corner at fewer units than
 * its sink can carry.
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=6.921
-xc1s plate1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=63.489
+xc1s plate1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 xs1 vdd vss v1 plate1 vcm emgon emgoff capswitch
-xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=28.134
-xc2s plate2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=42.276
+xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=25.306
+xc2s plate2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=45.104
 xs2 vdd vss v2 plate2 vcm emgon emgoff capswitch
 
 * wire estimate for the two long integrator nets
