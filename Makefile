@@ -108,6 +108,7 @@ grid: extraction
 	signoff sim $(GRID) filter_ac thd --at vdd=$(GRID_SUPPLIES) --at temp=$(GRID_TEMPERATURES) \
 		-j $(GRID_JOBS) --out build/signoff/grid || status=$$?; \
 	$(PYTHON) -m analysis.grid build/signoff/grid/spec/values.csv --config $(GRID) \
+		--ac-runs build/signoff/grid/spec/filter_ac \
 		--supplies $(GRID_SUPPLIES) --temperatures $(GRID_TEMPERATURES) --revision "$$revision" \
 		--status $$status --csv build/grid.csv --rst build/grid.rst
 
@@ -203,7 +204,7 @@ datasheet:
 		--ota-values $(OTA_RUN)/spec/values.csv --ota-config signoff/ota.toml \
 		--pending signoff/pending --circuit circuits/lpf.sp \
 		--startup-wave $(RUN)/spec/startup/ss_cold/tran.txt --layout-picture doc/ota_layout.png \
-		--repower $(RUN)/spec/repower \
+		--repower $(RUN)/spec/repower --band-ac $(RUN)/spec/filter_ac \
 		$(if $(CROSSINGS_REVISION),--crossings build/signoff/crossings/spec/values.csv --crossings-revision $(CROSSINGS_REVISION)) \
 		$(if $(TEMPERATURE_SWEEP),--temperature $(TEMPERATURE_SWEEP)) \
 		$(if $(RAMP_SWEEP),--ramp $(RAMP_SWEEP)) \

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from analysis import bands, response
+from analysis.grid import place_folder
 from analysis.results import (drawn_benches, limit_text, margin, netlist_label, read_revision, read_values,
                               typical_entries, worst)
 from analysis.rst import list_table
@@ -22,9 +24,13 @@ NETLISTS = {"model", "schematic", "extracted"}
 PORTS = {
     "vdd": ("supply", "0.855 to 0.945 V"),
     "vss": ("ground", "ground and substrate"),
+    "vddd": ("supply", "logic supply of the band pins and ok, 1.6 to 1.95 V, or off"),
     "vin": ("input", "vcm ±150 mV, driven through 100 kΩ"),
     "vcm": ("input", "0.5 V reference, high impedance"),
     "iref": ("input", "1 nA at 27 °C, proportional to absolute temperature, sourced into the pin from vdd"),
+    "eeg": ("input", "0 V or vddd from the logic, high with emg low selects EEG"),
+    "emg": ("input", "0 V or vddd from the logic, high with eeg low selects EMG"),
+    "ok": ("output", "0 V or vddd, high once the precharge hold has ended with vdd up, and low whenever vdd is absent"),
     "vout": ("output", "about 0.26 V, ±100 mV of signal, into 2 pF"),
 }
 
@@ -36,8 +42,10 @@ DIAGRAM = """\
                        V2 --[G2 -] |                     |
                       vcm --[G4 +]-+                     |
                        V1 --[G4 -]                       |
-  iref (1 nA PTAT) --> [bias] --> ib1 ib2 ib3 ib4 (18 : 18 : 1 : 8.5 units), ibuf, ipre
-                       [precharge] holds V1 and V2 at vcm, with G3 at five units, until its timer ends"""
+  iref (1 nA PTAT) --> [bias] --> ib1 ib2 ib3 ib4 (18 : 18 : 1 : 8.5 units in ECG), ibuf, ipre
+  eeg, emg (vddd) ---> [bias] decode: EEG lowers every unit, EMG raises the units and switches out part of C1 and C2
+                       [precharge] holds V1 and V2 at vcm, with G3 at five units, until its timer ends
+                       [okshift] release --> ok (vddd), low while vdd is absent"""
 
 INTRODUCTION = """\
 The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner, for the anti-alias
@@ -51,7 +59,12 @@ and the NMOS mirrors are improved self-cascode mirrors whose upper device is for
 its own p-well in deep n-well. G1 drives the first integrator, G2 closes the loop onto it, G3 drives
 the second integrator, and G4 damps V1. A bias attenuator divides the reference current into the four
 positions' units, a precharge cell holds both integrators at vcm at power-up, and a source-follower
-buffer drives the ADC input."""
+buffer drives the ADC input.
+
+Two pins from the chip's logic select one of three bands. ECG, with both pins low, is the 100 Hz band
+of the specification, so the filter meets its specification with no logic and no logic supply. EEG
+(40 Hz) and EMG (500 Hz) are held to the ECG window scaled by their corner. Both pins high also select
+ECG, so a stuck or crossed pin can only fall back to the specified band."""
 
 POWER_EVENTS = """\
 At power-up the precharge cell holds V1 and V2 at vcm through two NMOS switches, and runs G3 at five
@@ -60,14 +73,30 @@ half a unit from the bias, releases the loop after them. The timer runs only whi
 late vcm extends the hold until vcm arrives. Every supply event re-arms the hold: a ramp, a 2 ms loss, a 20 us glitch to 0 V and dips
 to 0.3 V. A loss of iref alone does not re-arm it, because the bias gates keep their charge for
 milliseconds and the integrators keep their state meanwhile. In every case the output must come
-within 2 mV of its final level within 20 ms of the supply's, the reference's or vcm's return."""
+within 2 mV of its final level within 20 ms of the supply's, the reference's or vcm's return.
+
+The release of the hold is level-shifted to vddd as ok. It rises once the hold has ended with vdd up,
+and it falls whenever vdd is absent, also while vddd stays up, so your logic can restart its settling
+count on each rising edge of ok."""
 
 REPOWER_WINDOWS = {"supply": "2 ms supply loss", "iref": "2 ms iref loss", "glitch": "20 us glitch to 0 V",
                    "dip": "2 ms dip to 0.3 V", "brownout": "30 ms dip to 0.3 V"}
 
 AGREEMENT_BANDS_HZ = (500.0, 1000.0, 5000.0)
 
-POWER_ROWS = ("startup", "startup_offset", "startup_vcm_late", "repower")
+POWER_ROWS = ("startup", "startup_offset", "startup_vcm_late", "repower", "ok_in_dips")
+
+# pin settings of the band table in order, with both pins high decoded as ECG
+PIN_SETTINGS = {(0, 0): "ECG", (1, 0): "EEG", (0, 1): "EMG", (1, 1): "ECG, both pins high"}
+WINDOW_ROWS = {(0, 0): "f3db", (1, 0): "f3db_eeg", (0, 1): "f3db_emg", (1, 1): "f3db_both_high"}
+BAND_PINS = ("eeg", "emg")
+
+# filter_ac places at tt whose curves make the band plot
+BAND_PLACES = {"ecg": "tt", "eeg": "tt eeg=1", "emg": "tt emg=1"}
+BAND_STYLES = {"ecg": "C0-", "eeg": "C1-", "emg": "C2-"}
+NETLIST_WORDS = {"extracted": "the extracted OTA in all four positions", "schematic": "the schematic OTA",
+                 "model": "the OTA model"}
+Q_FIGURE = "filter_ac.q"
 
 COUNT_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
 
@@ -335,10 +364,12 @@ def conditions_section(sheet, corners):
     sheet.heading("Operating conditions")
     sheet.paragraph("The filter is specified from 0.855 to 0.945 V and from 0 to 70 °C. The input is driven "
                     "through 100 kΩ, and the output drives the 2 pF input of the ADC. Every figure in this "
-                    "datasheet is taken at the sign-off corners below.")
-    lines = [[corner["name"], corner.get("process", ""), f"{corner.get('vdd', '')}", f"{corner.get('temp', '')}",
+                    "datasheet is taken at the sign-off corners below, each with its own logic supply.")
+    lines = [[corner["name"], corner.get("process", ""), f"{corner.get('vdd', '')}",
+              f"{corner.get('params', {}).get('vddd', 'not set')}", f"{corner.get('temp', '')}",
               corner.get("res", "typical"), corner.get("cap", "typical")] for corner in corners]
-    sheet.paragraph(list_table(["corner", "process", "supply (V)", "temperature (°C)", "resistors", "capacitors"], lines))
+    sheet.paragraph(list_table(["corner", "process", "supply (V)", "vddd (V)", "temperature (°C)", "resistors",
+                                "capacitors"], lines))
 
 
 def instance_section(sheet, ports):
@@ -348,12 +379,14 @@ def instance_section(sheet, ports):
                     "that ``make extraction`` writes from the drawn layout.")
     sheet.literal(".lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n"
                   ".include circuits/ota.sp\n.include circuits/bias.sp\n.include circuits/precharge.sp\n"
+                  ".include circuits/capswitch.sp\n.include circuits/okshift.sp\n"
                   ".include circuits/buffer.sp\n.include circuits/lpf.sp\n\n"
                   f"xfilter {' '.join(ports)} lpf")
     sheet.paragraph("Drive vin through the 100 kΩ source, hold vcm at 0.5 V from a high-impedance reference, and "
-                    "source iref from vdd with a current proportional to absolute temperature. Every MOS of the "
-                    "blocks carries its junction areas and perimeters, and the integrators are the kit's "
-                    "``cap_mim_m3_1`` capacitors.")
+                    "source iref from vdd with a current proportional to absolute temperature. Drive eeg and emg "
+                    "from logic outputs on vddd, and load ok with a logic input on vddd. With vddd off the pins sit "
+                    "at 0 V, which is ECG. Every MOS of the blocks carries its junction areas and perimeters, and "
+                    "the integrators are the kit's ``cap_mim_m3_1`` capacitors.")
 
 
 def characteristics_section(sheet, arguments, revision, rows, values, drawn, crossings, ota):
@@ -384,6 +417,208 @@ def characteristics_section(sheet, arguments, revision, rows, values, drawn, cro
                     "requires zero DRC errors and an LVS match of the drawn OTA.")
     sheet.paragraph(rows_table(ota_rows, ota_values, ota_drawn))
     sheet.paragraph(about_table(ota_rows))
+
+
+# bands
+
+def is_band_row(name, row):
+    """A row that sets a band pin, or that is named after a band."""
+    return any(pin in row.get("at", {}) for pin in BAND_PINS) or name.endswith(("_eeg", "_emg"))
+
+
+def entry_pins(name, row, where):
+    """The eeg and emg levels of a band row's place, from its settings or else from the row's name."""
+    settings = dict(word.split("=", 1) for word in where.replace(",", " ").split() if "=" in word)
+    set_pins = [pin for pin in BAND_PINS if pin in row.get("at", {})]
+    missing = [pin for pin in set_pins if pin not in settings]
+    if missing:
+        raise MeasurementError(f"row {name}: the place {where!r} does not name {', '.join(missing)}")
+    if set_pins:
+        return tuple(bands.pin_level(settings[pin], pin) if pin in settings else 0 for pin in BAND_PINS)
+    return (int(name.endswith("_eeg")), int(name.endswith("_emg")))
+
+
+def row_pins(name, row):
+    """The pin setting that a band row names, or None for a row that runs at several."""
+    at = row.get("at", {})
+    if any(isinstance(at.get(pin), list) for pin in BAND_PINS):
+        return None
+    return tuple(int(at.get(pin, name.endswith(f"_{pin}"))) for pin in BAND_PINS)
+
+
+def band_entries(rows, values):
+    """Entries of every band row, split by pin setting, as {(setting, row name): entries}.
+
+    A row that was not run keeps one empty line, under its own setting, or last where it runs at several.
+    """
+    found = {}
+    for name, row in rows.items():
+        if not is_band_row(name, row):
+            continue
+        entries = values.get(name, [])
+        if not entries:
+            found[(row_pins(name, row), name)] = []
+        for entry in entries:
+            found.setdefault((entry_pins(name, row, entry[0]), name), []).append(entry)
+    order = list(PIN_SETTINGS)
+    return dict(sorted(found.items(), key=lambda item: order.index(item[0][0]) if item[0][0] else len(order)))
+
+
+def bands_table(rows):
+    lines = []
+    for pins, label in PIN_SETTINGS.items():
+        name = WINDOW_ROWS[pins]
+        if name not in rows or "min" not in rows[name] or "max" not in rows[name]:
+            raise MeasurementError(f"no f3db window for {label}: the run's rows have no {name} with a min and a max")
+        window = f"{rows[name]['min']:g} to {rows[name]['max']:g}"
+        lines.append([label, str(pins[0]), str(pins[1]), f"{bands.decode(*pins).corner_hz:g}", window, name])
+    return list_table(["band", "eeg", "emg", "nominal f3db (Hz)", "f3db window (Hz)", "row"], lines)
+
+
+def band_rows_table(rows, values, drawn):
+    lines = []
+    for (pins, name), entries in band_entries(rows, values).items():
+        row = rows[name]
+        if not entries:
+            lines.append([PIN_SETTINGS.get(pins, "every setting"), name, unit_text(row), "not run", "not run",
+                          "not run", "not run", "not run"])
+            continue
+        low, middle, high, status = summary(row, entries)
+        middle_text = f"{len(entries)} samples" if is_sampled(row) else figure_text(middle)
+        lines.append([PIN_SETTINGS[pins], name, unit_text(row), figure_text(low), middle_text, figure_text(high), status,
+                      netlist_label(row, [entry[2] for entry in entries], drawn)])
+    if not lines:
+        raise MeasurementError("the run has no band rows")
+    header = ["band", "row", "limit", "minimum", "typical", "maximum", "status", "from"]
+    return list_table(header, lines, widths=[10, 14, 14, 16, 14, 16, 7, 9])
+
+
+def band_curves(folder, rows, values):
+    """Each band's tt curve from its filter_ac run folder, as {band name: (frequency, gain_db, figures)}.
+
+    Q is measured again from each curve and must match the run's own Q at that place, so a folder
+    left over from another run is refused.
+    """
+    curves = {}
+    for name, place in BAND_PLACES.items():
+        path = Path(folder) / place_folder(place) / "ac.txt"
+        table = read_wrdata(path, 3, "frequency")
+        gain = table.complex_column(1)
+        figures = response.measure_table(table, bands.BANDS[name])
+        recorded = [value for row_name, entries in values.items() if rows.get(row_name, {}).get("figure") == Q_FIGURE
+                    for where, value, _ in entries if where == place]
+        if not recorded:
+            raise MeasurementError(f"the run's values hold no Q at {place}, so {path} cannot be tied to the run")
+        for value in recorded:
+            if abs(value - figures["q"]) > 1e-3 * abs(value):
+                raise MeasurementError(f"{path}: Q reads {figures['q']:.4g}, and the run's values give {value:.4g} "
+                                       f"at {place}, so the curve is not from this run")
+        curves[name] = (table.scale, response.gain_db(gain), figures)
+    return curves
+
+
+def curve_label(rows, values, drawn):
+    """The netlist of the filter_ac runs at the band places, as the figure names it."""
+    netlists = [entry[2] for name, entries in values.items() if rows.get(name, {}).get("figure", "").startswith("filter_ac.")
+                for entry in entries if entry[0] in BAND_PLACES.values()]
+    return netlist_label({"figure": "filter_ac.f3db_hz"}, netlists, drawn)
+
+
+def plot_band_curves(path, curves):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for name, (frequency, level, figures) in curves.items():
+        axes.plot(frequency, level, BAND_STYLES[name],
+                  label=f"{name.upper()}, f3db {figures['f3db_hz']:.1f} Hz, Q {figures['q']:.3f}")
+    axes.axhline(-3.0, color="0.4", linestyle=":", linewidth=1)
+    axes.set_xscale("log")
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.grid(True, color="0.85", linewidth=0.5)
+    axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def bands_section(sheet, rows, values, drawn, revision, folder):
+    sheet.heading("Bands")
+    sheet.paragraph("The band is chosen by the two pins eeg and emg, which the bias cell takes down to the 0.9 V "
+                    "domain and decodes. EEG lowers the bias unit of every position by about one ratio, so the gain "
+                    "and Q stay near their ECG values. EMG switches out part of both integrating capacitors, whose "
+                    "plates are then held at vcm, and raises the bias units with switched sinks.")
+    sheet.paragraph(bands_table(rows))
+    sheet.paragraph(f"The band rows below come from ``signoff run signoff/lpf.toml`` at revision {revision}, the same "
+                    "run as the electrical characteristics. Minimum and maximum are taken over the five corners and "
+                    "the temperatures and supplies of each row, typical is the tt corner, and a row that holds "
+                    "every pin setting (``sink_vds``) has a line for each setting.")
+    sheet.paragraph(band_rows_table(rows, values, drawn))
+
+    if not sheet.given("AC response in each band", folder, "filter_ac run folders of the sign-off run", "--band-ac"):
+        return
+    label = curve_label(rows, values, drawn)
+    curves = band_curves(folder, rows, values)
+    words = NETLIST_WORDS.get(label, f"the {label} netlists")
+    picture = sheet.picture("datasheet_bands.png", f"Gain from the source to vout in each band at tt, on {words}, "
+                                                   f"from ``signoff run signoff/lpf.toml`` at revision {revision}.")
+    plot_band_curves(picture, curves)
+    sheet.paragraph("The f3db and Q in the legend are measured from each curve with the fit span of its band, "
+                    "and the Q matches the run's own value at that place.")
+
+
+# Q of the pole pair
+
+def q_spread(entries):
+    low, high = extremes(entries)
+    return [str(len(entries)), figure_text(low), figure_text(high)]
+
+
+def read_grid_q(path):
+    records = read_records(path, ["vdd_v", "temp_c", "q"])
+    return [(f"{record['corner']} {record['vdd_v']:g} V {record['temp_c']:g} °C", record["q"], record["netlist"])
+            for record in records], tag(records)
+
+
+def outside_text(window, entries, what):
+    outside = [entry for entry in entries if margin(window, entry[1]) < 0]
+    if not outside:
+        return f"every one of its {len(entries)} {what} lies inside that window."
+    verb = "lies" if len(outside) == 1 else "lie"
+    return (f"{len(outside)} of its {len(entries)} {what} {verb} outside that window, "
+            f"up to {figure_text(worst(window, outside))}.")
+
+
+def q_section(sheet, rows, values, revision, grid):
+    sheet.heading("Q of the pole pair")
+    sheet.paragraph("Every AC testbench fits the dominant pole pair of its response and prints its Q. The table "
+                    "gives the least and greatest Q of each such row, over the places where it runs, and over "
+                    "the grid of corners of ``make grid``.")
+    lines = []
+    chosen = {name: row for name, row in rows.items() if row.get("figure") == Q_FIGURE}
+    for name, row in chosen.items():
+        entries = values.get(name, [])
+        lines.append([name, unit_text(row), *(q_spread(entries) if entries else ["0", "not run", "not run"])])
+    points = None
+    if grid is not None:
+        points, grid_tag = read_grid_q(grid)
+        lines.append([f"make grid ({grid_tag})", "reported", *q_spread(points)])
+    if not lines:
+        raise MeasurementError(f"the run has no row of {Q_FIGURE}")
+    sheet.paragraph(list_table(["source", "limit", "places", "least", "greatest"], lines))
+
+    # Compare the unjudged spreads with the corner window
+    window = rows.get("q_factor")
+    if window is None or "min" not in window or "max" not in window:
+        return
+    parts = [f"``q_factor`` holds Q within {window['min']:g} to {window['max']:g} at the sign-off corners only."]
+    for name, row in chosen.items():
+        if "min" not in row and "max" not in row and values.get(name):
+            what = "samples" if is_sampled(row) else "places"
+            parts.append(f"``{name}`` is reported and not judged, and " + outside_text(window, values[name], what))
+    if points is not None:
+        parts.append("Over the grid Q is reported and not judged, and " + outside_text(window, points, "points"))
+    else:
+        parts.append("The grid of corners is left out, because the generator was given no grid table (--grid).")
+    sheet.paragraph(" ".join(parts))
 
 
 def ac_section(sheet, path):
@@ -536,13 +771,13 @@ def temperature_section(sheet, path):
 def grid_section(sheet, path):
     if not sheet.given("Grid of corners", path, "grid table", "--grid"):
         return
-    records = read_records(path, ["vdd_v", "temp_c", "f3db_hz", "gain_2hz_db", "peaking_db", "thd_pct"])
+    records = read_records(path, ["vdd_v", "temp_c", "f3db_hz", "gain_2hz_db", "peaking_db", "thd_pct", "q"])
     missed = [record for record in records if record["missed"].strip()]
     sheet.paragraph(f"``make grid`` runs the AC and THD testbenches over 5 processes, low and high R and C, both "
                     f"ends of the supply and both ends of the temperature range ({tag(records)}). "
                     + ("No point misses a limit." if not missed else
                        f"{len(missed)} of {len(records)} points miss a limit, marked in the missed column."))
-    columns = ["process", "rc", "vdd_v", "temp_c", "f3db_hz", "gain_2hz_db", "peaking_db", "thd_pct", "missed"]
+    columns = ["process", "rc", "vdd_v", "temp_c", "f3db_hz", "gain_2hz_db", "peaking_db", "thd_pct", "q", "missed"]
     sheet.paragraph(generic_table([{column: record[column] for column in columns} for record in records]))
 
 
@@ -690,6 +925,7 @@ def parse(argv):
     parser.add_argument("--model-parameters", help="CSV of the model's fitted parameters")
     parser.add_argument("--layout-picture", help="the PNG of the drawn OTA")
     parser.add_argument("--grid", help="CSV of make grid")
+    parser.add_argument("--band-ac", help="the filter_ac folder of the same run (spec/filter_ac), for the band curves")
     arguments = parser.parse_args(argv)
     if (arguments.ota_values is None) != (arguments.ota_config is None):
         parser.error("--ota-values and --ota-config go together")
@@ -720,6 +956,8 @@ def build(arguments, command):
     conditions_section(sheet, read_corners(arguments.limits))
     instance_section(sheet, ports)
     characteristics_section(sheet, arguments, revision, rows, values, drawn, crossings, ota)
+    bands_section(sheet, rows, values, drawn, revision, arguments.band_ac)
+    q_section(sheet, rows, values, revision, arguments.grid)
 
     sheet.heading("Curves")
     ac_section(sheet, arguments.ac_curves)

@@ -3,13 +3,16 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 from analysis.results import drawn_benches, limit_text, margin, netlist_label, read_values, worst
 from analysis.rst import list_table
-from analysis.spiceio import MeasurementError
+from analysis.spiceio import MeasurementError, read_printed
+
+Q_FIGURE = "q"
 
 
 def read_grid(path):
@@ -41,9 +44,23 @@ def place(where):
         raise MeasurementError(f"the place {where!r} has no numeric supply or temperature") from None
 
 
+def place_folder(where):
+    """The run folder that signoff names after a values.csv place, such as tt_eeg_1 for 'tt eeg=1'."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def read_q(folder):
+    """The pole-pair Q that the filter_ac post printed into a run folder's post.log."""
+    value = read_printed(Path(folder) / "post.log", [Q_FIGURE], f"the filter_ac run {folder}")[Q_FIGURE]
+    if value <= 0:
+        raise MeasurementError(f"{folder}: Q reads {value:g}, and a pole pair's Q is positive")
+    return value
+
+
 def grid_points(values, rows, corners, supplies, temperatures, drawn=()):
     """One point for each corner, supply and temperature, holding a value of every row."""
     found = {}
+    places = {}
     for name, row in rows.items():
         entries = values.get(name)
         if not entries:
@@ -51,10 +68,12 @@ def grid_points(values, rows, corners, supplies, temperatures, drawn=()):
         for where, value, netlist in entries:
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} reads {value} at {where}")
-            figures = found.setdefault(place(where), {})
+            key = place(where)
+            figures = found.setdefault(key, {})
             if name in figures:
                 raise MeasurementError(f"{name} appears twice at {where}")
             figures[name] = (value, netlist_label(row, [netlist], drawn))
+            places.setdefault(key, {})[name] = where
 
     # Refuse a grid with a hole, so a failed run never drops out of the table unseen
     points = []
@@ -70,6 +89,7 @@ def grid_points(values, rows, corners, supplies, temperatures, drawn=()):
                 points.append({"corner": corner["name"], "process": corner["process"], "rc": corner["res"],
                                "vdd": float(supply), "temp": float(temperature),
                                "values": {name: value for name, (value, _) in figures.items()},
+                               "places": places[key],
                                "netlists": {label for _, label in figures.values()}})
     expected = {(corner["name"], float(supply), float(temperature))
                 for corner in corners for supply in supplies for temperature in temperatures}
@@ -77,6 +97,28 @@ def grid_points(values, rows, corners, supplies, temperatures, drawn=()):
     if extra:
         raise MeasurementError(f"the values hold points outside the grid: {sorted(extra)}")
     return points
+
+
+def add_q(points, rows, runs):
+    """Each point's Q, read from the filter_ac run folder of the point's first filter_ac row."""
+    names = [name for name, row in rows.items() if row["figure"].partition(".")[0] == "filter_ac"]
+    if not names:
+        raise MeasurementError("the grid has no filter_ac row, so no run folder holds its Q")
+    runs = Path(runs)
+    if not runs.is_dir():
+        raise MeasurementError(f"{runs}: no such folder, so filter_ac left no runs to read Q from")
+    for point in points:
+        point["q"] = read_q(runs / place_folder(point["places"][names[0]]))
+    return points
+
+
+def q_extremes(points):
+    """The points of least and greatest Q, each as (point name, Q)."""
+    if not points:
+        raise MeasurementError("the grid has no points")
+    low = min(points, key=lambda point: point["q"])
+    high = max(points, key=lambda point: point["q"])
+    return (point_name(low), low["q"]), (point_name(high), high["q"])
 
 
 def point_name(point):
@@ -104,7 +146,7 @@ def figure_column(row):
 
 def write_csv(points, rows, revision, path):
     columns = ["corner", "process", "rc", "vdd_v", "temp_c"] + [figure_column(row) for row in rows.values()]
-    columns += ["missed", "netlist", "revision"]
+    columns += [Q_FIGURE, "missed", "netlist", "revision"]
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
@@ -114,6 +156,7 @@ def write_csv(points, rows, revision, path):
                       "missed": " ".join(name for name, row in rows.items() if margin(row, point["values"][name]) < 0),
                       "netlist": ", ".join(sorted(point["netlists"])), "revision": revision}
             record.update({figure_column(row): f"{point['values'][name]:.6g}" for name, row in rows.items()})
+            record[Q_FIGURE] = f"{point['q']:.6g}"
             writer.writerow(record)
 
 
@@ -127,9 +170,9 @@ def heading(row):
 
 
 def grid_table(points, rows):
-    header = ["process", "R and C", "supply (V)", "temperature (°C)"] + [heading(row) for row in rows.values()]
+    header = ["process", "R and C", "supply (V)", "temperature (°C)"] + [heading(row) for row in rows.values()] + ["Q"]
     lines = [[point["process"], point["rc"], f"{point['vdd']:g}", f"{point['temp']:g}"]
-             + [cell(row, point["values"][name]) for name, row in rows.items()]
+             + [cell(row, point["values"][name]) for name, row in rows.items()] + [f"{point['q']:.3f}"]
              for point in points]
     return list_table(header, lines)
 
@@ -145,10 +188,23 @@ def worst_table(points, rows):
     return list_table(["row", "limit", "worst", "at", "missed"], lines)
 
 
+def q_text(points):
+    (low_where, low), (high_where, high) = q_extremes(points)
+    return f"Q is reported without a limit, and spans {low:.3f} at {low_where} to {high:.3f} at {high_where}."
+
+
+def point_line(point, rows):
+    figures = [f"{name} {point['values'][name]:.4g}" + (f" {row['unit']}" if row.get("unit") else "")
+               for name, row in rows.items()]
+    return f"grid: {point_name(point)}: " + ", ".join(figures + [f"Q {point['q']:.3f}"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tabulate the filter's grid of filter_ac and thd")
     parser.add_argument("values", help="spec/values.csv of the grid's signoff sim")
     parser.add_argument("--config", required=True, help="the grid's configuration")
+    parser.add_argument("--ac-runs", required=True, help="the filter_ac run folders of the same signoff sim "
+                                                         "(spec/filter_ac), whose post logs hold each point's Q")
     parser.add_argument("--supplies", required=True, help="the swept supplies in V, with commas")
     parser.add_argument("--temperatures", required=True, help="the swept temperatures in C, with commas")
     parser.add_argument("--revision", required=True, help="the revision that the grid ran at")
@@ -174,6 +230,11 @@ def main(argv=None):
         points = grid_points(read_values([arguments.values]), rows, corners, supplies, temperatures,
                              drawn_benches([arguments.config]))
 
+        # Read each point's Q from its filter_ac run
+        add_q(points, rows, arguments.ac_runs)
+        for point in points:
+            print(point_line(point, rows))
+
         # Write the tables
         for path in outputs:
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -184,7 +245,8 @@ def main(argv=None):
                 f"{len(supplies)} supplies and {len(temperatures)} temperatures, and a value outside "
                 f"its row's limit is marked (miss).")
         outputs[1].write_text(text + "\n\n" + grid_table(points, rows) + "\n\n"
-                              + "The worst point of each row:\n\n" + worst_table(points, rows) + "\n")
+                              + "The worst point of each row:\n\n" + worst_table(points, rows) + "\n\n"
+                              + q_text(points) + "\n")
         print(f"grid: wrote {len(points)} points to {outputs[0]} and {outputs[1]}")
 
         # Print the misses and the worst of each row
@@ -195,6 +257,7 @@ def main(argv=None):
                   f"against {limit_text(row)}")
         for name, (where, value) in worst_points(points, rows).items():
             print(f"grid: worst {name} is {value:.4g} {rows[name].get('unit', '')} at {where}")
+        print(f"grid: {q_text(points)}")
         print(f"grid: {len(missed)} misses over {len(points)} points")
 
         # A failed signoff sim with every figure inside its limits failed for another reason

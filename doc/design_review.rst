@@ -320,3 +320,46 @@ The filter with the fitted model was read again at the crossings, over a grid of
      - medium
      - Start-up was mended last, with the final unit and sizes. While held, G3 runs at five units, so its ib node, tail, gate replica and fold settle after the bias line and before the timer releases, at every corner (schematic start-up runs).
      - ``repower``, ``startup``, ``startup_offset``, ``startup_vcm_late`` at five corners
+
+Review of the skew-corner repair, and the plan of the bands
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R45
+     - Q read 0.787 at sf, 0 °C, 0.945 V with low R and C, and ``q_mismatch`` reached 0.817, while ``make grid`` printed no Q.
+     - low
+     - ``make grid`` prints Q beside f3db and THD, and the datasheet gives Q's spread over the grid and over the mismatch seeds.
+     - ``make grid``, the datasheet's Q section
+   * - R46
+     - f0 does not follow the unit current, because Gm grows as about the 0.9 power of the current. A 5/12 unit for EEG would put sf_hot over 56 Hz, and a fivefold unit for EMG would put fs_cold under 350 Hz.
+     - high
+     - EEG lowers every unit to 6/17 of ECG's through eleven switched segments of the reference diode, set from the measured response. EMG is not reached by current alone.
+     - ``f3db_eeg``, ``f3db_emg`` and their mismatch rows
+   * - R47
+     - A fivefold EMG unit runs G1 and G2 at 90 units, far past the units at which their sinks keep 4 U_T, and ``pair_vds`` feeds ib from an ideal source, so it could not see it.
+     - high
+     - EMG switches out all of C1 and 6.4 pF of C2 and raises G3 to 4.6 and G4 to 21.1 units with source-switched sinks. G1 and G2 go to 24 units only, to hold the EMG offset, which the sinks carry with 3 mV to spare at sf, 0 °C, 0.855 V.
+     - ``sink_vds`` in every pin setting, at both supplies and at 0 and 70 °C
+   * - R48
+     - ``ready`` cannot see a loss of the 0.9 V supply, so it stays high through a vdd dip with vddd up.
+     - high
+     - The precharge release is shifted up to vddd as the pin ``ok``, which a sensor on vddd clears while vdd is absent. The register's use of ``ok`` is built with the band-select logic.
+     - ``ok_in_dips`` in ``repower``; the register's testbench and ``band_change`` come with the logic
+   * - R49
+     - With a plain inverter per pin, both pins high would give a unit between the EEG and ECG windows.
+     - medium
+     - The bias cell decodes eeg and not emg as EEG, emg and not eeg as EMG, and every other setting as ECG.
+     - ``f3db_both_high`` at every corner
+   * - R50
+     - After a refused write of the reserved code, a write of the present band could leave err set or clear it.
+     - low
+     - Every write of a valid code clears err, and only a write of another band changes the pins and restarts the count.
+     - not built yet: a directed case of the register's testbench, which comes with the band-select logic

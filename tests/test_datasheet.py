@@ -1,7 +1,9 @@
 # Datasheet generator
 
 import csv
+import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -13,6 +15,7 @@ CASES = Path(__file__).parent / "cases"
 LIMITS = [str(CASES / "datasheet_limits.toml"), str(CASES / "datasheet_config.toml")]
 WINDOW = {"name": "f3db", "min": 70, "max": 140}
 CEILING = {"name": "thd_wide", "max": 1.0, "stretch": True}
+BAND_AC = CASES / "datasheet_band_ac"
 
 
 def arguments(tmp_path, *extra):
@@ -58,7 +61,10 @@ def test_rows_are_sorted_by_kind():
     print("marking rows binding, project or stretch")
     rows = datasheet.read_rows(LIMITS)
     assert {name: row["kind"] for name, row in rows.items()} == {
-        "f3db": "binding", "startup": "binding", "thd_wide": "stretch", "repower": "project", "f3db_mismatch": "project"}
+        "f3db": "binding", "startup": "binding", "thd_wide": "stretch", "repower": "project", "f3db_mismatch": "project",
+        "q_factor": "project", "q_mismatch": "stretch", "f3db_eeg": "project", "f3db_emg": "project",
+        "q_factor_eeg": "project", "q_factor_emg": "project", "f3db_both_high": "project", "sink_vds": "project",
+        "model_f3db_emg": "project"}
 
 
 def test_datasheet_from_a_run(tmp_path):
@@ -74,7 +80,7 @@ def test_datasheet_from_a_run(tmp_path):
     assert "   * - f3db_mismatch\n     - project\n     - ≥ 70 and ≤ 140 Hz\n     - 69.5 (ss_cold temp=0 sample 1)\n     - 4 samples" in text
     assert "   * - f3db_mismatch\n     - tt temp=0\n     - 88.25\n     - 95.5\n     - 2\n     - met" in text
     assert "   * - f3db_mismatch\n     - ss_cold temp=0\n     - 69.5\n     - 74\n     - 2\n     - missed" in text
-    options = ("--ota-values", "--ac-curves", "--model-thd", "--amplitude", "--frequency", "--dynamic-range", "--startup-wave",
+    options = ("--ota-values", "--band-ac", "--ac-curves", "--model-thd", "--amplitude", "--frequency", "--dynamic-range", "--startup-wave",
                "--temperature", "--grid", "--layout-picture", "--ramp", "--model", "--model-parameters")
     found = re.findall(r"Not run\. The generator was given no [^(]*\((--[\w-]+)\)\.", text)
     assert tuple(found) == options
@@ -94,7 +100,7 @@ def test_datasheet_with_every_input(tmp_path):
                     "--frequency", str(CASES / "datasheet_thd.csv"),
                     "--dynamic-range", str(CASES / "datasheet_dynamic_range.csv"),
                     "--ramp", str(CASES / "datasheet_ramp.csv"), "--layout-picture", str(layout),
-                    "--grid", str(CASES / "datasheet_grid.csv"),
+                    "--grid", str(CASES / "datasheet_grid.csv"), "--band-ac", str(BAND_AC),
                     "--ota-values", str(CASES / "datasheet_ota_values.csv"), "--ota-config", str(CASES / "datasheet_ota.toml"))
     assert "Not run." not in text
     assert "No point misses a limit." in text
@@ -109,7 +115,11 @@ def test_datasheet_with_every_input(tmp_path):
     assert "by at most 0.2 dB up to 500 Hz, 0.5 dB up to 1000 Hz and 15.0 dB up to 5000 Hz" in text
     assert "   * - ss_cold\n     - thd_wide\n     - 300 mVpp at 20 Hz\n     - 1.410\n     - 1.350" in text
     assert "   * - amp_gain\n     - project\n     - ≥ 35 dB\n     - 34.25\n     - ss_cold" in text
-    pictures = ("temperature", "startup", "ac", "thd_amplitude", "thd_frequency", "dynamic_range")
+    assert "from ``signoff run signoff/lpf.toml`` at revision abc1234." in text
+    assert "on the extracted OTA in all four positions" in text
+    assert "   * - make grid (extracted, revision abc1234)\n     - reported\n     - 2\n     - 0.7125" in text
+    assert "Over the grid Q is reported and not judged, and 1 of its 2 points lies outside that window, up to 0.7875" in text
+    pictures = ("temperature", "startup", "ac", "thd_amplitude", "thd_frequency", "dynamic_range", "bands")
     for picture in (f"datasheet_{name}.png" for name in pictures):
         assert (tmp_path / "doc" / picture).stat().st_size > 1000
 
@@ -216,17 +226,23 @@ def test_mismatch_table_refuses_an_entry_without_a_sample():
 
 def test_grid_section_tabulates_each_point_and_counts_misses(tmp_path):
     path = tmp_path / "grid.csv"
-    header = "corner,process,rc,vdd_v,temp_c,f3db_hz,gain_2hz_db,peaking_db,thd_pct,missed,netlist,revision"
+    header = "corner,process,rc,vdd_v,temp_c,f3db_hz,gain_2hz_db,peaking_db,thd_pct,q,missed,netlist,revision"
     path.write_text(header + "\n"
-                    "fs_rc_high,fs,high,0.855,0,69.5,-0.12,0.001,0.91,f3db,extracted,abc1234\n"
-                    "sf_rc_low,sf,low,0.945,70,129.1,-0.16,0.0002,0.41,,extracted,abc1234\n")
+                    "fs_rc_high,fs,high,0.855,0,69.5,-0.12,0.001,0.91,0.7125,f3db,extracted,abc1234\n"
+                    "sf_rc_low,sf,low,0.945,70,129.1,-0.16,0.0002,0.41,0.7875,,extracted,abc1234\n")
     sheet = datasheet.Datasheet(tmp_path / "sheet.rst")
     datasheet.grid_section(sheet, path)
     text = sheet.text()
     assert "1 of 2 points miss a limit" in text
-    assert "   * - fs\n     - high\n     - 0.855\n     - 0\n     - 69.5\n     - -0.12\n     - 0.001\n     - 0.91\n     - f3db" in text
-    path.write_text(header + "\nfs_rc_high,fs,high,0.855,0,sixty,-0.12,0.001,0.91,,extracted,abc1234\n")
+    assert ("   * - fs\n     - high\n     - 0.855\n     - 0\n     - 69.5\n     - -0.12\n     - 0.001\n     - 0.91\n"
+            "     - 0.7125\n     - f3db") in text
+    path.write_text(header + "\nfs_rc_high,fs,high,0.855,0,sixty,-0.12,0.001,0.91,0.7125,,extracted,abc1234\n")
     with pytest.raises(MeasurementError):
+        datasheet.grid_section(datasheet.Datasheet(tmp_path / "sheet.rst"), path)
+
+    # A table written before the grid carried Q is refused
+    path.write_text(header.replace(",q,", ",") + "\nfs_rc_high,fs,high,0.855,0,69.5,-0.12,0.001,0.91,f3db,extracted,abc1234\n")
+    with pytest.raises(MeasurementError, match="needed"):
         datasheet.grid_section(datasheet.Datasheet(tmp_path / "sheet.rst"), path)
 
 
@@ -277,3 +293,135 @@ def test_ac_agreement_reads_the_worst_corner_in_each_band():
     assert "at most 0.6 dB up to 500 Hz, 6.0 dB up to 1000 Hz and 6.0 dB up to 5000 Hz" in text
     with pytest.raises(MeasurementError):
         datasheet.ac_agreement([record for record in records if record["netlist"] == "model"])
+
+
+def rows_and_values():
+    return datasheet.read_rows(LIMITS), datasheet.read_values([CASES / "datasheet_values.csv"])
+
+
+def test_ports_table_lists_the_band_pins(tmp_path):
+    print("listing the ten ports with the logic supply, the band pins and ok")
+    text = generate(tmp_path)
+    ports = re.findall(r"   \* - (\w+)\n     - (supply|ground|input|output)\n", text)
+    assert ports == [("vdd", "supply"), ("vss", "ground"), ("vddd", "supply"), ("vin", "input"), ("vcm", "input"),
+                     ("iref", "input"), ("eeg", "input"), ("emg", "input"), ("ok", "output"), ("vout", "output")]
+    assert "eeg, emg (vddd) ---> [bias] decode" in text and "release --> ok (vddd)" in text
+    assert "   * - tt\n     - tt\n     - 0.9\n     - 1.8\n     - 27" in text
+
+
+def test_band_pins_of_each_place():
+    print("reading each band row's pins from its place, or from its name where the place has none")
+    rows, _ = rows_and_values()
+    assert datasheet.entry_pins("f3db_eeg", rows["f3db_eeg"], "ss_cold eeg=1 temp=0") == (1, 0)
+    assert datasheet.entry_pins("sink_vds", rows["sink_vds"], "tt eeg=0 emg=1") == (0, 1)
+    assert datasheet.entry_pins("sink_vds", rows["sink_vds"], "tt emg=1 eeg=1 temp=70") == (1, 1)
+    assert datasheet.entry_pins("f3db_emg", rows["f3db_emg"], "tt emg=1, sigma of 30 samples") == (0, 1)
+    assert datasheet.entry_pins("model_f3db_emg", rows["model_f3db_emg"], "ss_cold") == (0, 1)
+    with pytest.raises(MeasurementError, match="does not name eeg"):
+        datasheet.entry_pins("sink_vds", rows["sink_vds"], "tt emg=1")
+    with pytest.raises(MeasurementError, match="must be 0 or 1"):
+        datasheet.entry_pins("f3db_eeg", rows["f3db_eeg"], "tt eeg=0.5")
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.entry_pins("f3db_eeg", rows["f3db_eeg"], "tt eeg=high")
+
+
+def test_band_table_of_a_known_run():
+    print("tabulating each band's window and the least, typical and greatest of its rows")
+    rows, values = rows_and_values()
+    bands = datasheet.bands_table(rows)
+    assert "   * - EEG\n     - 1\n     - 0\n     - 40\n     - 28 to 56\n     - f3db_eeg" in bands
+    assert "   * - ECG, both pins high\n     - 1\n     - 1\n     - 100\n     - 70 to 140\n     - f3db_both_high" in bands
+    table = datasheet.band_rows_table(rows, values, datasheet.drawn_benches(LIMITS))
+    assert ("   * - EEG\n     - f3db_eeg\n     - ≥ 28 and ≤ 56 Hz\n     - 30.5 (ss_cold eeg=1 temp=0)\n"
+            "     - 41.25 (tt eeg=1 temp=27)\n     - 41.25 (tt eeg=1 temp=27)\n     - met\n     - extracted") in table
+    assert ("   * - EMG\n     - sink_vds\n     - ≥ 0 mV\n     - -3.5 (ss_cold eeg=0 emg=1)\n"
+            "     - 40 (tt eeg=0 emg=1)\n     - 40 (tt eeg=0 emg=1)\n     - missed\n     - schematic") in table
+    assert "   * - EMG\n     - model_f3db_emg\n     - ≤ 5 %\n     - 1.25 (tt)\n" in table
+    settings = re.findall(r"   \* - ([A-Z][A-Za-z, ]+)\n     - (\w+)\n", table)
+    assert [name for setting, name in settings if setting == "ECG"] == ["sink_vds"]
+    assert [setting for setting, name in settings if name == "sink_vds"] == ["ECG", "EEG", "EMG", "ECG, both pins high"]
+    assert "f3db\n" not in table and "q_mismatch" not in table
+
+
+def test_band_rows_in_both_orders():
+    print("taking a band's least and greatest the same way whatever order its places come in")
+    rows, values = rows_and_values()
+    drawn = datasheet.drawn_benches(LIMITS)
+    forward = datasheet.band_rows_table(rows, values, drawn)
+    backward = datasheet.band_rows_table(rows, {name: entries[::-1] for name, entries in values.items()}, drawn)
+    assert forward == backward
+
+
+def test_band_row_with_no_value_reads_not_run():
+    print("marking a band row with no values not run, under its own band")
+    rows, values = rows_and_values()
+    del values["f3db_emg"], values["sink_vds"]
+    table = datasheet.band_rows_table(rows, values, datasheet.drawn_benches(LIMITS))
+    assert "   * - EMG\n     - f3db_emg\n     - ≥ 350 and ≤ 700 Hz\n     - not run" in table
+    assert "   * - every setting\n     - sink_vds\n     - ≥ 0 mV\n     - not run" in table
+
+
+def test_band_curves_recover_known_sections():
+    print("measuring f3db and Q of three known second-order sections, one per band")
+    rows, values = rows_and_values()
+    curves = datasheet.band_curves(BAND_AC, rows, values)
+    for name, f0, q in (("ecg", 100.0, 0.74), ("eeg", 40.0, 0.76), ("emg", 500.0, 0.69)):
+        _, level, figures = curves[name]
+        a = 2 - 1 / q ** 2
+        f3db = f0 * math.sqrt((a + math.sqrt(a * a + 4)) / 2)
+        assert figures["q"] == pytest.approx(q, rel=1e-4)
+        assert figures["f3db_hz"] == pytest.approx(f3db, rel=0.005)
+        assert level[0] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_band_curves_refuse_a_foreign_missing_or_garbled_curve(tmp_path):
+    print("refusing a curve whose Q is not the run's, a missing curve and a garbled one")
+    rows, values = rows_and_values()
+    changed = dict(values, q_factor_emg=[("tt emg=1", 0.72, "schematic")])
+    with pytest.raises(MeasurementError, match="not from this run"):
+        datasheet.band_curves(BAND_AC, rows, changed)
+    changed = dict(values, q_factor_emg=[("ss_cold emg=1", 0.655, "schematic")])
+    with pytest.raises(MeasurementError, match="no Q at tt emg=1"):
+        datasheet.band_curves(BAND_AC, rows, changed)
+    folder = tmp_path / "filter_ac"
+    shutil.copytree(BAND_AC, folder)
+    (folder / "tt_eeg_1" / "ac.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        datasheet.band_curves(folder, rows, values)
+    lines = (BAND_AC / "tt_eeg_1" / "ac.txt").read_text().splitlines()
+    lines[50] = lines[50].replace("e-0", "x-0", 1)
+    (folder / "tt_eeg_1" / "ac.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.band_curves(folder, rows, values)
+    (folder / "tt_eeg_1" / "ac.txt").write_text("\n".join(lines[:40]) + "\n")
+    with pytest.raises(MeasurementError):
+        datasheet.band_curves(folder, rows, values)
+
+
+def test_q_section_spreads_in_both_orders(tmp_path):
+    print("giving the least and greatest Q of each row and of the grid, whatever the order")
+    rows, values = rows_and_values()
+    texts = []
+    for ordered in (values, {name: entries[::-1] for name, entries in values.items()}):
+        sheet = datasheet.Datasheet(tmp_path / "sheet.rst")
+        datasheet.q_section(sheet, rows, ordered, "abc1234", str(CASES / "datasheet_grid.csv"))
+        texts.append(sheet.text())
+    assert texts[0] == texts[1]
+    text = texts[0]
+    assert ("   * - q_mismatch\n     - reported\n     - 4\n     - 0.6625 (ss_cold temp=0 sample 2)\n"
+            "     - 0.8125 (ss_cold temp=0 sample 1)") in text
+    assert "   * - q_factor\n     - ≥ 0.64 and ≤ 0.78\n     - 2\n     - 0.6875 (ss_cold)\n     - 0.74 (tt)" in text
+    assert "   * - make grid (extracted, revision abc1234)\n     - reported\n     - 2\n     - 0.7125 (fs_rc_high 0.855 V 0 °C)" in text
+    assert "``q_mismatch`` is reported and not judged, and 1 of its 4 samples lies outside that window, up to 0.8125" in text
+
+
+def test_q_section_without_a_grid_or_with_a_garbled_one(tmp_path):
+    print("leaving the grid out when none is given, and refusing a garbled Q")
+    rows, values = rows_and_values()
+    sheet = datasheet.Datasheet(tmp_path / "sheet.rst")
+    datasheet.q_section(sheet, rows, values, "abc1234", None)
+    assert "given no grid table (--grid)" in sheet.text() and "make grid (" not in sheet.text()
+    garbled = tmp_path / "grid.csv"
+    garbled.write_text((CASES / "datasheet_grid.csv").read_text().replace("0.7875", "O.7875"))
+    with pytest.raises(MeasurementError, match="not a number"):
+        datasheet.q_section(datasheet.Datasheet(tmp_path / "sheet.rst"), rows, values, "abc1234", str(garbled))

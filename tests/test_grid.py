@@ -12,6 +12,7 @@ from analysis.spiceio import MeasurementError
 CASES = Path(__file__).parent / "cases"
 CONFIG = CASES / "grid_config.toml"
 VALUES = CASES / "grid_values.csv"
+RUNS = CASES / "grid_runs"
 SUPPLIES = [0.855, 0.945]
 TEMPERATURES = [0, 70]
 
@@ -23,8 +24,9 @@ def points(values=None, corners=None, supplies=SUPPLIES, temperatures=TEMPERATUR
                             drawn_benches([CONFIG])), rows
 
 
-def run(tmp_path, values=VALUES, status=1):
-    return grid.main([str(values), "--config", str(CONFIG), "--supplies", "0.855,0.945", "--temperatures", "0,70",
+def run(tmp_path, values=VALUES, status=1, runs=RUNS):
+    return grid.main([str(values), "--config", str(CONFIG), "--ac-runs", str(runs),
+                      "--supplies", "0.855,0.945", "--temperatures", "0,70",
                       "--revision", "abc1234", "--status", str(status),
                       "--csv", str(tmp_path / "grid.csv"), "--rst", str(tmp_path / "grid.rst")])
 
@@ -109,10 +111,12 @@ def test_command_writes_marked_table(tmp_path):
         lines = list(csv.DictReader(handle))
     assert len(lines) == 8
     assert lines[1] == {"corner": "fs_rc_high", "process": "fs", "rc": "high", "vdd_v": "0.855", "temp_c": "70",
-                        "f3db_hz": "86.4", "thd_pct": "6.02", "missed": "thd", "netlist": "extracted",
+                        "f3db_hz": "86.4", "thd_pct": "6.02", "q": "0.6875", "missed": "thd", "netlist": "extracted",
                         "revision": "abc1234"}
     text = (tmp_path / "grid.rst").read_text()
     assert "revision abc1234 (extracted)" in text
+    assert "     - 141.2 (miss)\n     - 0.41\n     - 0.787\n" in text
+    assert "spans 0.688 at fs_rc_high 0.855 V 70 C to 0.787 at sf_rc_low 0.945 V 0 C." in text
     assert "     - 6.02 (miss)" in text and "     - 141.2 (miss)" in text and "     - 138\n" in text
     assert sum(line.endswith(" (miss)") for line in text.splitlines()) == 4 + 2
     assert "     - 3 of 8" in text and "     - 1 of 8" in text
@@ -145,3 +149,54 @@ def test_failed_sim_without_a_miss_fails(tmp_path):
     assert run(tmp_path, values=inside, status=0) == 0
     assert run(tmp_path, values=inside, status=1) == 1
     assert run(tmp_path, status=2) == 1
+
+
+def copy_runs(tmp_path):
+    runs = tmp_path / "runs"
+    for folder in RUNS.iterdir():
+        (runs / folder.name).mkdir(parents=True)
+        (runs / folder.name / "post.log").write_text((folder / "post.log").read_text())
+    return runs
+
+
+def test_q_of_each_point_from_its_run_folder():
+    print("reading each point's Q from the post log of its filter_ac run")
+    assert grid.place_folder("fs_rc_high temp=0.0 vdd=0.855") == "fs_rc_high_temp_0.0_vdd_0.855"
+    assert grid.place_folder("ss_cold emg=1 sample 4") == "ss_cold_emg_1_sample_4"
+    found, rows = points()
+    grid.add_q(found, rows, RUNS)
+    assert [point["q"] for point in found] == [0.7125, 0.6875, 0.7301, 0.6944, 0.7712, 0.7408, 0.7875, 0.7533]
+
+
+def test_q_extremes_in_both_orders():
+    print("picking the least and greatest Q with the points in both orders")
+    found, rows = points()
+    grid.add_q(found, rows, RUNS)
+    for ordered in (found, found[::-1]):
+        assert grid.q_extremes(ordered) == (("fs_rc_high 0.855 V 70 C", 0.6875), ("sf_rc_low 0.945 V 0 C", 0.7875))
+
+
+def test_missing_or_garbled_q_fails(tmp_path):
+    print("refusing a point whose Q is missing, garbled, zero or whose folder is gone")
+    found, rows = points()
+    broken = "sf_rc_low_temp_70.0_vdd_0.945"
+    for number, text in enumerate(["q = o.7533\n", "post response failed: the fit did not converge\n",
+                                   "q = 0\n", "q = nan\n", ""]):
+        runs = copy_runs(tmp_path / str(number))
+        (runs / broken / "post.log").write_text("post response: reading ac.txt\nf3db_hz = 138\n" + text)
+        with pytest.raises(MeasurementError):
+            grid.add_q(found, rows, runs)
+    runs = copy_runs(tmp_path / "gone")
+    (runs / broken / "post.log").unlink()
+    with pytest.raises(MeasurementError, match="post.log"):
+        grid.add_q(found, rows, runs)
+    with pytest.raises(MeasurementError, match="no such folder"):
+        grid.add_q(found, rows, tmp_path / "nothing")
+
+
+def test_command_fails_without_q(tmp_path):
+    print("refusing to write the table when a point has no Q")
+    runs = copy_runs(tmp_path)
+    (runs / "fs_rc_high_temp_0.0_vdd_0.945" / "post.log").write_text("post response: reading ac.txt\n")
+    assert run(tmp_path, runs=runs) == 1
+    assert not (tmp_path / "grid.csv").exists() and not (tmp_path / "grid.rst").exists()

@@ -5,6 +5,7 @@ name = "tt"
 process = "tt"
 vdd = 0.9
 temp = 27
+params = {vddd = 1.8}
 
 [[corner]]
 name = "ss_cold"
@@ -13,6 +14,7 @@ vdd = 0.855
 temp = 0
 res = "high"
 cap = "high"
+params = {vddd = 1.6}
 
 [[spec]]
 name = "f3db"
