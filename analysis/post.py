@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from analysis import bands, noise, response, selectivity, settle, thd
+from analysis import bands, dips, noise, response, selectivity, settle, thd
 from analysis.spiceio import MeasurementError, print_figures, read_wrdata, run_folder
 
 
@@ -20,6 +20,9 @@ def measure_thd(folder, arguments):
 def measure_noise(folder, arguments):
     table = read_wrdata(folder / arguments.file, 3, "frequency")
     return noise.measure_table(table, bands.from_environment())
+
+
+DIPS_FILE = "dips.txt"
 
 
 def measure_settle(folder, arguments):
@@ -50,6 +53,17 @@ def measure_settle(folder, arguments):
             figures["excursion_mv"] = 1e3 * settle.hold_excursion(table.column(2), table.column(3), table.column(4))
     elif len(table.names) == 5:
         figures["excursion_mv"] = 1e3 * settle.hold_excursion(table.column(2), table.column(3), table.column(4))
+
+    # Count the supply dips that ok got wrong, when the run wrote them
+    # Either file alone fails the run, so a testbench that lost its ok record never reads as clean.
+    dips_path = folder / (arguments.dips or DIPS_FILE)
+    record_path = folder / arguments.ok_record
+    if arguments.dips or dips_path.is_file() or record_path.is_file():
+        windows = dips.read_dips(dips_path)
+        faults, verdicts = dips.count_faults(dips.read_ok_record(record_path), windows)
+        for name, wrong in verdicts.items():
+            print(f"post settle: ok {'wrong' if wrong else 'right'} in window {name}", file=sys.stderr)
+        figures["ok_in_dips"] = float(faults)
     return figures
 
 
@@ -78,13 +92,15 @@ def parser():
     kind.add_argument("file")
     kind.set_defaults(measure=measure_noise)
 
-    kind = kinds.add_parser("settle", help="last exit from the band around the final level, and the hold excursion")
+    kind = kinds.add_parser("settle", help="last exit from the band around the final level, the hold excursion, and ok through supply dips")
     kind.add_argument("file", help="time and output, optionally followed by dv1, dv2 and held")
     kind.add_argument("--final", default="final.txt", help="file holding vfinal = NUMBER")
     kind.add_argument("--band", type=float, default=0.002, help="half-width of the band in volts")
     kind.add_argument("--events", help="file of settling windows, NAME = START STOP in seconds")
     kind.add_argument("--report-hold", action="store_true",
                       help="print hold_engaged as 0 or 1 instead of failing when nothing is marked held")
+    kind.add_argument("--dips", help=f"file of supply dips, NAME = START BACK STOP in seconds ({DIPS_FILE} when it is there)")
+    kind.add_argument("--ok-record", default="ok.txt", help="time, ok, vddd, release and vdd, read with the dips")
     kind.set_defaults(measure=measure_settle)
 
     kind = kinds.add_parser("selectivity", help="low-tone gain less high-tone gain of a two-tone transient")
