@@ -94,19 +94,20 @@ xib4ta ib4 iref ib4tm vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 p
 xib4tb ib4tm iref ib4ts vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as xib4ta
 xib4ton ib4ts eegoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in EEG
 
-* Raise G3 and G4 for EMG
-* With C1 at 1 pF and C2 at 4 pF, and the fixed well capacitance of each node, the fivefold corner
-* at ECG's Q needs G3 at 6.65 and G4 at 21.7 units, as measured at the five corners. The sinks
+* Raise the units for EMG
+* With all of C1 and 6.4 pF of C2 switched out, and the fixed well capacitance of each node, the
+* fivefold corner at ECG's Q takes G3 to 4.6 and G4 to 21.1 units, as measured at the five corners.
+* G1 and G2 go to 24 units, because V2 carries (g4/g2)(Vos4 - Vos3) and at 18 units the output
+* offset sigma read 6.9 mV. Their sinks then keep 3 mV over 4 U_T at sf, 0 C, 0.855 V. The sinks
 * are switched at their sources, like the precharge kick.
-xemg3 ib3 iref emg3m vss sky130_fd_pr__nfet_01v8 w=39.13 l=5 nf=4 ad=8.9 as=10.39 pd=63.29 ps=73.84 $ 5.65 x 20 / 1.84 um
-xemg3on emg3m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so off it leaks well under 0.5 % of G3's unit
-xemg4 ib4 iref emg4m vss sky130_fd_pr__nfet_01v8 w=137.0 l=5 nf=13 ad=20.81 as=22.29 pd=154.5 ps=165.5 $ 13.2 x 20 / 1.84 um
-xemg4on emg4m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xemg3on
-
-xemg1 ib1 iref emg1m vss sky130_fd_pr__nfet_01v8 w=65.2 l=5 nf=6 ad=9.5 as=11.1 pd=67.3 ps=78.5
-xemg1on emg1m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xemg2 ib2 iref emg2m vss sky130_fd_pr__nfet_01v8 w=65.2 l=5 nf=6 ad=9.5 as=11.1 pd=67.3 ps=78.5
-xemg2on emg2m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xemg3 ib3 iref emg3m vss sky130_fd_pr__nfet_01v8 w=39.13 l=5 nf=4 ad=5.67 as=8.51 pd=40.58 ps=60.87 $ 3.6 x 20 / 1.84 um
+xemg3on emg3m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so off it leaks under 0.5 % of G3's EEG current at ff 70 C
+xemg4 ib4 iref emg4m vss sky130_fd_pr__nfet_01v8 w=137.0 l=5 nf=13 ad=19.87 as=21.39 pd=147.6 ps=158.9 $ 12.6 x 20 / 1.84 um
+xemg4on emg4m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xemg3on
+xemg1 ib1 iref emg1m vss sky130_fd_pr__nfet_01v8 w=65.2 l=5 nf=6 ad=9.45 as=11.03 pd=67.4 ps=78.65 $ 6 x 20 / 1.84 um
+xemg1on emg1m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xemg3on
+xemg2 ib2 iref emg2m vss sky130_fd_pr__nfet_01v8 w=65.2 l=5 nf=6 ad=9.45 as=11.03 pd=67.4 ps=78.65 $ matches xemg1
+xemg2on emg2m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xemg3on
 
 * Sink the precharge timer, half a unit
 xprea ipre iref prem vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the G3 stack

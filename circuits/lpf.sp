@@ -13,9 +13,9 @@ xg3 vdd vss v1 vcm v2 ib3 ota
 xg4 vdd vss vcm v1 v1 ib4 ota
 
 * integrators, 10 pF each (2 fF/um2, 0.15 um edge growth in the kit model)
-* C1 is 1 pF fixed and 9 pF switched, C2 4 pF fixed and 6 pF switched, and EMG switches out both
-* switched parts. The smaller C1 lowers Q, so G4 reaches the fivefold corner at fewer units than
-* its sink can carry.
+* C1 is switched whole and C2 in part, 3.6 pF fixed and 6.4 pF switched, so EMG leaves V1 with its
+* well and junction capacitance alone. The small C1 lowers Q, so G4 reaches the fivefold corner
+* at fewer units than its sink can carry.
 xc1s plate1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 xs1 vdd vss v1 plate1 vcm emgon emgoff capswitch
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=25.306

@@ -189,6 +189,35 @@ Coupling between the input wells
 Metal 1 spacing in the replica row
    The first drawing of the redrawn OTA failed DRC with two KLayout m1.2 and ten Magic met1.2 markers. The new 2 µm NMOS row of the gate replica holds three nets, so its top source and drain track sat 0.25 µm under the diffusion top, and its via landing came within 0.125 µm of the gate contact's metal 1, which sits lower on an NMOS than on a PMOS. The track band now ends 0.3 µm below the diffusion top.
 
+Bands
+-----
+
+Each figure here comes from ``signoff sim`` runs on the extracted OTA with the band cells as schematics, at the revision of the circuit being changed.
+
+EMG corner with both capacitors halved
+   Half of each integrating capacitor switched out, with G3 at 6.25 and G4 at 21.25 units, gave 388 Hz and a Q of 0.78 at tt. The well and junction capacitance that stays on V1 and V2 is about 2.5 pF, and Gm grows only as about the 0.9 power of the current, so the corner rose by 3.9 rather than 5. More of each capacitor is now switched out.
+
+Q of the EMG band
+   With 3 pF of each capacitor left and G3 and G4 raised to reach 500 Hz, Q read 0.85 at tt and 0.92 at ff_hot, because G1 and G2 lag in the loop at 500 Hz as well as G3. Q follows the square root of C1 over C2, so C1 is now switched out whole and C2 keeps 3.6 pF, and G4 reaches the window's Q at 21.1 units, within what its sink carries.
+
+Offset of the EMG band
+   At the first EMG units the output offset sigma read 6.93 mV over the 30 seeds at tt, against 6 mV, because V2 carries (g4/g2)(Vos4 - Vos3) and g4/g2 rose from 0.5 to 1.2. Three attempts were made. G1 and G2 at 24 units read 6.21 mV. With 0.5 pF of C1 left and G4 at 18.2 units it read 5.77 mV, and with all of C1 switched out 5.25 mV. The last is kept, with G1 and G2 at 24 units, whose sinks keep 3 mV over 4 U_T at sf, 0 °C, 0.855 V.
+
+Noise of the EMG band
+   The input noise from 0.5 to 1250 Hz read 302.7 µVrms at tt with G1 and G2 at 18 units, against 200 µVrms. The input-referred density is flat at about 7 µV/√Hz up to the corner, set by G1, G2 and G4, whose currents do not follow the band, so it integrates over five times ECG's bandwidth. Three attempts were made. G1 and G2 at 24 units read 239.6 µVrms, and with G4 also cut to 17.5 units 220.3 µVrms at a Q of 1.08, which no row allows. The kept design reads 260.5 µVrms. Meeting 200 µVrms needs the flat density under 5.6 µV/√Hz, which by the 0.9 power law needs G1 and G2 near 48 units, about twice what their sinks carry at sf, 0 °C, 0.855 V, so the row stands unmet in ``signoff/pending``.
+
+Q of the EEG band at the hot corners
+   At 6/17 of the ECG unit Q fell to 0.638 at ff_hot and 0.641 at sf_hot, against 0.64, because the junction currents of the hot corners do not scale with the bias. A quarter unit of G4's sink is switched off in EEG, which raises Q by 3 % in that band alone.
+
+Pair headroom of the EEG band
+   At the EEG units the pair's V_DS margin over 4 U_T reads -1.07 mV at fs_cold, 70 °C, 0.855 V, where it is 20.6 mV at one ECG unit. The margin falls with the one-unit position's current, by about 58 mV for each ECG unit at that point. Three attempts were recorded with the ``pair_vds`` testbench at fs, 70 °C, 0.855 V: G3 at 0.45 units gives +4.6 mV but needs G1 and G2 at 0.28 of their ECG units to hold the corner, a ratio per position that the one reference switch cannot give, and 6/16 of the unit, 0.375, gives about +0.2 mV but moves the EEG corner up by about 5.6 %, to within 1 % of 56 Hz with mismatch. The unit stays at 6/17, and the row is listed in ``signoff/pending``.
+
+Leakage of the EMG sink switches
+   With W/L 1/4 the switch of G3's EMG sink leaked 0.66 % of G3's EEG current at ff_hot, against 0.5 %. At W/L 1/8 it leaks 0.47 %.
+
+Pole-pair fit outside ECG
+   The fourth-order fit over 1 to 400 Hz could not follow the EEG response (4.3 % fit error), and over 5 to 2000 Hz the EMG response (2.1 to 3.0 %), because the feedthrough of the input wells, which does not scale with the band, bends the response above about 2.5 times the EMG corner. Each band now has its own span, 0.5 to 160 Hz for EEG and 5 to 1250 Hz for EMG, and ECG keeps 1 to 400 Hz.
+
 Measurement code
 ----------------
 
