@@ -78,11 +78,23 @@ xsegs11 iref eegon sega11 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.
 xib3a ib3 iref ib3m vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ the narrowest sink, 200 um2 with xib3b for the unit's match
 xib3b ib3m iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ same as xib3a
 
-* Sink the G1 and G2 biases, 18 units
+* Sink the G1 and G2 biases, 18 units, 14 in EEG
 * Single devices pass 1.84 times a two-high stack of their width, and slightly less as the die
 * heats, which lifts Q at 70 C where the lag of G3 falls.
-xib1 ib1 iref vss vss sky130_fd_pr__nfet_01v8 w=195 l=5 nf=19 ad=29.76 as=29.76 pd=211.02 ps=211.02 $ 18 x 20 / 1.84 um
-xib2 ib2 iref vss vss sky130_fd_pr__nfet_01v8 w=195 l=5 nf=19 ad=29.76 as=29.76 pd=211.02 ps=211.02 $ matches xib1
+xib1 ib1 iref vss vss sky130_fd_pr__nfet_01v8 w=152.2 l=5 nf=14 ad=22.07 as=23.65 pd=157.2 ps=168.6 $ 14 x 20 / 1.84 um
+xib1e ib1 iref ib1s vss sky130_fd_pr__nfet_01v8 w=43.48 l=5 nf=4 ad=6.31 as=9.46 pd=44.08 ps=66.12 $ 4 x 20 / 1.84 um
+xib1on ib1s eegoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in EEG
+xib2 ib2 iref vss vss sky130_fd_pr__nfet_01v8 w=152.2 l=5 nf=14 ad=22.07 as=23.65 pd=157.2 ps=168.6 $ matches xib1
+xib2e ib2 iref ib2s vss sky130_fd_pr__nfet_01v8 w=43.48 l=5 nf=4 ad=6.31 as=9.46 pd=44.08 ps=66.12 $ matches xib1e
+xib2on ib2s eegoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xib1on
+
+* Raise G3 by 0.29 units in EEG
+* At the EEG unit the pair of the one-unit G3 kept 1 mV less than 4 U_T across it at fs 70 C
+* 0.855 V. G3 runs at 1.29 EEG units and G1 and G2 at 14, which keeps the corner and Q where they
+* were and gives the pair 5 mV to spare there.
+xeeg3a ib3 iref eeg3m vss sky130_fd_pr__nfet_01v8 w=5.72 l=5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02 $ 0.286 of the G3 stack
+xeeg3b eeg3m iref eeg3s vss sky130_fd_pr__nfet_01v8 w=5.72 l=5 nf=1 ad=1.66 as=1.66 pd=12.02 ps=12.02 $ same as xeeg3a
+xeeg3on eeg3s eegon vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in EEG only
 
 * Sink the G4 bias, 8.5 units with the trim below
 xib4 ib4 iref vss vss sky130_fd_pr__nfet_01v8 w=89.68 l=5 nf=9 ad=14.45 as=14.45 pd=102.6 ps=102.6 $ 8.25 x 20 / 1.84 um, the quarter units set Q

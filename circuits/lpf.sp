@@ -17,10 +17,10 @@ xg4 vdd vss vcm v1 v1 ib4 ota
 * well and junction capacitance alone. The small C1 lowers Q, so G4 reaches the fivefold corner
 * at fewer units than its sink can carry.
 xc1s plate1 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-xs1 vdd vss v1 plate1 vcm emgon emgoff capswitch
+xs1 vdd vss vddd v1 plate1 vcm eeg emg emgon emgoff capswitch
 xc2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=25.306
 xc2s plate2 vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=45.104
-xs2 vdd vss v2 plate2 vcm emgon emgoff capswitch
+xs2 vdd vss vddd v2 plate2 vcm eeg emg emgon emgoff capswitch
 
 * wire estimate for the two long integrator nets
 cw1 v1 vss 20f
