@@ -15,8 +15,8 @@ vmref irefm iref 0
 bdesign design 0 v = unit_amps*1e9*(temper+273.15)/unit_kelvin
 rdesign design 0 1meg
 
-* Place the bias and the buffer
-xbias vddb 0 iref sink1 sink2 sink3 sink4 feed sinkpre bias
+* Place the bias, in ECG with both band pins low, and the buffer
+xbias vddb 0 iref 0 0 sink1 sink2 sink3 sink4 feed sinkpre emgon emgoff bias
 xbuf vddf 0 in out fed buffer
 vfeed feed fed 0
 
