@@ -19,9 +19,12 @@ DRIVE_TOLERANCE = 0.02         # of the current at full drive
 NOISE_TOLERANCE = 0.25         # relative, of each density point
 OUTPUT_TOLERANCE = 0.08        # of the largest output current in the sweep, met at its steep edge
 TREND_TOLERANCE = 0.05         # relative, at each position
+NOISE_START_HZ = 0.5
+NOISE_STOP_HZ = 250.0
 LOG_TRENDS = ("gm", "pole", "pole_ratio", "vl", "go", "co", "cinp", "cinn", "white", "flicker")
 KNEES = ("knee_hi", "slope_hi", "knee_lo", "slope_lo")
 PLAIN_TRENDS = ("h2p", "h4p", "h2n", "h4n", "vos", "comp1", "comp2", "cinp1", "cinp2", "cinn1", "cinn2", "ginp", "ginn")
+INPUT_TRENDS = {"inp": ("cinp", "cinp1", "cinp2", "ginp"), "inn": ("cinn", "cinn1", "cinn2", "ginn")}
 
 
 class FitError(MeasurementError):
@@ -58,6 +61,8 @@ class Position:
     ginn: float
     white: float
     flicker: float
+    transfer_stop: float = FIT_STOP_HZ
+    noise_stop: float = NOISE_STOP_HZ
 
 
 def check_finite(name, values):
@@ -254,7 +259,7 @@ def admittance(current, frequency):
 
 # Noise
 
-def fit_noise(frequency, density, start=0.5, stop=250.0, tolerance=NOISE_TOLERANCE):
+def fit_noise(frequency, density, start=NOISE_START_HZ, stop=NOISE_STOP_HZ, tolerance=NOISE_TOLERANCE):
     """(white, flicker at 1 Hz) in A^2/Hz of an output current noise density given in A/rtHz."""
     frequency = check_finite("noise frequency", frequency)
     density = check_finite("noise density", density)
@@ -325,22 +330,118 @@ def evaluate_trend(coefficients, level, logarithmic):
     return np.exp(value) if logarithmic else value
 
 
-def fit_card(positions, unit):
-    """Model card parameters from the positions measured at one corner."""
+def fit_together(positions, unit, names, error, measure=np.abs, tolerance=TREND_TOLERANCE):
+    """{name: (p0, p1, p2)} of trends fitted at once to the response they give together.
+
+    error(position, values) is an array that is zero where the values, in the order
+    of names, give the position's own response. measure turns it into the fraction
+    that tolerance bounds at every position.
+    """
+    levels = np.log([position.amps / unit for position in positions])
+    logarithmic = [name in LOG_TRENDS for name in names]
+    order = min(2, len(np.unique(np.round(levels, 3))) - 1)
+
+    def trends(parameters):
+        chunks = np.zeros((len(names), 3))
+        chunks[:, :order + 1] = np.reshape(parameters, (len(names), order + 1))
+        return chunks
+
+    def residual(parameters):
+        chunks = trends(parameters)
+        return np.concatenate([error(position, [float(evaluate_trend(chunk, level, log)) for chunk, log in zip(chunks, logarithmic)])
+                               for position, level in zip(positions, levels)])
+
+    first = []
+    for name, log in zip(names, logarithmic):
+        values = check_finite(name, [getattr(position, name) for position in positions])
+        if log and np.any(values <= 0):
+            raise FitError(f"{name}: a value that must be positive is not")
+        target = np.log(values) if log else values
+        first += list(np.polyfit(levels, target, order)[::-1]) if order > 0 else [float(np.mean(target))]
+    solution = least_squares(residual, first, max_nfev=4000)
+    parameters = require(solution, ", ".join(names))
+    worst = float(np.max(measure(residual(parameters))))
+    if not worst <= tolerance:
+        raise FitError(f"{', '.join(names)}: quadratics in log bias miss a position's response by {100 * worst:.2g} %")
+    return {name: tuple(map(float, chunk)) for name, chunk in zip(names, trends(parameters))}
+
+
+def lag_error(position, values):
+    """The card's lag less the position's own over its transfer span, real and imaginary parts."""
+    frequency = np.logspace(math.log10(FIT_START_HZ), math.log10(position.transfer_stop), 41)
+    error = lag_response(frequency, *values) - lag_response(frequency, position.pole, position.pole_ratio)
+    return np.concatenate([error.real, error.imag])
+
+
+def noise_error(position, values):
+    """The log of the card's output noise density over the position's own, across its noise span."""
+    frequency = np.geomspace(NOISE_START_HZ, position.noise_stop, 41)
+    white, flicker = values
+    return np.log((white + flicker / frequency) / (position.white + position.flicker / frequency))
+
+
+def drive_error(position, values, span=DRIVE_SPAN):
+    """The card's drive less the position's own, for drive on inp alone and on inn alone, as a fraction of full drive."""
+    x = np.linspace(-span, span, 51)
+    zero = np.zeros_like(x)
+    own = (position.vl, position.h2p, position.h4p, position.h2n, position.h4n, position.vos)
+    return np.concatenate([drive(x, zero, *values) - drive(x, zero, *own), drive(zero, x, *values) - drive(zero, x, *own)]) / span
+
+
+def compliance_error(position, values, span=DRIVE_SPAN):
+    """The card's change of Gm across the output's span less the position's own, as a fraction of Gm."""
+    x = np.linspace(-span, span, 11)
+    first, second = values
+    return (first - position.comp1) * x + (second - position.comp2) * x ** 2
+
+
+# Each group is held to the tolerance of the fit whose response it follows.
+JOINT_FITS = (
+    (("pole", "pole_ratio"), lag_error, np.abs, TRANSFER_TOLERANCE),
+    (("vl", "h2p", "h4p", "h2n", "h4n", "vos"), drive_error, np.abs, DRIVE_TOLERANCE),
+    (("white", "flicker"), noise_error, lambda error: np.abs(np.expm1(error)), NOISE_TOLERANCE),
+    (("comp1", "comp2"), compliance_error, np.abs, DRIVE_TOLERANCE),
+)
+
+
+def fit_card(positions, unit, inputs=None):
+    """Model card parameters from the positions measured at one corner.
+
+    inputs may map "inp" or "inn" to the indices of the positions at which that
+    input loads the circuit, and its admittance trends are then fitted over those alone.
+    """
     if len(positions) < 2:
         raise FitError("card: two bias positions or more are needed")
     levels = np.log([position.amps / unit for position in positions])
+    chosen = {name: list(range(len(positions))) for name in LOG_TRENDS + PLAIN_TRENDS}
+    for side, indices in (inputs or {}).items():
+        if not indices or not all(0 <= index < len(positions) for index in indices):
+            raise FitError(f"card: no positions, or one out of range, for the {side} input: {indices}")
+        chosen.update({name: sorted(set(indices)) for name in INPUT_TRENDS[side]})
     card = {"unit": unit, "vc": COMMON_MODE}
     card["diode_i0"], card["diode_slope"], card["diode_curve"] = fit_diode(
         [position.diode_volts for position in positions], [position.amps for position in positions])
+    together = [name for names, _, _, _ in JOINT_FITS for name in names]
     for name in LOG_TRENDS + PLAIN_TRENDS:
-        values = [getattr(position, name) for position in positions]
+        if name in together:
+            continue
+        values = [getattr(positions[index], name) for index in chosen[name]]
         try:
-            coefficients = fit_trend(levels, values, name in LOG_TRENDS)
+            coefficients = fit_trend(levels[chosen[name]], values, name in LOG_TRENDS)
         except FitError as error:
             raise FitError(f"{name}: {error}; values {', '.join(f'{value:.4g}' for value in values)}") from None
         for order, value in enumerate(coefficients):
             card[f"{name}_{order}"] = value
+
+    # Fit each group of trends to the response that it gives
+    # Terms of one group trade off where they are measured least well, such as the upper
+    # pole above a transfer's span and flicker noise with a corner below 0.5 Hz. Over the
+    # bias of every band, the offset and the compliance also follow the bias in ways that a
+    # quadratic in its log misses by up to 8 % of their largest value, while their response holds.
+    for names, error, measure, tolerance in JOINT_FITS:
+        for name, coefficients in fit_together(positions, unit, names, error, measure, tolerance).items():
+            for order, value in enumerate(coefficients):
+                card[f"{name}_{order}"] = value
 
     # Knees and their slopes follow powers of the bias
     knees = fit_output([(position.amps, position.output_x, position.output_current) for position in positions], unit)

@@ -254,3 +254,112 @@ def test_card_sets_every_model_parameter_and_no_other(tmp_path):
 def test_card_needs_two_positions():
     with pytest.raises(FitError):
         modelfit.fit_card([position(0.2377e-9)], 0.2377e-9)
+
+
+# card over the bias of every band
+
+BAND_UNITS = (0.352, 0.99, 2.97, 4.6, 6.42, 8.52, 17.9, 20.8, 23.7)
+
+
+def test_card_fits_an_input_over_the_positions_it_loads():
+    unit = 0.2377e-9
+    positions = [position(unit * k) for k in BAND_UNITS]
+    loads = [0, 1, 3]
+    for index, item in enumerate(positions):
+        item.ginp = 50e-12 * BAND_UNITS[index] if index in loads else 5e-9 * (index % 2)
+    card = modelfit.fit_card(positions, unit, {"inp": loads})
+    for index in loads:
+        assert modelfit.card_value(card, "ginp", positions[index].amps) == pytest.approx(positions[index].ginp, rel=1e-6)
+
+    # over every position the stray values do not fit
+    with pytest.raises(FitError, match="ginp"):
+        modelfit.fit_card(positions, unit)
+    with pytest.raises(FitError):
+        modelfit.fit_card(positions, unit, {"inp": []})
+    with pytest.raises(FitError):
+        modelfit.fit_card(positions, unit, {"inn": [0, 9]})
+
+
+def band_positions(unit=0.2377e-9):
+    """Positions over the bias of every band, their compliance and offset growing as the bias does."""
+    positions = [position(unit * k) for k in BAND_UNITS]
+    for item, units in zip(positions, BAND_UNITS):
+        item.comp1, item.comp2 = -0.0037 * units, -0.015 * units
+        item.vos = -1.5e-3 / units
+    return positions
+
+
+def test_card_follows_a_compliance_and_offset_that_grow_with_the_bias():
+    unit = 0.2377e-9
+    positions = band_positions(unit)
+    card = modelfit.fit_card(positions, unit)
+    for item in positions:
+        assert np.max(np.abs(modelfit.compliance_error(item, [modelfit.card_value(card, name, item.amps) for name in ("comp1", "comp2")]))) < 0.01
+        assert modelfit.card_value(card, "gm", item.amps) == pytest.approx(item.gm, rel=1e-6)
+
+    # alone, the compliance trend misses its largest value by more than 5 %
+    with pytest.raises(FitError):
+        modelfit.fit_trend(np.log(BAND_UNITS), [item.comp2 for item in positions], logarithmic=False)
+
+
+def test_card_refuses_a_doubled_compliance_in_either_order():
+    unit = 0.2377e-9
+    for order in (1, -1):
+        positions = band_positions(unit)[::order]
+        top = max(positions, key=lambda item: item.amps)
+        top.comp1, top.comp2 = 2 * top.comp1, 2 * top.comp2
+        with pytest.raises(FitError, match="comp1, comp2"):
+            modelfit.fit_card(positions, unit)
+
+
+def test_lag_fit_takes_a_traded_pole_pair():
+    unit = 0.2377e-9
+    positions = band_positions(unit)
+
+    # above 400 Hz a high-current position's poles trade off without moving its lag
+    frequency = np.logspace(0, math.log10(400), 41)
+    high = positions[-1]
+    high.pole, high.pole_ratio = modelfit.fit_transfer(
+        frequency, 1e-9 * modelfit.lag_response(frequency, high.pole, 2.5) * (1 + 1e-4 * frequency / 400), stop=400)[1:]
+    card = modelfit.fit_card(positions, unit)
+    for item in positions:
+        values = [modelfit.card_value(card, name, item.amps) for name in ("pole", "pole_ratio")]
+        assert np.max(np.abs(modelfit.lag_error(item, values))) < 0.005
+
+
+def test_lag_fit_refuses_half_a_pole_in_either_order():
+    unit = 0.2377e-9
+    for index in (0, -1):
+        positions = band_positions(unit)
+        positions[index].pole *= 0.5
+        with pytest.raises(FitError, match="pole, pole_ratio"):
+            modelfit.fit_card(positions, unit)
+
+
+def test_lag_error_spans_a_position_s_own_transfer():
+    item = position(0.2377e-9 * 0.352)
+    item.transfer_stop = 2.0
+    assert np.max(np.abs(modelfit.lag_error(item, [item.pole, 2.5 * item.pole_ratio]))) < 0.005
+    item.transfer_stop = 400.0
+    assert np.max(np.abs(modelfit.lag_error(item, [item.pole, 2.5 * item.pole_ratio]))) > 0.05
+    assert np.max(np.abs(modelfit.lag_error(item, [item.pole, item.pole_ratio]))) == 0.0
+
+
+def test_noise_fit_follows_the_density_where_flicker_is_small():
+    unit = 0.2377e-9
+    positions = band_positions(unit)
+
+    # flicker with a corner far below the span scatters, and the density still holds
+    for item, units in zip(positions, BAND_UNITS):
+        item.flicker = 5e-29 * units ** 1.5
+    low = positions[0]
+    low.flicker *= 3.0
+    low.noise_stop = 250.0 * BAND_UNITS[0]
+    card = modelfit.fit_card(positions, unit)
+    values = [modelfit.card_value(card, name, low.amps) for name in ("white", "flicker")]
+    assert np.max(np.abs(np.expm1(modelfit.noise_error(low, values)))) < modelfit.NOISE_TOLERANCE
+
+    # twice the white noise at one position is far outside it
+    positions[4].white *= 4.0
+    with pytest.raises(FitError, match="white, flicker"):
+        modelfit.fit_card(positions, unit)
