@@ -544,8 +544,8 @@ def bands_section(sheet, rows, values, drawn, revision, folder):
     sheet.heading("Bands")
     sheet.paragraph("The band is chosen by the two pins eeg and emg, which the bias cell takes down to the 0.9 V "
                     "domain and decodes. EEG lowers the bias unit of every position by about one ratio, so the gain "
-                    "and Q stay near their ECG values. EMG switches out part of both integrating capacitors, whose "
-                    "plates are then held at vcm, and raises the bias units with switched sinks.")
+                    "and Q stay near their ECG values. EMG switches out all of C1 and 6.4 pF of C2, whose plates are "
+                    "then held at vcm, and raises the units of all four positions with switched sinks.")
     sheet.paragraph(bands_table(rows))
     sheet.paragraph(f"The band rows below come from ``signoff run signoff/lpf.toml`` at revision {revision}, the same "
                     "run as the electrical characteristics. Minimum and maximum are taken over the five corners and "

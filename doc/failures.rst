@@ -204,16 +204,25 @@ Offset of the EMG band
    At the first EMG units the output offset sigma read 6.93 mV over the 30 seeds at tt, against 6 mV, because V2 carries (g4/g2)(Vos4 - Vos3) and g4/g2 rose from 0.5 to 1.2. Three attempts were made. G1 and G2 at 24 units read 6.21 mV. With 0.5 pF of C1 left and G4 at 18.2 units it read 5.77 mV, and with all of C1 switched out 5.25 mV. The last is kept, with G1 and G2 at 24 units, whose sinks keep 3 mV over 4 U_T at sf, 0 °C, 0.855 V.
 
 Noise of the EMG band
-   The input noise from 0.5 to 1250 Hz read 302.7 µVrms at tt with G1 and G2 at 18 units, against 200 µVrms. The input-referred density is flat at about 7 µV/√Hz up to the corner, set by G1, G2 and G4, whose currents do not follow the band, so it integrates over five times ECG's bandwidth. Three attempts were made. G1 and G2 at 24 units read 239.6 µVrms, and with G4 also cut to 17.5 units 220.3 µVrms at a Q of 1.08, which no row allows. The kept design reads 260.5 µVrms. Meeting 200 µVrms needs the flat density under 5.6 µV/√Hz, which by the 0.9 power law needs G1 and G2 near 48 units, about twice what their sinks carry at sf, 0 °C, 0.855 V, so the row stands unmet in ``signoff/pending``.
+   The input noise from 0.5 to 1250 Hz read 302.7 µVrms at tt with G1 and G2 at 18 units, against 200 µVrms. The input-referred density is flat at about 7 µV/√Hz up to the corner, set by G1, G2 and G4, whose currents do not follow the band, so it integrates over five times ECG's bandwidth. Three attempts were made. G1 and G2 at 24 units, before G3 was recentred, read 239.6 µVrms, and with G4 also cut to 17.5 units 220.3 µVrms at a Q of 1.08, which no row allows. The kept design, with G1 and G2 at 24 units and all of C1 switched out, reads 264.8 µVrms. Meeting 200 µVrms needs the flat density under 5.6 µV/√Hz, which by the 0.9 power law needs G1 and G2 near 48 units, about twice what their sinks carry at sf, 0 °C, 0.855 V, so the row stands unmet in ``signoff/pending``.
 
 Q of the EEG band at the hot corners
    At 6/17 of the ECG unit Q fell to 0.638 at ff_hot and 0.641 at sf_hot, against 0.64, because the junction currents of the hot corners do not scale with the bias. A quarter unit of G4's sink is switched off in EEG, which raises Q by 3 % in that band alone.
 
 Pair headroom of the EEG band
-   At the EEG units the pair's V_DS margin over 4 U_T reads -1.07 mV at fs_cold, 70 °C, 0.855 V, where it is 20.6 mV at one ECG unit. The margin falls with the one-unit position's current, by about 58 mV for each ECG unit at that point. Three attempts were recorded with the ``pair_vds`` testbench at fs, 70 °C, 0.855 V: G3 at 0.45 units gives +4.6 mV but needs G1 and G2 at 0.28 of their ECG units to hold the corner, a ratio per position that the one reference switch cannot give, and 6/16 of the unit, 0.375, gives about +0.2 mV but moves the EEG corner up by about 5.6 %, to within 1 % of 56 Hz with mismatch. The unit stays at 6/17, and the row is listed in ``signoff/pending``.
+   With every unit at 6/17 of ECG's, the pair's V_DS margin over 4 U_T read -1.07 mV at fs_cold, 70 °C, 0.855 V, where it is 20.6 mV at one ECG unit. The margin falls with the one-unit position's current, by about 58 mV for each ECG unit there (``pair_vds`` with ideal sources: +4.6 mV at 0.45 units). G3 alone cannot be raised, because the corner follows the square root of g2 g3. In EEG, G3 now runs at 1.29 and G1 and G2 at 14 of the EEG units, which keeps g2 g3, and so the corner and Q, where they were and gives the pair 4.8 mV to spare. The input noise in EEG rose from 119.6 to 133.1 µVrms at tt with G1 and G2 at the lower current.
 
 Leakage of the EMG sink switches
    With W/L 1/4 the switch of G3's EMG sink leaked 0.66 % of G3's EEG current at ff_hot, against 0.5 %. At W/L 1/8 it leaks 0.47 %.
+
+Leakage of the open capacitor switch
+   In EMG the THD of the 100 Hz tone read 2.18 % at fs_cold, 70 °C, against 0.65 % at 0 °C. The open transmission gate between V1 and the held plate had its lvt PMOS gate at vdd, only 0.35 V beyond its source, and leaked nonlinearly at that fast and hot point. A PMOS of four times the length read 0.40 %, but raised the ECG THD at fs_cold, 0 °C, from 0.91 % to 1.10 %, and one of twice the width read 0.96 %, from the junction capacitance it adds. The PMOS gate is now driven from vddd by a decode of the pins on vddd, so it is 1.1 V beyond its source in EMG, and the pass devices have their shortest lengths (NMOS 0.15 µm, PMOS 0.35 µm). That reads 0.40 % in EMG and 0.90 % in ECG at those points. With vddd off the pins and the gate are low, so ECG still needs no logic supply.
+
+Release of ok before the hold
+   In the first ok level shifter, ok rose as soon as vdd returned from a dip, at four corners, because the release follows vdd up until the precharge re-arms (as late as 0.83 V of 0.855 V at fs, 0 °C). The set of the latch now waits for a node that charges from vdd through a PMOS stack which conducts only near full supply, 0.1 ms after the ramp at ff, 70 °C and 2 ms at ss, 0 °C, and that the vdd sensor empties while vdd is absent.
+
+Static draw of the ok level shifter
+   The vdd sensor's two standard PMOS, whose gates see vddd - vdd, drew 1.56 nA from vddd at tt. Four hvt PMOS in series draw 0.2 nA. An hvt or standard PMOS of 0.42 µm width and 8 to 20 µm length falls in a model bin that fails its check at ss, which ngspice does not report under ``signoff``, so the sensor devices are 0.55 µm wide.
 
 Pole-pair fit outside ECG
    The fourth-order fit over 1 to 400 Hz could not follow the EEG response (4.3 % fit error), and over 5 to 2000 Hz the EMG response (2.1 to 3.0 %), because the feedthrough of the input wells, which does not scale with the band, bends the response above about 2.5 times the EMG corner. Each band now has its own span, 0.5 to 160 Hz for EEG and 5 to 1250 Hz for EMG, and ECG keeps 1 to 400 Hz.
