@@ -1,15 +1,14 @@
 # ok pin through supply dips
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
+from analysis.settle import read_named_times
 from analysis.spiceio import MeasurementError, read_wrdata
 
 RECORD_NAMES = ["time", "ok", "vddd", "release", "vdd"]
-DIP_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s*")
 
 # Logic levels of ok as fractions of vddd
 LOW = 0.3
@@ -23,25 +22,7 @@ def read_dips(path):
     STOP the end of the window (the next event or the end of the record).
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path.name}: no dips, lines NAME = START BACK STOP expected")
-    dips = {}
-    for number, line in enumerate(lines, start=1):
-        match = DIP_LINE.fullmatch(line)
-        if not match:
-            raise MeasurementError(f"{path.name}, line {number}: not of the form NAME = START BACK STOP: {line.strip()[:80]}")
-        try:
-            start, back, stop = (float(match[index]) for index in (2, 3, 4))
-        except ValueError:
-            raise MeasurementError(f"{path.name}, line {number}: not a number: {line.strip()[:80]}") from None
-        if not (all(math.isfinite(value) for value in (start, back, stop)) and 0 <= start < back < stop):
-            raise MeasurementError(f"{path.name}, line {number}: START, BACK and STOP must run forward from 0 or later")
-        if match[1] in dips:
-            raise MeasurementError(f"{path.name}, line {number}: dip {match[1]} given twice")
-        dips[match[1]] = (start, back, stop)
+    dips = read_named_times(path, ("START", "BACK", "STOP"), "dip")
 
     # Refuse windows that overlap, so each dip is judged once
     ordered = sorted(dips.items(), key=lambda item: item[1][0])

@@ -54,33 +54,43 @@ def settle_time(time, value, final, band):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
-EVENT_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s+(\S+)\s*")
 HOLD_NAMES = ["dv1", "dv2", "held"]
 
 
-def read_events(path):
-    """Settling windows from lines NAME = START STOP, times in seconds."""
+def read_named_times(path, fields, kind):
+    """Lines NAME = T1 T2 ... with len(fields) times in seconds, each later than the one before, from 0 on.
+
+    fields names the times in the messages (START STOP), kind what a line is (window, dip).
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    form = f"NAME = {' '.join(fields)}"
     if not lines:
-        raise MeasurementError(f"{path.name}: no windows, lines NAME = START STOP expected")
-    windows = {}
+        raise MeasurementError(f"{path.name}: no {kind}s, lines {form} expected")
+    pattern = re.compile(r"\s*(\w+)\s*=\s*(\S+)" + r"\s+(\S+)" * (len(fields) - 1) + r"\s*")
+    found = {}
     for number, line in enumerate(lines, start=1):
-        match = EVENT_LINE.fullmatch(line)
+        match = pattern.fullmatch(line)
         if not match:
-            raise MeasurementError(f"{path.name}, line {number}: not of the form NAME = START STOP: {line.strip()[:80]}")
+            raise MeasurementError(f"{path.name}, line {number}: not of the form {form}: {line.strip()[:80]}")
         try:
-            start, stop = float(match[2]), float(match[3])
+            times = tuple(float(match[index]) for index in range(2, 2 + len(fields)))
         except ValueError:
             raise MeasurementError(f"{path.name}, line {number}: not a number: {line.strip()[:80]}") from None
-        if not (math.isfinite(start) and math.isfinite(stop) and 0 <= start < stop):
-            raise MeasurementError(f"{path.name}, line {number}: the window must run forward from 0 or later")
-        if match[1] in windows:
-            raise MeasurementError(f"{path.name}, line {number}: window {match[1]} given twice")
-        windows[match[1]] = (start, stop)
-    return windows
+        if not (all(math.isfinite(time) for time in times) and times[0] >= 0
+                and all(early < late for early, late in zip(times, times[1:]))):
+            raise MeasurementError(f"{path.name}, line {number}: {', '.join(fields)} must run forward from 0 or later")
+        if match[1] in found:
+            raise MeasurementError(f"{path.name}, line {number}: {kind} {match[1]} given twice")
+        found[match[1]] = times
+    return found
+
+
+def read_events(path):
+    """Settling windows from lines NAME = START STOP, times in seconds."""
+    return read_named_times(path, ("START", "STOP"), "window")
 
 
 def read_record(path):

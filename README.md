@@ -1,6 +1,14 @@
 # lpf: 100 Hz Gm-C anti-alias low-pass filter on SKY130
 
-The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner. It sits ahead of the ADC in each channel of a wearable ECG and EEG patch chip, runs from 0.9 V ±5 % over 0 to 70 °C, and draws 0.343 µW at tt (extracted OTA, the run named under Results). Its four transconductors are one symmetrical bulk-driven OTA cell whose NMOS mirrors are improved self-cascode mirrors, with the upper device of each self-cascode forward body biased in its own p-well in deep n-well. There is no trim, so every figure below is untrimmed.
+The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner. It sits ahead of the ADC in each channel of a wearable ECG and EEG patch chip, runs from 0.9 V ±5 % over 0 to 70 °C, and draws POWER_TT at tt (extracted OTA, the run named under Results). Its four transconductors are one symmetrical bulk-driven OTA cell whose NMOS mirrors are improved self-cascode mirrors, with the upper device of each self-cascode forward body biased in its own p-well in deep n-well. There is no trim, so every figure below is untrimmed.
+
+Two pins on the chip's 1.8 V logic supply choose one of three bands. ECG, with both pins low, is the band of the specification, so the filter meets it with no logic and no logic supply at all.
+
+| band | eeg | emg | corner | window | THD tone | noise band |
+|---|---|---|---|---|---|---|
+| ECG | 0 | 0 (or both pins high) | 100 Hz | 70 to 140 Hz | 20 Hz | 0.5 to 250 Hz |
+| EEG | 1 | 0 | 40 Hz | 28 to 56 Hz | 8 Hz | 0.5 to 100 Hz |
+| EMG | 0 | 1 | 500 Hz | 350 to 700 Hz | 100 Hz | 0.5 to 1250 Hz |
 
 ```
             100 kOhm           V1 (C1 = 10 pF)            V2 (C2 = 10 pF)
@@ -10,8 +18,11 @@ The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner.
                        V2 --[G2 -] |                     |
                       vcm --[G4 +]-+                     |
                        V1 --[G4 -]                       |
+                 [capswitch] C1 out whole in EMG   [capswitch] 6.4 pF of C2 out in EMG
   iref (1 nA PTAT) --> [bias] --> ib1 ib2 ib3 ib4 (18 : 18 : 1 : 8.5 units of 0.3321 nA), ibuf, ipre
-                       [precharge] holds V1 and V2 at vcm, with G3 at five units, until its timer ends
+  eeg, emg (0 or vddd) --> [bias] level-down and decode: EEG 6/17 of every unit, EMG G1 G2 G3 G4 at 24 : 24 : 4.6 : 21.1
+                       [precharge] holds V1 and V2 at vcm, with G3 at five more units, until its timer ends
+                       [okshift] release --> ok (0 or vddd), low while vdd is absent
 ```
 
 The damping transconductor G4 sits on V1, so the loop is
@@ -79,7 +90,7 @@ Every binding row is met at every sign-off corner, temperature and supply, on th
 - each input well has its conductance and a junction capacitance that falls with reverse bias;
 - the output carries white and flicker current noise.
 
-The `model` testbench of `signoff/lpf.toml` fits the model at each corner. It reads each position's bias current in the filter, runs the block decks on the extracted OTA at those currents, fits every parameter with scipy and writes the card `ota_model.sp` into its run folder. It then runs the `filter_ac` and `noise` decks on `lpf.sp` as it is and with only the `ota` subcircuit swapped for the model, and prints both f3db, both Q, both noise figures and their errors. Nothing is fitted to the filter's response. The rows `model_f3db` (specification, 5 %), `model_noise` (10 % at tt) and `model_gm` (the fitted Gm per unit at G3's bias, 1.97 to 3.19 nS, inside the range over which the error budget keeps f3db within its limits at every corner, and no wider than the row's first window) hold the result.
+The `model` testbench of `signoff/lpf.toml` fits the model at each corner. It reads each position's bias current in the filter in each of the three bands, runs the block decks on the extracted OTA at those currents (0.45 to 24 units), fits one card over them all with scipy and writes it as `ota_model.sp` into its run folder. It then runs the `filter_ac` deck in each band and the `noise` deck in ECG on `lpf.sp` as it is and with only the `ota` subcircuit swapped for the model, and prints both f3db, both Q, both noise figures and their errors. Nothing is fitted to the filter's response. The rows `model_f3db` (specification, 5 %), `model_f3db_eeg` and `model_f3db_emg` (5 % in each band), `model_noise` (10 % at tt) and `model_gm` (the fitted Gm per unit at G3's ECG bias, 1.97 to 3.19 nS, inside the range over which the error budget keeps f3db within its limits at every corner, and no wider than the row's first window) hold the result. One card for three bands costs accuracy at the hot corners, where the quadratic Gm trend over 0.45 to 24 units misses the one-unit G3 by about 1 %.
 
 To use the model in your own deck, load it and instance it through the card of the corner you need:
 
@@ -94,7 +105,9 @@ The model's THD has been compared with the transistors' `thd`, `thd_wide` and `t
 
 ## Logic
 
-The filter has no logic. Its bias comes from `iref` through a fixed current attenuator, and there is no trim, so nothing needs a register, a clock or a reset. The precharge cell holds the integrators at power-up with a continuous-time timer, and its inverters only square that timer, drive the switches and the G3 sink that speeds G3 up while held, and store no state. A programmable corner for EEG and EMG bands is later work, and would bring a band-select register in SystemVerilog with its own flow.
+The band pins are the only digital inputs. Inverters on vdd in the bias cell take them down from vddd, and a decode there selects EEG for eeg high and emg low, EMG for emg high and eeg low, and ECG for every other setting, so a stuck or crossed pin falls back to the locked band. EEG adds eleven switched segments to the reference diode, which lowers every unit to 6/17 of ECG's. EMG switches out all of C1 and 6.4 pF of C2 and raises the units of all four positions with source-switched sinks. A switched-out plate is held at vcm, and the PMOS of each capacitor switch is turned off from vddd in EMG, because an lvt PMOS with its gate at vdd leaks at fs and 70 °C. The precharge cell's release goes up to vddd as the pin `ok`, which a sensor on vddd clears while vdd is absent.
+
+The band-select register that drives the pins from the chip's digital domain is not built yet, and its six rows stand in `signoff/pending`. Until it is, every testbench drives the pins from `{vddd}` through 2 kΩ, and the band is a parameter of the testbench (`at = {eeg = 1}` on a row).
 
 ## Getting started
 
@@ -120,18 +133,21 @@ The whole check that CI runs is `make check`, which runs the tests and then `sig
 |---|---|
 | vdd | 0.855 to 0.945 V |
 | vss | ground and substrate |
+| vddd | 1.6 to 1.95 V, the chip's logic supply, for the ok level shifter and the capacitor switches |
 | vin | vcm ±150 mV, driven through 100 kΩ |
 | vcm | 0.5 V reference, high impedance |
 | iref | 1 nA at 27 °C, proportional to absolute temperature, sourced into the pin from vdd |
+| eeg, emg | 0 V or vddd from the logic; both low, or both high, is ECG |
+| ok | 0 V or vddd, high once the precharge hold has ended with vdd up, low whenever vdd is absent |
 | vout | about 0.26 V DC at tt (idle operating point of the power testbench, extracted OTA), ±100 mV of signal, into 2 pF |
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `buffer`, `precharge`, and the top level `lpf`), and `ota_spm.sp` and `ota_scm.sp`, which `make circuits` writes from `ota.sp` |
+| `circuits/` | one hand-written SPICE subcircuit per block (`ota`, `bias`, `buffer`, `precharge`, `capswitch`, `okshift`, and the top level `lpf`), and `ota_spm.sp` and `ota_scm.sp`, which `make circuits` writes from `ota.sp` |
 | `layout/` | the Magic script of the OTA and the script that merges the fingers of its extraction |
-| `benches/` | the ngspice testbenches, one per row, and `common/bias_unit.sp`, the one value of the bias unit |
+| `benches/` | the ngspice testbenches, one per row, `common/bias_unit.sp`, the one value of the bias unit, `common/band_units.sp`, the design units of each band, and `common/band.sp`, the band pins and the logic supply |
 | `analysis/` | the error budget, the kit decks, the netlist reader, the mismatch sensitivity run and the measurement code of the testbenches |
 | `signoff/` | the sign-off configurations of the filter and the drawn OTA, the locked limits and the pending list |
 | `model/` | the Verilog-A model of the OTA |
