@@ -1,6 +1,5 @@
 # ok pin through supply dips
 
-import math
 from pathlib import Path
 
 import numpy as np
