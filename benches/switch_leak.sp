@@ -24,7 +24,7 @@ biref irefa 0 v = 1n*(temper+273.15)/300.15
 riref irefa 0 1meg
 bg3 g3a 0 v = low_units*unit_amps*(temper+273.15)/unit_kelvin
 rg3 g3a 0 1meg
-bg4 g4a 0 v = 8.25*eeg_ratio*unit_amps*(temper+273.15)/unit_kelvin
+bg4 g4a 0 v = 8*eeg_ratio*unit_amps*(temper+273.15)/unit_kelvin
 rg4 g4a 0 1meg
 
 .control

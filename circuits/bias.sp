@@ -97,13 +97,14 @@ xeeg3b eeg3m iref eeg3s vss sky130_fd_pr__nfet_01v8 w=5.72 l=5 nf=1 ad=1.66 as=1
 xeeg3on eeg3s eegon vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in EEG only
 
 * Sink the G4 bias, 8.5 units with the trim below
-xib4 ib4 iref vss vss sky130_fd_pr__nfet_01v8 w=89.68 l=5 nf=9 ad=14.45 as=14.45 pd=102.6 ps=102.6 $ 8.25 x 20 / 1.84 um, the quarter units set Q
+xib4 ib4 iref vss vss sky130_fd_pr__nfet_01v8 w=86.96 l=5 nf=8 ad=12.61 as=15.76 pd=89.14 ps=111.43 $ 8 x 20 / 1.84 um, the half units set Q
 
-* Trim G4 by a quarter unit outside EEG
+* Trim G4 by half a unit outside EEG
 * At the EEG unit the junction currents of the hot corners damp the loop more, and Q fell to
-* 0.638 at ff_hot, so EEG switches this quarter unit off and Q rises by 3 %.
-xib4ta ib4 iref ib4tm vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the G3 stack
-xib4tb ib4tm iref ib4ts vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as xib4ta
+* 0.638 at ff_hot and 0.631 at ff 70 C 0.945 V with high R and C, so EEG switches this half unit
+* off and Q rises by 6 %.
+xib4ta ib4 iref ib4tm vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the G3 stack
+xib4tb ib4tm iref ib4ts vss sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as xib4ta
 xib4ton ib4ts eegoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in EEG
 
 * Raise the units for EMG

@@ -207,7 +207,7 @@ Noise of the EMG band
    The input noise from 0.5 to 1250 Hz read 302.7 µVrms at tt with G1 and G2 at 18 units, against 200 µVrms. The input-referred density is flat at about 7 µV/√Hz up to the corner, set by G1, G2 and G4, whose currents do not follow the band, so it integrates over five times ECG's bandwidth. Three attempts were made. G1 and G2 at 24 units, before G3 was recentred, read 239.6 µVrms, and with G4 also cut to 17.5 units 220.3 µVrms at a Q of 1.08, which no row allows. The kept design, with G1 and G2 at 24 units and all of C1 switched out, reads 264.8 µVrms. Meeting 200 µVrms needs the flat density under 5.6 µV/√Hz, which by the 0.9 power law needs G1 and G2 near 48 units, about twice what their sinks carry at sf, 0 °C, 0.855 V, so the row stands unmet in ``signoff/pending``.
 
 Q of the EEG band at the hot corners
-   At 6/17 of the ECG unit Q fell to 0.638 at ff_hot and 0.641 at sf_hot, against 0.64, because the junction currents of the hot corners do not scale with the bias. A quarter unit of G4's sink is switched off in EEG, which raises Q by 3 % in that band alone.
+   At 6/17 of the ECG unit Q fell to 0.638 at ff_hot and 0.641 at sf_hot, against 0.64, because the junction currents of the hot corners do not scale with the bias. A quarter unit of G4's sink was switched off in EEG, which raised Q by 3 % in that band alone, but the crossings then read 0.631 at ff, 70 °C, 0.945 V with high R and C. Half a unit is now switched off, and that crossing reads 0.649.
 
 Pair headroom of the EEG band
    With every unit at 6/17 of ECG's, the pair's V_DS margin over 4 U_T read -1.07 mV at fs_cold, 70 °C, 0.855 V, where it is 20.6 mV at one ECG unit. The margin falls with the one-unit position's current, by about 58 mV for each ECG unit there (``pair_vds`` with ideal sources: +4.6 mV at 0.45 units). G3 alone cannot be raised, because the corner follows the square root of g2 g3. In EEG, G3 now runs at 1.29 and G1 and G2 at 14 of the EEG units, which keeps g2 g3, and so the corner and Q, where they were and gives the pair 4.8 mV to spare. The input noise in EEG rose from 119.6 to 133.1 µVrms at tt with G1 and G2 at the lower current.
