@@ -341,7 +341,7 @@ Review of the skew-corner repair, and the plan of the bands
    * - R46
      - f0 does not follow the unit current, because Gm grows as about the 0.9 power of the current. A 5/12 unit for EEG would put sf_hot over 56 Hz, and a fivefold unit for EMG would put fs_cold under 350 Hz.
      - high
-     - EEG lowers every unit to 6/17 of ECG's through eleven switched segments of the reference diode, set from the measured response. EMG is not reached by current alone.
+     - EEG lowers every unit to 6/17 of ECG's through eleven switched segments of the reference diode, set from the measured response. Within EEG, G1 and G2 run at 14, G3 at 1.29 and G4 at 8 of those units, for the pair's headroom at fs, 70 °C and for Q at the hot corners. EMG is not reached by current alone.
      - ``f3db_eeg``, ``f3db_emg`` and their mismatch rows
    * - R47
      - A fivefold EMG unit runs G1 and G2 at 90 units, far past the units at which their sinks keep 4 U_T, and ``pair_vds`` feeds ib from an ideal source, so it could not see it.

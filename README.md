@@ -20,7 +20,7 @@ Two pins on the chip's 1.8 V logic supply choose one of three bands. ECG, with b
                        V1 --[G4 -]                       |
                  [capswitch] C1 out whole in EMG   [capswitch] 6.4 pF of C2 out in EMG
   iref (1 nA PTAT) --> [bias] --> ib1 ib2 ib3 ib4 (18 : 18 : 1 : 8.5 units of 0.3321 nA), ibuf, ipre
-  eeg, emg (0 or vddd) --> [bias] level-down and decode: EEG 6/17 of every unit, EMG G1 G2 G3 G4 at 24 : 24 : 4.6 : 21.1
+  eeg, emg (0 or vddd) --> [bias] level-down and decode: EEG 14 : 14 : 1.29 : 8 units of 6/17 the size, EMG 24 : 24 : 4.6 : 21.1
                        [precharge] holds V1 and V2 at vcm, with G3 at five more units, until its timer ends
                        [okshift] release --> ok (0 or vddd), low while vdd is absent
 ```
@@ -105,7 +105,7 @@ The model's THD has been compared with the transistors' `thd`, `thd_wide` and `t
 
 ## Logic
 
-The band pins are the only digital inputs. Inverters on vdd in the bias cell take them down from vddd, and a decode there selects EEG for eeg high and emg low, EMG for emg high and eeg low, and ECG for every other setting, so a stuck or crossed pin falls back to the locked band. EEG adds eleven switched segments to the reference diode, which lowers every unit to 6/17 of ECG's. EMG switches out all of C1 and 6.4 pF of C2 and raises the units of all four positions with source-switched sinks. A switched-out plate is held at vcm, and the PMOS of each capacitor switch is turned off from vddd in EMG, because an lvt PMOS with its gate at vdd leaks at fs and 70 °C. The precharge cell's release goes up to vddd as the pin `ok`, which a sensor on vddd clears while vdd is absent.
+The band pins are the only digital inputs. Inverters on vdd in the bias cell take them down from vddd, and a decode there selects EEG for eeg high and emg low, EMG for emg high and eeg low, and ECG for every other setting, so a stuck or crossed pin falls back to the locked band. EEG adds eleven switched segments to the reference diode, which lowers every unit to 6/17 of ECG's, and runs G1 and G2 at 14, G3 at 1.29 and G4 at 8 of those units, which keeps the corner and gives the one-unit pair and Q their margins at the hot corners. EMG switches out all of C1 and 6.4 pF of C2 and raises the units of all four positions with source-switched sinks. A switched-out plate is held at vcm, and the PMOS of each capacitor switch is turned off from vddd in EMG, because an lvt PMOS with its gate at vdd leaks at fs and 70 °C. The precharge cell's release goes up to vddd as the pin `ok`, which a sensor on vddd clears while vdd is absent.
 
 The band-select register that drives the pins from the chip's digital domain is not built yet, and its six rows stand in `signoff/pending`. Until it is, every testbench drives the pins from `{vddd}` through 2 kΩ, and the band is a parameter of the testbench (`at = {eeg = 1}` on a row).
 
