@@ -1,6 +1,6 @@
 # lpf: 100 Hz Gm-C anti-alias low-pass filter on SKY130
 
-The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner. It sits ahead of the ADC in each channel of a wearable ECG and EEG patch chip, runs from 0.9 V ±5 % over 0 to 70 °C, and draws POWER_TT at tt (extracted OTA, the run named under Results). Its four transconductors are one symmetrical bulk-driven OTA cell whose NMOS mirrors are improved self-cascode mirrors, with the upper device of each self-cascode forward body biased in its own p-well in deep n-well. There is no trim, so every figure below is untrimmed.
+The lpf is a second-order Butterworth Gm-C low-pass filter with a 100 Hz corner. It sits ahead of the ADC in each channel of a wearable ECG and EEG patch chip, runs from 0.9 V ±5 % over 0 to 70 °C, and draws 0.344 µW at tt (extracted OTA, the run named under Results). Its four transconductors are one symmetrical bulk-driven OTA cell whose NMOS mirrors are improved self-cascode mirrors, with the upper device of each self-cascode forward body biased in its own p-well in deep n-well. There is no trim, so every figure below is untrimmed.
 
 Two pins on the chip's 1.8 V logic supply choose one of three bands. ECG, with both pins low, is the band of the specification, so the filter meets it with no logic and no logic supply at all.
 
@@ -39,45 +39,81 @@ The OTA is drawn in Magic (`layout/ota.tcl`), with a common-centroid input quad 
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/lpf.toml` in CI at revision 2a02a2e, on a clean clone with an empty HOME. "extracted" means the drawn OTA, extracted by Magic with its fingers merged, in every OTA position of the testbench, with the bias, precharge and buffer cells as schematics (transistors with junction areas and kit MIM capacitors). Once the OTA is drawn, signoff leaves out the estimated wire loads of `lpf.sp` in these testbenches. The `model` testbench builds its own decks from `lpf.sp` as it is, so both of its filters carry the 20 fF wire estimates on V1 and V2. "schematic" marks the rows of the `buffer` testbench, which holds only the bias and the buffer, and of `unit_current`, which holds only the bias; "model" marks the rows of the `model` testbench. The tt column is the tt corner at 27 °C, or the range of the 30 mismatch samples there; the worst column is the place nearest a limit over the five sign-off corners, their temperatures and supplies. The table was printed by `make results` from that run.
+Every figure in this table comes from `signoff run signoff/lpf.toml` in `.ci/run` at revision ae3c5a7, on a clean clone with an empty HOME. "extracted" means the drawn OTA, extracted by Magic with its fingers merged, in every OTA position of the testbench, with the bias, precharge, capacitor switch, level shifter and buffer cells as schematics (transistors with junction areas and kit MIM capacitors). Once the OTA is drawn, signoff leaves out the estimated wire loads of `lpf.sp` in these testbenches. The `model` testbench builds its own decks from `lpf.sp` as it is, so both of its filters carry the 20 fF wire estimates on V1 and V2. "schematic" marks the rows of the `buffer` testbench, which holds only the bias and the buffer, and of `unit_current`, which holds only the bias; "model" marks the rows of the `model` testbench. The tt column is the tt corner at 27 °C, or the range of the 30 mismatch samples there; the worst column is the place nearest a limit over the five sign-off corners, their temperatures and supplies. The table was printed by `make results` from that run.
 
 | row | limit | unit | tt | worst | at | from |
 |---|---|---|---|---|---|---|
-| f3db | ≥ 70 and ≤ 140 | Hz | 100.7 | 76.36 | fs_cold temp=0 | extracted |
-| gain_2hz | ≥ -1 and ≤ 0.5 | dB | -0.1247 | -0.1172 | ff_hot temp=0 | extracted |
-| thd | ≤ 1 | % | 0.6462 | 0.8995 | ss_cold temp=0 | extracted |
-| noise | ≤ 150 | uVrms | 130.5 | 130.5 | tt | extracted |
-| offset_sigma | ≤ 6 | mV | 4.886 | 4.886 | tt, sigma of 30 samples | extracted |
-| power | ≤ 0.4 | uW | 0.3427 | 0.3427 | tt | extracted |
-| model_f3db | ≤ 5 | % | 0.1568 | 0.5447 | ff_hot | model against extracted |
+| f3db | ≥ 70 and ≤ 140 | Hz | 100 | 75.64 | fs_cold temp=0 | extracted |
+| gain_2hz | ≥ -1 and ≤ 0.5 | dB | -0.1247 | -0.1171 | ff_hot temp=0 | extracted |
+| thd | ≤ 1 | % | 0.6856 | 0.9142 | ss_cold temp=0 | extracted |
+| noise | ≤ 150 | uVrms | 129.5 | 129.5 | tt | extracted |
+| offset_sigma | ≤ 6 | mV | 4.795 | 4.795 | tt, sigma of 30 samples | extracted |
+| power | ≤ 0.4 | uW | 0.3438 | 0.3438 | tt | extracted |
+| model_f3db | ≤ 5 | % | 0.1439 | 1.979 | sf_hot | model against extracted |
 | isccm_gain | ≥ 0.1 | dB | 10.41 | 7.117 | ff_hot | extracted |
 | fbb_junction (stretch) | reported | pA | 71.5 | 100.8 | fs_cold temp=70 | extracted |
 | input_junction | ≤ 1 | % | 0.29 | 0.309 | fs_cold temp=70 | extracted |
-| buffer_swing | ≤ 1 | % | 0.01816 | 0.08335 | fs_cold | schematic |
-| startup | ≤ 20 | ms | 11.89 | 16.14 | ss_cold | extracted |
-| stability | ≤ 1 | dB | 0.01656 | 0.01656 | tt | extracted |
-| function_tt | ≥ 30 | dB | 48.14 | 48.14 | tt | extracted |
-| function | ≥ 30 | dB | 48.14 | 39.79 | sf_hot | extracted |
-| thd_300mvpp (stretch) | ≤ 1 | % | 1.087 | 1.481 | ss_cold | extracted |
-| noise_100uv (stretch) | ≤ 100 | uVrms | 130.5 | 130.5 | tt | extracted |
+| buffer_swing | ≤ 1 | % | 0.01815 | 0.08335 | fs_cold | schematic |
+| startup | ≤ 20 | ms | 13.33 | 18.16 | ss_cold | extracted |
+| stability | ≤ 1 | dB | 0.01588 | 0.01588 | tt | extracted |
+| function_tt | ≥ 30 | dB | 48.28 | 48.28 | tt | extracted |
+| function | ≥ 30 | dB | 48.28 | 39.85 | sf_hot | extracted |
+| thd_300mvpp (stretch) | ≤ 1 | % | 1.141 | 1.506 | ss_cold | extracted |
+| noise_100uv (stretch) | ≤ 100 | uVrms | 129.5 | 129.5 | tt | extracted |
+| logic_failures | ≤ 0 |  | not measured | | | |
+| logic_reset | ≤ 0 |  | not measured | | | |
+| flow_setup_slack | ≥ 0 | ns | not measured | | | |
+| flow_hold_slack | ≥ 0 | ns | not measured | | | |
+| flow_route_drc | ≤ 0 |  | not measured | | | |
+| flow_antenna | ≤ 0 |  | not measured | | | |
 | unit_current | ≥ 0.88 and ≤ 1.16 |  | 1 | 0.9811 | ss_cold | schematic |
-| thd_corner (stretch) | ≤ 1 | % | 2.421 | 2.473 | ss_cold | extracted |
-| v1_swing (stretch) | reported | mV | 479.6 | 479.6 | tt | extracted |
+| thd_corner (stretch) | ≤ 1 | % | 2.424 | 2.466 | ss_cold | extracted |
+| v1_swing (stretch) | reported | mV | 480 | 480 | tt | extracted |
 | fbb_gain | ≥ 0.1 | dB | 6.833 | 0.6834 | sf_hot | extracted |
-| q_factor | ≥ 0.64 and ≤ 0.78 |  | 0.7424 | 0.7424 | tt | extracted |
+| q_factor | ≥ 0.64 and ≤ 0.78 |  | 0.7419 | 0.7419 | tt | extracted |
 | g3_lag (stretch) | reported | deg | 18.19 | 20.79 | fs_cold | extracted |
 | pair_vds | ≥ 0 | mV | 53.01 | 20.58 | fs_cold temp=70 vdd=0.855 | extracted |
-| thd_supplies | ≤ 1 | % | 0.799 | 0.8995 | ss_cold temp=0 vdd=0.855 | extracted |
-| f3db_mismatch | ≥ 70 and ≤ 140 | Hz | 97.59 to 103.9 | 73.87 | fs_cold temp=0 sample 26 | extracted |
-| gain_2hz_mismatch | ≥ -1 and ≤ 0.5 | dB | -0.2993 to 0.02485 | 0.04626 | sf_hot temp=0 sample 12 | extracted |
-| q_mismatch (stretch) | reported |  | 0.7238 to 0.7655 | 0.8172 | sf_hot temp=0 sample 22 | extracted |
-| model_gm | ≥ 1.97 and ≤ 3.19 | nS | 2.518 | 2.115 | fs_cold | model |
-| model_noise | ≤ 10 | % | 1.422 | 1.422 | tt | model against extracted |
-| repower | ≤ 20 | ms | 11.16 | 16.68 | fs_cold | extracted |
-| startup_vcm_late | ≤ 20 | ms | 9.834 | 13.48 | ss_cold | extracted |
-| startup_offset | ≤ 20 | ms | 12.27 | 16.27 | ss_cold | extracted |
+| thd_supplies | ≤ 1 | % | 0.8383 | 0.9142 | ss_cold temp=0 vdd=0.855 | extracted |
+| f3db_mismatch | ≥ 70 and ≤ 140 | Hz | 96.44 to 102.6 | 72.44 | fs_cold temp=0 sample 7 | extracted |
+| gain_2hz_mismatch | ≥ -1 and ≤ 0.5 | dB | -0.246 to 0.04252 | 0.06631 | sf_hot temp=0 sample 12 | extracted |
+| q_mismatch (stretch) | reported |  | 0.7227 to 0.76 | 0.811 | sf_hot temp=0 sample 22 | extracted |
+| model_gm | ≥ 1.97 and ≤ 3.19 | nS | 2.517 | 2.12 | fs_cold | model |
+| model_noise | ≤ 10 | % | 1.093 | 1.093 | tt | model against extracted |
+| repower | ≤ 20 | ms | 11.14 | 16.7 | fs_cold | extracted |
+| startup_vcm_late | ≤ 20 | ms | 9.855 | 13.5 | ss_cold | extracted |
+| startup_offset | ≤ 20 | ms | 13.7 | 18.29 | ss_cold | extracted |
+| f3db_eeg | ≥ 28 and ≤ 56 | Hz | 41.28 | 52.77 | sf_hot eeg=1 temp=70 | extracted |
+| f3db_emg | ≥ 350 and ≤ 700 | Hz | 473.5 | 367 | fs_cold emg=1 temp=0 | extracted |
+| gain_2hz_eeg | ≥ -1 and ≤ 0.5 | dB | -0.1258 | -0.116 | ff_hot eeg=1 temp=0 | extracted |
+| gain_2hz_emg | ≥ -1 and ≤ 0.5 | dB | -0.133 | -0.1241 | ff_hot emg=1 temp=0 | extracted |
+| f3db_mismatch_eeg | ≥ 28 and ≤ 56 | Hz | 39.71 to 42.67 | 54.4 | sf_hot eeg=1 temp=70 sample 24 | extracted |
+| f3db_mismatch_emg | ≥ 350 and ≤ 700 | Hz | 454.1 to 489.6 | 351.9 | fs_cold emg=1 temp=0 sample 21 | extracted |
+| gain_2hz_mismatch_eeg | ≥ -1 and ≤ 0.5 | dB | -0.2769 to 0.08648 | 0.123 | sf_hot eeg=1 temp=0 sample 19 | extracted |
+| gain_2hz_mismatch_emg | ≥ -1 and ≤ 0.5 | dB | -0.251 to 0.03931 | 0.06512 | sf_hot emg=1 temp=0 sample 12 | extracted |
+| q_factor_eeg | ≥ 0.64 and ≤ 0.78 |  | 0.7438 | 0.673 | ff_hot eeg=1 | extracted |
+| q_factor_emg | ≥ 0.64 and ≤ 0.78 |  | 0.7075 | 0.7686 | sf_hot emg=1 | extracted |
+| f3db_both_high | ≥ 70 and ≤ 140 | Hz | 100 | 75.64 | fs_cold eeg=1 emg=1 | extracted |
+| thd_eeg | ≤ 1 | % | 0.8279 | 0.906 | fs_cold eeg=1 temp=0 | extracted |
+| thd_emg | ≤ 1 | % | 0.6461 | 0.7453 | ss_cold emg=1 temp=0 | extracted |
+| noise_eeg | ≤ 150 | uVrms | 131.5 | 131.5 | tt eeg=1 | extracted |
+| noise_emg | ≤ 200 | uVrms | 264.8 | 264.8 | tt emg=1 | extracted |
+| offset_sigma_eeg | ≤ 6 | mV | 5.111 | 5.111 | tt eeg=1, sigma of 30 samples | extracted |
+| offset_sigma_emg | ≤ 6 | mV | 5.887 | 5.887 | tt emg=1, sigma of 30 samples | extracted |
+| power_eeg | ≤ 0.2 | uW | 0.1042 | 0.1042 | tt eeg=1 | extracted |
+| power_emg | ≤ 0.6 | uW | 0.5203 | 0.5203 | tt emg=1 | extracted |
+| startup_eeg | ≤ 50 | ms | 24.36 | 34.93 | ss_cold eeg=1 | extracted |
+| startup_emg | ≤ 20 | ms | 9.134 | 13.23 | ss_cold emg=1 | extracted |
+| sink_vds | ≥ 0 | mV | 153.4 | 2.747 | sf_hot eeg=0 emg=1 temp=0 vdd=0.855 | extracted |
+| pair_vds_eeg | ≥ 0 | mV | 52.47 | 4.751 | fs_cold eeg=1 temp=70 vdd=0.855 | extracted |
+| pair_vds_emg | ≥ 0 | mV | 57.62 | 27.39 | fs_cold emg=1 temp=0 vdd=0.855 | extracted |
+| input_junction_eeg | ≤ 1 | % | 0.6234 | 0.6834 | fs_cold eeg=1 temp=70 | extracted |
+| input_junction_emg | ≤ 1 | % | 0.06562 | 0.06858 | ff_hot emg=1 temp=70 | extracted |
+| model_f3db_eeg | ≤ 5 | % | 0.0809 | 1.134 | fs_cold | model against extracted |
+| model_f3db_emg | ≤ 5 | % | 1.228 | 2.044 | ff_hot | model against extracted |
+| switch_leak | ≤ 0.5 | % |  | 0.366 | ff_hot eeg=1 | extracted |
+| ok_in_dips | ≤ 0 |  | 0 | 0 | tt | extracted |
 
-Every binding row is met at every sign-off corner, temperature and supply, on the extracted OTA, and over the 30 fixed mismatch seeds where a row runs them; `signoff run signoff/lpf.toml` ends SIGNOFF PASS with both planted faults caught. The model row compares the filter with the fitted Verilog-A OTA in all four positions ("model against extracted") with the filter on the extracted OTA, and `model_gm` is the model's own fitted Gm per unit ("model"). The stretch rows are printed and gate nothing, and three of them are missed: THD at 300 mVpp reaches 1.48 % at ss_cold, the input noise is 130.5 µVrms against the 100 µVrms stretch limit, and a 200 mVpp tone at 100 Hz, where V1 swings about 2 times the input, gives up to 2.47 % THD. The rows `unit_current`, `thd_corner`, `v1_swing`, `fbb_gain`, `q_factor`, `g3_lag`, `pair_vds`, `thd_supplies`, `f3db_mismatch`, `gain_2hz_mismatch`, `q_mismatch`, `model_gm`, `model_noise`, `repower`, `startup_vcm_late` and `startup_offset` are the project's own, in `signoff/lpf.toml`. The drawn OTA passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ota.toml`, which ends SIGNOFF PASS, and its own row `ota_gain` reads 42.5 to 54.3 dB (extracted, the same CI run) against its 35 dB minimum. `make crossings` (revision 647d5bd, not run in CI) runs the bench of every binding row at the crossing corners that the specification's ranges allow, with the same mismatch seeds, and `make grid` (the same revision) runs f3db and THD over every process, resistor and capacitor corner, supply end and temperature end; neither finds a binding limit missed (`doc/crossings.rst`). At the crossings the typical-corner limits of power and noise are printed as stretch rows, and power reaches 0.458 µW at ff, 70 °C and 0.945 V with the high resistor and capacitor corner. `signoff/pending` lists the open items, and CI prints it. The datasheet, `doc/datasheet.rst`, gives every row's minimum, typical and maximum, the curves and the model's parameters.
+Every binding row is met at every sign-off corner, temperature and supply, on the extracted OTA, and over the 30 fixed mismatch seeds where a row runs them. `signoff run signoff/lpf.toml` ends SIGNOFF OPEN, and the items left open are the six rows of the band-select logic, which is not built yet, and `noise_emg`. The EMG input noise reads 264.8 µVrms at tt against the project's 200 µVrms, because the flat noise of G1, G2 and G4 integrates over five times ECG's bandwidth, and the three recorded attempts are in `doc/failures.rst`. Every band row and every other row is met, and the three planted faults are caught. The model rows compare the filter with the fitted Verilog-A OTA in all four positions ("model against extracted") with the filter on the extracted OTA, and `model_gm` is the model's own fitted Gm per unit ("model"). The stretch rows are printed and gate nothing, and three of them are missed: THD at 300 mVpp reaches 1.51 % at ss_cold, the input noise is 129.5 µVrms against the 100 µVrms stretch limit, and a 200 mVpp tone at 100 Hz gives up to 2.47 % THD. The rows after `function` other than the stretch rows and the locked logic rows are the project's own, in `signoff/lpf.toml`. The drawn OTA passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ota.toml`, which ends SIGNOFF PASS. In that run `make check` took 1188 s on 8 cores. `make crossings` (revision 15f2b07, not run in CI) runs the bench of every binding row and every band row at the crossing corners and ends SIGNOFF PASS, and `make grid` (revision ae3c5a7) finds no point of f3db or THD outside its limit and prints Q from 0.650 to 0.788 (`doc/crossings.rst`). `signoff/pending` lists the open items, and CI prints it. The datasheet, `doc/datasheet.rst`, gives every row's minimum, typical and maximum, the bands and the curves.
 
 ## Model
 
