@@ -137,7 +137,7 @@ To use the model in your own deck, load it and instance it through the card of t
 
 The card defines an `ota` subcircuit with the ports `vdd vss inp inn out ib`, so it replaces the transistor OTA by name. The model draws only its bias current from vdd, so take power from the transistors.
 
-The model's THD has been compared with the transistors' `thd`, `thd_wide` and `thd_corner` at every corner (`make model-thd`), before any sweep on it is quoted. The sweeps on the model are make targets outside CI: `make sweep-amplitude` (THD at 20 Hz from 50 to 500 mVpp), `make sweep-frequency` (THD at 200 mVpp from 5 to 100 Hz) and `make dynamic-range` (SNDR against amplitude, with the noise of the model's `.noise`). Their configuration is `sweeps/sweeps.toml`, and their results are in the datasheet, `doc/datasheet.rst`.
+The model's THD was compared with the transistors' `thd`, `thd_wide` and `thd_corner` at every corner (`make model-thd`) on the filter before its bands, and must be compared again before any sweep on it is quoted. The sweeps on the model are make targets outside CI: `make sweep-amplitude` (THD at 20 Hz from 50 to 500 mVpp), `make sweep-frequency` (THD at 200 mVpp from 5 to 100 Hz) and `make dynamic-range` (SNDR against amplitude, with the noise of the model's `.noise`). Their configuration is `sweeps/sweeps.toml`. They were not run on the filter with its bands, and the datasheet's sections on them read not run.
 
 ## Logic
 
