@@ -111,7 +111,7 @@ xib4ton ib4ts eegoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.2
 * With all of C1 and 6.4 pF of C2 switched out, and the fixed well capacitance of each node, the
 * fivefold corner at ECG's Q takes G3 to 4.6 and G4 to 21.1 units, as measured at the five corners.
 * G1 and G2 go to 24 units, because V2 carries (g4/g2)(Vos4 - Vos3) and at 18 units the output
-* offset sigma read 6.9 mV. Their sinks then keep 3 mV over 4 U_T at sf, 0 C, 0.855 V. The sinks
+* offset sigma read 6.9 mV. Their sinks then keep 2.6 mV over 4 U_T at sf, 0 C, 0.855 V. The sinks
 * are switched at their sources, like the precharge kick.
 xemg3 ib3 iref emg3m vss sky130_fd_pr__nfet_01v8 w=39.13 l=5 nf=4 ad=5.67 as=8.51 pd=40.58 ps=60.87 $ 3.6 x 20 / 1.84 um
 xemg3on emg3m emgon vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so off it leaks under 0.5 % of G3's EEG current at ff 70 C

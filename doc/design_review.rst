@@ -346,7 +346,7 @@ Review of the skew-corner repair, and the plan of the bands
    * - R47
      - A fivefold EMG unit runs G1 and G2 at 90 units, far past the units at which their sinks keep 4 U_T, and ``pair_vds`` feeds ib from an ideal source, so it could not see it.
      - high
-     - EMG switches out all of C1 and 6.4 pF of C2 and raises G3 to 4.6 and G4 to 21.1 units with source-switched sinks. G1 and G2 go to 24 units only, to hold the EMG offset, which the sinks carry with 3 mV to spare at sf, 0 °C, 0.855 V.
+     - EMG switches out all of C1 and 6.4 pF of C2 and raises G3 to 4.6 and G4 to 21.1 units with source-switched sinks. G1 and G2 go to 24 units only, to hold the EMG offset, which the sinks carry with 2.6 mV to spare at sf, 0 °C, 0.855 V (``signoff sim`` of ``sink_vds`` at 59d6504 with every switched sink counted).
      - ``sink_vds`` in every pin setting, at both supplies and at 0 and 70 °C
    * - R48
      - ``ready`` cannot see a loss of the 0.9 V supply, so it stays high through a vdd dip with vddd up.

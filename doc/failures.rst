@@ -201,7 +201,7 @@ Q of the EMG band
    With 3 pF of each capacitor left and G3 and G4 raised to reach 500 Hz, Q read 0.85 at tt and 0.92 at ff_hot, because G1 and G2 lag in the loop at 500 Hz as well as G3. Q follows the square root of C1 over C2, so C1 is now switched out whole and C2 keeps 3.6 pF, and G4 reaches the window's Q at 21.1 units, within what its sink carries.
 
 Offset of the EMG band
-   At the first EMG units the output offset sigma read 6.93 mV over the 30 seeds at tt, against 6 mV, because V2 carries (g4/g2)(Vos4 - Vos3) and g4/g2 rose from 0.5 to 1.2. Three attempts were made. G1 and G2 at 24 units read 6.21 mV. With 0.5 pF of C1 left and G4 at 18.2 units it read 5.77 mV, and with all of C1 switched out 5.25 mV. The last is kept, with G1 and G2 at 24 units, whose sinks keep 3 mV over 4 U_T at sf, 0 °C, 0.855 V.
+   At the first EMG units the output offset sigma read 6.93 mV over the 30 seeds at tt, against 6 mV, because V2 carries (g4/g2)(Vos4 - Vos3) and g4/g2 rose from 0.5 to 1.2. Three attempts were made. G1 and G2 at 24 units read 6.21 mV. With 0.5 pF of C1 left and G4 at 18.2 units it read 5.77 mV, and with all of C1 switched out 5.25 mV. The last is kept, with G1 and G2 at 24 units, whose sinks keep 2.6 mV over 4 U_T at sf, 0 °C, 0.855 V.
 
 Noise of the EMG band
    The input noise from 0.5 to 1250 Hz read 302.7 µVrms at tt with G1 and G2 at 18 units, against 200 µVrms. The input-referred density is flat at about 7 µV/√Hz up to the corner, set by G1, G2 and G4, whose currents do not follow the band, so it integrates over five times ECG's bandwidth. Three attempts were made. G1 and G2 at 24 units, before G3 was recentred, read 239.6 µVrms, and with G4 also cut to 17.5 units 220.3 µVrms at a Q of 1.08, which no row allows. The kept design, with G1 and G2 at 24 units and all of C1 switched out, reads 264.8 µVrms. Meeting 200 µVrms needs the flat density under 5.6 µV/√Hz, which by the 0.9 power law needs G1 and G2 near 48 units, about twice what their sinks carry at sf, 0 °C, 0.855 V, so the row stands unmet in ``signoff/pending``.
