@@ -72,8 +72,9 @@ units meanwhile, so that its slow nodes settle within the hold. Its timer, a rep
 half a unit from the bias, releases the loop after them. The timer runs only while vcm is up, so a
 late vcm extends the hold until vcm arrives. Every supply event re-arms the hold: a ramp, a 2 ms loss, a 20 us glitch to 0 V and dips
 to 0.3 V. A loss of iref alone does not re-arm it, because the bias gates keep their charge for
-milliseconds and the integrators keep their state meanwhile. In every case the output must come
-within 2 mV of its final level within 20 ms of the supply's, the reference's or vcm's return.
+milliseconds and the integrators keep their state meanwhile. With the input within 20 mV of vcm, the
+output comes within 2 mV of its final level within 20 ms of the supply's, the reference's or vcm's
+return in every case. With the input held 150 mV from vcm at power-up, it fails this at ss_cold.
 
 The release of the hold is level-shifted to vddd as ok. It rises once the hold has ended with vdd up,
 and it falls whenever vdd is absent, also while vddd stays up, so your logic can restart its settling
